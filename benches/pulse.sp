@@ -1,0 +1,62 @@
+pulse: one 33 ns trigger into the transducer load, enabled and ready
+.include $ROOT/benches/fixture.inc
+.csparam vhc={vh}
+.csparam vddc={vdd}
+
+* enabled from the start, so the operating point is the settled, ready state
+Ven ens 0 {vdd}
+* 33 ns at 50% with 1 ns edges
+Vtrig trigs 0 pulse(0 {vdd} 50n 1n 1n 32n 1u)
+
+.control
+set num_threads=1
+save all @m.xdut.xout.xmp.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xout.xmn.msky130_fd_pr__nfet_g5v0d10v5[id]
+tran 10p 200n
+write limits.raw
+
+* levels
+let half = vhc/2
+let low10 = 0.1*vhc
+let high90 = 0.9*vhc
+let tmid = vddc/2
+meas tran ready_v find v(xdut.ready) at=45n
+meas tran t_trig_rise when v(trig)=tmid rise=1
+meas tran t_trig_fall when v(trig)=tmid fall=1
+meas tran t_out_rise when v(out)=half rise=1
+meas tran t_out_fall when v(out)=half fall=1
+meas tran t10r when v(out)=low10 rise=1
+meas tran t90r when v(out)=high90 rise=1
+meas tran t90f when v(out)=high90 fall=1
+meas tran t10f when v(out)=low10 fall=1
+
+* edges
+let delay_ns = (t_out_rise - t_trig_rise)*1e9
+let rise_ns = (t90r - t10r)*1e9
+let fall_ns = (t10f - t90f)*1e9
+let width_ns = (t_out_fall - t_out_rise)*1e9
+let trig_width_ns = (t_trig_fall - t_trig_rise)*1e9
+
+* swing: middle of the pulse against 60 ns after it
+let t_middle = (t_out_rise + t_out_fall)/2
+let t_after = t_middle + 60n
+meas tran v_middle find v(out) at=t_middle
+meas tran v_after find v(out) at=t_after
+let swing_pct = (v_middle - v_after)/vhc*100
+
+* shoot-through: the smaller of MP's and MN's currents, integrated over the pulse
+let imp = abs(@m.xdut.xout.xmp.msky130_fd_pr__pfet_g5v0d10v5[id])
+let imn = abs(@m.xdut.xout.xmn.msky130_fd_pr__nfet_g5v0d10v5[id])
+let both = (imp + imn - abs(imp - imn))/2
+meas tran q_shoot integ both from=40n to=150n
+let shoot_pct = q_shoot/(41p*vhc)*100
+
+echo "ready_v = $&ready_v"
+echo "delay_ns = $&delay_ns"
+echo "rise_ns = $&rise_ns"
+echo "fall_ns = $&fall_ns"
+echo "width_ns = $&width_ns"
+echo "trig_width_ns = $&trig_width_ns"
+echo "swing_pct = $&swing_pct"
+echo "shoot_pct = $&shoot_pct"
+.endc
+.end

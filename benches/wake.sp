@@ -1,0 +1,73 @@
+wake: enable rises after a power-down, with a trigger every 100 ns
+.include $ROOT/benches/fixture.inc
+.csparam vhc={vh}
+.csparam vddc={vdd}
+
+* vh less the floating rail at the start: 0 is a rail that drifted up to vh in a long sleep
+.param vfl_drop=0
+.ic v(xdut.vfl)={vh-vfl_drop}
+
+Ven ens 0 pwl(0 0 99.5n 0 100.5n {vdd})
+Vtrig trigs 0 pulse(0 {vdd} 150n 1n 1n 32n 100n)
+
+.control
+set num_threads=1
+let half = vhc/2
+let full = 0.95*vhc
+let t_en = 100n
+let wake_worst = 0
+let early_worst = 0
+let cases = 0
+let found = 0
+
+* both ends of the floating rail's power-down range
+foreach drop 0 5.4
+  alterparam vfl_drop = $drop
+  reset
+  tran 50p 3.2u
+  let cases = cases + 1
+  let wake = -1
+  let early = 0
+  let k = 0
+  while k < 30
+    let t_start = 150.5n + k*100n
+    let t_stop = t_start + 60n
+    meas tran v_peak max v(out) from=$&t_start to=$&t_stop
+    if v_peak >= full
+      meas tran t_cross when v(out)=half rise=1 from=$&t_start to=$&t_stop
+      let t_check = t_cross + 16n
+      meas tran v_check find v(out) at=$&t_check
+      let delay = t_cross - t_start
+      if delay <= 20n & v_check >= full
+        let wake = t_cross - t_en
+        break
+      end
+    end
+    if v_peak > early
+      let early = v_peak
+    end
+    let k = k + 1
+  end
+  if wake < 0
+    echo "no pulse met the delay row and full swing with vh - vfl starting at $drop V"
+  else
+    let wake_us = wake*1e6
+    echo "vh - vfl at $drop V: first good pulse after $&wake_us us"
+    let found = found + 1
+    if wake > wake_worst
+      let wake_worst = wake
+    end
+  end
+  if early > early_worst
+    let early_worst = early
+  end
+end
+
+* a case with no good pulse leaves wake_us unprinted, so the row fails
+if found = cases
+  let wake_us = wake_worst*1e6
+  echo "wake_us = $&wake_us"
+end
+echo "early_max_v = $&early_worst"
+.endc
+.end

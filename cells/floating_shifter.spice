@@ -1,0 +1,30 @@
+* Floating-rail level shifter, v5 pulses to a vh-referred latch
+.subckt floating_shifter hs_on hs_off a vh vfl vss
+
+* set side
+* 3 um: pg still falls within 0.5 ns of hs_on at ss_hot. A faster fall of a kicks the first
+* predriver stage below vfl.
+XMNA foot_a hs_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Gate at vfl, so a stops one threshold above vfl and tracks it. The well is tied to a to keep the
+* body effect out of that threshold and the first predriver stage nearly off.
+* 6 um: passes the set current with the gate only 1 to 2 V below a near the end of the edge
+XMCA a vfl foot_a a sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* reset side, matched to the set side
+* 3 um: same as XMNA, so both branches lay out alike
+XMNB foot_b hs_off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 6 um: same as XMCA
+XMCB b vfl foot_b b sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* diode loads
+* 0.42/4 um: sets the static current from vh while hs_on is high to tens of uA
+XMDA a a vh vh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 0.42/4 um: same as XMDA
+XMDB b b vh vh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* cross-coupled pair
+* 2 um: restores a to vh within 1 ns once b is pulled down
+XMXA a b vh vh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 2 um: same as XMXA, and weak enough for the reset pull-down to win at ss_cold
+XMXB b a vh vh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends

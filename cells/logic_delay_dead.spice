@@ -1,0 +1,27 @@
+* Rising-edge delay for the rising dead time
+.subckt logic_delay_dead in out v5 vss
+* input inverter
+* 2 um: ordinary gate
+XPI in_b in v5 v5 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1 um: ordinary gate
+XNI in_b in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* slow rise, fast reset
+* 2 um: on-resistance small against the resistor
+XPC charge in_b v5 v5 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 28.5 um: dead time 2.6 ns at tt, 2.2 ns at ff_cold
+XR charge ramp vss sky130_fd_pr__res_high_po w=0.35 l=28.5
+* 2 um: clears the ramp within a gate delay
+XNC ramp in_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 6 x 6 um: 100 fF. A MOS capacitor keeps its value over corners, where the MIM moves by 12%
+XC vss ramp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* squaring
+* 1 um: light load on the ramp
+XPS sharp_b ramp v5 v5 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNS sharp_b ramp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 2 um: ordinary gate
+XPO out sharp_b v5 v5 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1 um: ordinary gate
+XNO out sharp_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends

@@ -1,0 +1,45 @@
+* Non-overlap timing for the output pair
+.subckt nonoverlap trig5 ready pg_back hs_on hs_off ls_on v5 vss
+
+* armed latch
+Xready_inv ready ready_b v5 vss logic_inverter
+Xtrig_inv trig5 trig_b v5 vss logic_inverter
+Xarm_set ready trig_b armed armed_b v5 vss logic_aoi21
+Xarm_hold ready_b armed_b armed v5 vss logic_nor2
+
+* gated trigger
+Xgate_nand trig5 armed t_b v5 vss logic_nand2
+Xgate_inv t_b t v5 vss logic_inverter
+
+* rising dead time
+Xdead t dead v5 vss logic_delay_dead
+
+* high-side latch
+* Once hs_on is up it holds itself until pg_back has fallen or the timeout runs out. A pulse cut
+* short would otherwise leave a stale pg_back high while the floating path is still turning MP on.
+Xhs_gate t dead hs_on keep hs_on_b v5 vss logic_aoi22
+Xhs_drive hs_on_b hs_on v5 vss logic_driver
+Xpg_inv pg_back pg_back_b v5 vss logic_inverter
+Xhold_timer hs_on hold_expired v5 vss logic_delay_timeout
+Xdone_gate pg_back_b hold_expired done hs_on keep v5 vss logic_oai31
+Xdone_inv keep done v5 vss logic_inverter
+
+* hs_off pulse on every fall of hs_on
+Xhs_low hs_on hs_low v5 vss logic_inverter
+Xoff_delay hs_low off_end v5 vss logic_delay_pulse
+Xoff_end_inv off_end off_end_b v5 vss logic_inverter
+Xoff_nand hs_low off_end_b hs_off_b v5 vss logic_nand2
+Xoff_drive hs_off_b hs_off v5 vss logic_driver
+
+* ls_on release
+Xok_nand hs_low pg_back ok_b v5 vss logic_nand2
+Xok_inv ok_b ok v5 vss logic_inverter
+Xfloor ok floor v5 vss logic_delay_floor
+Xrelease_timer hs_low released v5 vss logic_delay_timeout
+* The floor and timer outputs reset a few gate delays after hs_on rises. A trigger that ends
+* inside that window would release ls_on while hs_on is still held, so hs_low gates it directly.
+Xidle_nand t_b hs_low idle_b v5 vss logic_nand2
+Xidle_inv idle_b idle v5 vss logic_inverter
+Xls_gate floor released idle ls_on_b v5 vss logic_oai21
+Xls_drive ls_on_b ls_on v5 vss logic_driver
+.ends

@@ -1,0 +1,9 @@
+two-device case for the device-limit measurement
+.include cells.spice
+Vh vh 0 10
+Vin in 0 0
+X1 in out vh 0 pair
+.control
+tran 1n 10n
+.endc
+.end
