@@ -38,7 +38,7 @@ Rng ng_source ng 50
 * blocks
 Xshifter hs_on hs_off a vh_blocks vfl 0 floating_shifter
 Xpredriver a pg pg_back vh_blocks vfl v5 0 high_predriver
-Xoutput pg ng out vh 0 output_stage
+Xoutput pg ng out vh vfl 0 output_stage
 
 * loads: a few nonoverlap gates on pg_back, the transducer and bond pad on out
 Cpg_back pg_back 0 20f

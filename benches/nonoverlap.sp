@@ -20,7 +20,8 @@ Vready ready_src 0 pwl(0 0 39.5n 0 40.5n {vdd5-0.5} 402.5n {vdd5-0.5} 403.5n 0
 + 419.5n 0 420.5n {vdd5-0.5})
 Rready ready_src ready 50
 
-Xdut trig5 ready pg_back hs_on hs_off ls_on v5 0 nonoverlap
+* rail_on stays high, so hs_off is also held while ready is low
+Xdut trig5 ready v5 pg_back hs_on hs_off ls_on v5 0 nonoverlap
 
 * loads: a 20 um x 0.5 um floating-shifter pull-down gate (40 fF) plus 10 fF of wire
 Chs_on hs_on 0 50f

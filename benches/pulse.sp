@@ -11,7 +11,7 @@ Vtrig trigs 0 pulse(0 {vdd} 50n 1n 1n 32n 1u)
 .control
 set num_threads=1
 save all @m.xdut.xout.xmp.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xout.xmn.msky130_fd_pr__nfet_g5v0d10v5[id]
-tran 10p 200n
+tran 10p 150n
 write limits.raw
 
 * levels
@@ -47,7 +47,7 @@ let swing_pct = (v_middle - v_after)/vhc*100
 let imp = abs(@m.xdut.xout.xmp.msky130_fd_pr__pfet_g5v0d10v5[id])
 let imn = abs(@m.xdut.xout.xmn.msky130_fd_pr__nfet_g5v0d10v5[id])
 let both = (imp + imn - abs(imp - imn))/2
-meas tran q_shoot integ both from=40n to=150n
+meas tran q_shoot integ both from=40n to=145n
 let shoot_pct = q_shoot/(41p*vhc)*100
 
 echo "ready_v = $&ready_v"

@@ -32,7 +32,7 @@ Ven ens 0 pwl(0 {vdd} 1016n {vdd} 1017n 0 1500n 0 1501n {vdd} 3400n {vdd} 3401n 
 .control
 set num_threads=1
 save all @m.xdut.xout.xmp.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xout.xmn.msky130_fd_pr__nfet_g5v0d10v5[id]
-tran 50p 6.3u
+tran 50p 6.3u 0 0.2n
 write limits.raw
 
 let half = vhc/2

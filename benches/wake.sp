@@ -24,7 +24,7 @@ let found = 0
 foreach drop 0 5.4
   alterparam vfl_drop = $drop
   reset
-  tran 50p 3.2u
+  tran 0.1n 3.2u 0 0.5n
   let cases = cases + 1
   let wake = -1
   let early = 0

@@ -2,20 +2,38 @@
 .subckt floating_rail vh vfl irail rail_on v5 vss
 
 * reference string
+* Fed from the switched supply below: powered down, the string would otherwise clamp vfl to within
+* four diode drops of vh through the sink's gate resistor.
 * 1/8: long channel, its drop rises with temperature and offsets the short devices
-XPT1 s1 s1 vh vh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPT1 s1 s1 source_supply vh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 1/1.5: trims vh - vfl to about 4.75 V
 XPT2 vrefn vrefn s1 s1 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 16/1: four times the source follower, which lowers its share of the quiescent current
-XDN vrefn vrefn vmid vmid sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+* 32/1: four times the source follower, which lowers its share of the quiescent current
+XDN vrefn vrefn vmid vmid sky130_fd_pr__nfet_g5v0d10v5 w=32 l=1 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16
 * 30/0.5: a twentieth of the sink, sets about 10 uA in the followers at tt
 XDP irail irail vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=30 l=0.5 nf=2 ad=8.7 as=8.7 pd=61.16 ps=61.16
 
 * push-pull follower
-* 4/1: sources well over 100 uA when vfl starts 5.4 V below vh
-XMNF vh vrefn vfl vfl sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 8/1: moves the 158 pF reservoir up from vh - 5.4 V within the wake-up time
+XMNF source_supply vrefn vfl vfl sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 600/0.5: subthreshold at the quiescent current, and its gate still slews in 0.5 us at wake-up
 XMPF vss irail vfl vfl sky130_fd_pr__pfet_g5v0d10v5 w=600 l=0.5 nf=24 ad=174 as=174 pd=1213.9 ps=1213.9
+
+* source follower's supply switch
+* Powered down, vrefn floats up and the source follower would hold vfl within about 2 V of vh, where
+* the output cascode and the sink show gate-induced drain leakage. The switch opens its drain instead,
+* and vfl settles low against the power-down clamp.
+* 10 um: a few tenths of a volt at the follower's wake-up current
+XSW source_supply switch_gate vh vh sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Load with its gate at vfl, not a diode: powered down it pulls the switch's gate all the way to vh,
+* where a diode load would leave it a threshold below and the switch would leak 50 nA at ff_hot.
+* 0.42/20: about 4 uA while rail_on holds the gate down
+XSL switch_gate vfl vh vh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* gate at vfl: the switch's gate stops about a threshold above vfl, so the switch sees at most vh - vfl
+* 2 um: beats the load by more than ten to one
+XSC switch_gate vfl switch_foot switch_gate sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 2 um: driven from the v5 domain
+XSN switch_foot rail_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * sink gate clamp
 * With irail off this resistor holds the sink's gate at vfl. With irail on it caps the sink's
@@ -32,8 +50,10 @@ XCL5 c5 c5 c4 c4 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.
 XCL6 vfl vfl c5 c5 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reservoir
-* 32000 um2 pmos gate capacitor in the vh n-well, gate at vfl: about 90 pF in inversion
-XMC vh vfl vh vh sky130_fd_pr__pfet_g5v0d10v5 w=1600 l=20 nf=80 ad=464 as=464 pd=3246.4 ps=3246.4
+* 2 x 16000 um2 pmos gate capacitor in the vh n-well, gate at vfl: about 90 pF in inversion.
+* Two devices because the kit's models are binned only up to 1010 um of total width.
+XMC1 vh vfl vh vh sky130_fd_pr__pfet_g5v0d10v5 w=800 l=20 nf=40 ad=232 as=232 pd=1623.2 ps=1623.2
+XMC2 vh vfl vh vh sky130_fd_pr__pfet_g5v0d10v5 w=800 l=20 nf=40 ad=232 as=232 pd=1623.2 ps=1623.2
 * 36 x 1.8 pF of MIM over the gate capacitor, which brings the total past 150 pF
 XC1 vh vfl sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC2 vh vfl sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -1,5 +1,5 @@
 * Non-overlap timing for the output pair
-.subckt nonoverlap trig5 ready pg_back hs_on hs_off ls_on v5 vss
+.subckt nonoverlap trig5 ready rail_on pg_back hs_on hs_off ls_on v5 vss
 
 * armed latch
 Xready_inv ready ready_b v5 vss logic_inverter
@@ -27,8 +27,11 @@ Xdone_inv keep done v5 vss logic_inverter
 * hs_off pulse on every fall of hs_on
 Xhs_low hs_on hs_low v5 vss logic_inverter
 Xoff_delay hs_low off_end v5 vss logic_delay_pulse
-Xoff_end_inv off_end off_end_b v5 vss logic_inverter
-Xoff_nand hs_low off_end_b hs_off_b v5 vss logic_nand2
+* hs_off is also held while the rail is waking up. After a long sleep vfl may start at vh, the shifter's
+* latch then sits with both sides a threshold below vh, and the predriver would read a as low once vfl falls.
+Xwake_nand rail_on ready_b wake_b v5 vss logic_nand2
+Xoff_end_nand off_end wake_b off_open v5 vss logic_nand2
+Xoff_nand hs_low off_open hs_off_b v5 vss logic_nand2
 Xoff_drive hs_off_b hs_off v5 vss logic_driver
 
 * ls_on release

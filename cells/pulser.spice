@@ -6,11 +6,11 @@ Xen en en5 en5b vdd v5 vss input_shifter
 Xcontrol en5 ls_on itimer ready rail_on v5 vss control
 Xbias rail_on irail itimer v5 vss bias
 Xfrail vh vfl irail rail_on v5 vss floating_rail
-Xnov trig5 ready pg_back hs_on hs_off ls_on v5 vss nonoverlap
+Xnov trig5 ready rail_on pg_back hs_on hs_off ls_on v5 vss nonoverlap
 Xfs hs_on hs_off a vh vfl vss floating_shifter
 Xhp a pg pg_back vh vfl v5 vss high_predriver
 Xlp ls_on ng v5 vss low_predriver
-Xout pg ng out vh vss output_stage
+Xout pg ng out vh vfl vss output_stage
 
 * wire loads
 * logic nets: about 100 um of metal each

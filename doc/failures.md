@@ -14,8 +14,20 @@ A timer capacitor charged only by the bias current could not hold its window: at
 ## ls_on released while hs_on was still held
 In the stress bench at tt, a 3 ns trigger let ls_on rise for 0.5 ns while hs_on was still held high, so MN turned on as MP did and 57 pC flowed through both (13.8% of C x VH). The floor delay and the release timer reset a few gate delays after hs_on rises, and a trigger that ended inside that window released ls_on. ls_on is now gated by hs_on's inverse directly, and the cut-short pulses of the stress bench show no overlap (cut_shoot_pct 2e-6 at tt).
 
-## Power-down current (open)
-The standby bench draws 2.92 uA at tt. The operating point shows 2.65 uA of gate-induced drain leakage in MP, whose gate sits at vh while its drain is held at 0 V, and about 0.2 uA of the same in the floating rail's sink. The row asks for 500 nA at ff_hot. Narrowing MP cannot reach it without losing the edge rates, so the fix has to lower MP's gate-drain voltage in power-down (for example a cascode PMOS whose gate is held near vfl). This is the first recorded attempt.
+## Power-down current over the limit
+The first standby runs drew 2.92 uA at tt and 3.34 uA at ff_hot against 500 nA. The operating point showed 2.65 uA of gate-induced drain leakage in MP (600 um), whose gate sits at vh while its drain is held at 0 V, and the same leakage in the floating rail's sink. Two attempts followed.
+
+1. Narrowing MP (output pair alone, ideal gate drive, `signoff sim` at ff_hot): 600 um leaked 2.88 uA with a 2.3 ns rise, 150 um leaked 1.29 uA with 8.1 ns, 60 um leaked 385 nA but rose in 26.8 ns. No width meets both rows.
+2. A cascode PMOS between MP and the output, with its gate at vfl (both 900 um). With the cascode gate at vh less 4.7 V the pair leaked 4.9 nA at ff_hot and rose in 2.7 ns. Powered down, though, the source follower and the reference string held vfl within 2 to 3 V of vh, where the cascode and the sink leak again (529 nA in all at ff_hot). The follower's drain and the reference string now hang from a switch that opens in power-down, and the switch's gate load is gated by vfl so that it closes fully. vfl then settles against the power-down clamp, and the standby bench gives 216 nA at ff_hot and 73 nA at tt.
+
+## Wake-up from a collapsed floating rail
+In the wake bench at tt, with vfl starting at vh, the output rose to 2.6 V for about 200 ns before the first trigger after ready, with MN on at the same time. With vfl at vh the floating shifter's latch has no supply, and both of its sides rest a threshold below vh. As the rail woke up, the first predriver stage read `a` as low and pulled pg down. hs_off is now also held high while rail_on is high and ready is still low, which pulls the latch into its off state as soon as vfl has fallen far enough. The wake bench now reads 1.2 mV before the first good pulse at tt, from both starting levels.
+
+## Spike on an inner node with a long time step
+With its maximum time step raised to 10 ns to save time, the collapse bench reported 13.0 V drain-source on an inner node of a NAND gate in nonoverlap, which is not physical for a gate on v5. The bench is back at a 1 ns step, where the same node stays within the rail (10.07 V is the largest drain-source voltage, on the switch's pull-down).
+
+## An unexplained operating point at ff_hot
+One standby run at ff_hot settled in a state with MP and MN both on (109 mA from vh). The netlist then had the rail's gate capacitor as a single 1600 um device, which ngspice without the sign-off command's start-up file refuses as having no model bin. The capacitor is now two devices of 800 um, and the state has not been seen again in any later run, but the cause was not found.
 
 ## Floating rail sink current (open)
 The follower's sink carries 0.09 to 0.26 mA at 0.2 V of error against the 1 mA in the plan (floating_rail bench, slow ramp). The 5 V PMOS gains only 120 to 140 mV a decade below threshold, so 1 mA at 0.2 V needs 22 to 35 uA of quiescent current, against a rail budget of 15 uA. The burst itself stays inside its window (vh less vfl at least 4.24 V against 4.0 V), so the plan's number is kept as an open row.

@@ -1,0 +1,38 @@
+# shrill-pulser design
+
+The macro turns a 1.8 V trigger into a 0-to-VH pulse on a capacitive transducer. The output pair is a pfet_g5v0d10v5 (MP, 900 um, source at vh) with a cascode PMOS of the same size below it, and an nfet_g5v0d10v5 (MN, 240 um, source at vss). MN's gate swings between 0 and v5. MP's gate swings between vh and a floating rail vfl about 4.7 V below vh, so MP gets full drive while no gate oxide sees more than 5.5 V. The cascode's gate sits at vfl. It costs nothing in drive, because its gate is as far below vh as MP's is when MP is on, and it keeps every PMOS of the pair at about 4 to 5 V between gate and drain while the output is held low. A lone MP would see the full 10 V there, and its gate-induced drain leakage (2.9 uA at ff_hot) would be six times the power-down budget. Every device that sees more than 1.98 V is a g5v0d10v5 device; only the input inverters of the two input shifters use 1.8 V devices.
+
+## Blocks
+
+| Block | Supply | What it does |
+|---|---|---|
+| logic_rail | vdd5 | v5, a diode drop below vdd5 (4.16 V at ss_hot, 5.15 V at ff_hot), with 60 pF of gate and 7 pF of MIM decoupling and a 150 nA bleed |
+| input_shifter | vdd, v5 | 1.8 V inverter, then a cross-coupled shifter with 8 um pull-downs against 1 um loads, then buffers. Two copies, for trig and en |
+| nonoverlap | v5 | hs_on, hs_off and ls_on from trig5, ready and pg_back, in static CMOS with RC delay cells |
+| control | v5 | rail_on, the wake timer and ready |
+| bias | v5 | 2 uA set by a res_high_po, mirrored to irail (4 uA) and itimer (1 uA), off when rail_on is low |
+| floating_rail | vh | vfl from a reference string biased by irail, a push-pull follower, 158 pF to vh, a six-diode clamp, and a switch that opens the string and the source follower in power-down |
+| floating_shifter | vh, vfl | the floating-rail level shifter: hs_on pulls `a` down, hs_off restores it |
+| high_predriver | vh, vfl, v5 | four tapered inverters from `a` to pg, the keeper on `a`, and the pg_back sense |
+| low_predriver | v5 | four tapered inverters from ls_on to ng |
+| output_stage | vh, vfl | MP, its cascode, and MN |
+
+The top, `cells/pulser.spice`, holds the instances and estimated wire loads (10 to 20 fF on logic nets, 60 fF on pg, 40 fF on ng, 150 fF on out).
+
+## Normal operation
+
+A rising trigger drops ls_on within 0.5 ns, so MN turns off first. After the rising dead time (2.6 ns at tt) hs_on rises and pulls `a` down through a PMOS whose gate is at vfl, so `a` stops about one threshold above vfl wherever vfl sits. The high predriver then pulls pg to vfl and MP turns on. When the trigger falls, hs_on falls and hs_off fires for 3 ns, which pulls the other side of the cross-coupled pair down and restores `a` to vh. pg returns to vh, pg_back rises, and ls_on follows after a 1 ns floor, so MN turns on only once MP is off. The output width is therefore the trigger width plus the falling path less the rising path (34.5 ns for a 33 ns trigger at tt).
+
+The floating rail is a reference string from vh (two PMOS diodes, an NMOS diode and a PMOS diode) biased by irail. It drives an NMOS follower that sources into vfl and a 600 um PMOS follower that sinks from it. Every falling pg edge pushes 7 to 9 pC into vfl, which the 158 pF reservoir absorbs with about 50 mV of step.
+
+Two rules keep the pair from conducting together when a pulse is cut short. Once hs_on has risen it is held until pg_back has fallen, so a complete turn-on always precedes the turn-off. ls_on is gated directly by hs_on's inverse as well as by the delayed release, so a trigger that ends in the first nanoseconds cannot release MN early.
+
+## Power-down and wake-up
+
+en low makes ready fall at once. Any pulse in progress ends with the normal falling sequence, and rail_on falls only after ls_on is back high. With rail_on low, bias stops, irail is zero, and a 1 MOhm res_high_po holds the sink follower's gate at vfl, so that no follower device is over its limit wherever vfl drifts. A PMOS switch opens the supply of the reference string and the source follower, so nothing pulls vfl up and it settles against the six-diode clamp, 5 V or so below vh. That keeps the cascode's and the sink's gates low, where they do not leak. The keeper holds `a` at vh, so pg stays at vh and MN holds the output low. The whole macro then draws 73 nA at tt and 216 nA at ff_hot, mostly the logic rail's bleed.
+
+When en rises, bias and the follower start at once and the rail settles within 0.7 us from either end of its power-down range. Until ready rises, hs_off is held high. After a long sleep vfl may have drifted up to vh, and the shifter's latch then rests with both sides a threshold below vh. Without the held hs_off the first predriver stage would read `a` as low once vfl fell, and pg would turn MP on against MN. The wake timer (a res_high_po and itimer into a MOS capacitor, then a Schmitt trigger) raises ready about 1 us after en. A trigger that is already high when ready rises is ignored until it falls.
+
+## Known limits
+
+The floating rail's sink carries less current at 0.2 V of error than planned (see `doc/failures.md`). The burst still holds vh less vfl inside its window, and the plan's number stays an open row in `signoff/pending`.
