@@ -29,6 +29,9 @@ XSW source_supply switch_gate vh vh sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1
 * where a diode load would leave it a threshold below and the switch would leak 50 nA at ff_hot.
 * 0.42/20: about 4 uA while rail_on holds the gate down
 XSL switch_gate vfl vh vh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* With vfl near vh the load above is off and the gate would float down past the switch's 5.5 V limit.
+* 0.42/20 diode: holds the gate within a threshold of vh then, and adds about 2 uA while enabled
+XSD switch_gate switch_gate vh vh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * gate at vfl: the switch's gate stops about a threshold above vfl, so the switch sees at most vh - vfl
 * 2 um: beats the load by more than ten to one
 XSC switch_gate vfl switch_foot switch_gate sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

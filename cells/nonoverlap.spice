@@ -30,8 +30,10 @@ Xoff_delay hs_low off_end v5 vss logic_delay_pulse
 * hs_off is also held while the rail is waking up. After a long sleep vfl may start at vh, the shifter's
 * latch then sits with both sides a threshold below vh, and the predriver would read a as low once vfl falls.
 Xwake_nand rail_on ready_b wake_b v5 vss logic_nand2
-Xoff_end_nand off_end wake_b off_open v5 vss logic_nand2
-Xoff_nand hs_low off_open hs_off_b v5 vss logic_nand2
+* off_end on the lower device: on the upper one the stack's rise at wake-up kicked it 0.3 V above v5
+Xoff_end_nand wake_b off_end off_open v5 vss logic_nand2
+* hs_on_b rather than hs_low, so a held hs_off drops on the same edge that raises hs_on
+Xoff_nand hs_on_b off_open hs_off_b v5 vss logic_nand2
 Xoff_drive hs_off_b hs_off v5 vss logic_driver
 
 * ls_on release

@@ -63,4 +63,34 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
      - glitch_v in the stress bench spans from the end of each turn-off to the first rising trigger after ready. The wake bench reports the highest output before its first good pulse.
      - stress bench, ``glitch_v`` 25 uV; wake bench, ``early_max_v`` 25 uV
 
-The plan's own checks that were found sound (the input shifter's ratio at ss_cold, the order of the dead times, single-pulse width, kick-back on pg and ng, the largest drain-source voltage, MN holding the output low, the idle current and the CI time) were not reworked here. The power-down current, which the review left open until MP's leakage was simulated, is over its limit and stays open.
+Review of the changes
+---------------------
+
+Three later changes changed the architecture: a cascode PMOS under MP with its gate at vfl, a switch that removes the supply of the floating rail's reference string and source follower in power-down, and hs_off held high while the rail wakes up. They were reviewed the same way, by working cases through the changed netlists by hand, with no part in the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - en falls within a gate delay of the end of the rising dead time. hs_on rises and latches while the new hold has already raised hs_off, so both are high for about three gate delays.
+     - low
+     - The hold's last NAND takes hs_on's inverse from the high-side latch itself, so hs_off drops on the edge that raises hs_on.
+     - stress bench, ``cut_shoot_pct``; nonoverlap bench, ``hs_off_ns``
+   * - D2
+     - The collapse bench's 1 MOhm pull never holds vfl at vh, because the sink leaks about 1 uA at that voltage, so its rows are judged about 1 V short of the state they name.
+     - low
+     - The bench now prints ``rail_at_wake_v`` (vh less vfl when en rises). Starting vfl at vh instead leaves the shifter's latch in an arbitrary state that no slow drift reaches, so that start stays with the wake bench, where the hold of D1 resets it.
+     - collapse bench, ``rail_at_wake_v``; wake bench, ``early_max_v``
+   * - D3
+     - The cascode was described as free, and its power-down voltages were misstated.
+     - low
+     - The comment and the design notes now give the cost (both PMOS 900 um) and the 6 to 8 pC it returns into vfl on each output edge.
+     - none needed
+
+The plan's own checks that were found sound (the input shifter's ratio at ss_cold, the order of the dead times, single-pulse width, kick-back on pg and ng, the largest drain-source voltage, MN holding the output low, the idle current and the CI time) were not reworked here. The power-down current, which the review left open until MP's leakage was simulated, was first over its limit and is now met by the cascode and the switch (``doc/failures.md``).

@@ -1,6 +1,6 @@
 # shrill-pulser design
 
-The macro turns a 1.8 V trigger into a 0-to-VH pulse on a capacitive transducer. The output pair is a pfet_g5v0d10v5 (MP, 900 um, source at vh) with a cascode PMOS of the same size below it, and an nfet_g5v0d10v5 (MN, 240 um, source at vss). MN's gate swings between 0 and v5. MP's gate swings between vh and a floating rail vfl about 4.7 V below vh, so MP gets full drive while no gate oxide sees more than 5.5 V. The cascode's gate sits at vfl. It costs nothing in drive, because its gate is as far below vh as MP's is when MP is on, and it keeps every PMOS of the pair at about 4 to 5 V between gate and drain while the output is held low. A lone MP would see the full 10 V there, and its gate-induced drain leakage (2.9 uA at ff_hot) would be six times the power-down budget. Every device that sees more than 1.98 V is a g5v0d10v5 device; only the input inverters of the two input shifters use 1.8 V devices.
+The macro turns a 1.8 V trigger into a 0-to-VH pulse on a capacitive transducer. The output pair is a pfet_g5v0d10v5 (MP, 900 um, source at vh) with a cascode PMOS of the same size below it, and an nfet_g5v0d10v5 (MN, 240 um, source at vss). MN's gate swings between 0 and v5. MP's gate swings between vh and a floating rail vfl about 4.7 V below vh, so MP gets full drive while no gate oxide sees more than 5.5 V. The cascode's gate sits at vfl, so while the output is held low the node between the two PMOS settles near vfl and neither device sees more than about 5.3 V between gate and drain. A lone MP would see the full 10 V there, and its gate-induced drain leakage (2.9 uA at ff_hot for 600 um) would be six times the power-down budget. The cascode is not free. Its gate drive is MP's less MP's own drop and its body effect, so both devices are 900 um (three times the gate area of a lone 600 um MP) for a rise of 2.7 ns at ss_hot. It also returns 6 to 8 pC into vfl on every output edge, up on the rise and down on the fall, which cancels over a pulse. Every device that sees more than 1.98 V is a g5v0d10v5 device; only the input inverters of the two input shifters use 1.8 V devices.
 
 ## Blocks
 

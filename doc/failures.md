@@ -29,5 +29,11 @@ With its maximum time step raised to 10 ns to save time, the collapse bench repo
 ## An unexplained operating point at ff_hot
 One standby run at ff_hot settled in a state with MP and MN both on (109 mA from vh). The netlist then had the rail's gate capacitor as a single 1600 um device, which ngspice without the sign-off command's start-up file refuses as having no model bin. The capacitor is now two devices of 800 um, and the state has not been seen again in any later run, but the cause was not found.
 
+## Supply switch gate floating with vfl near vh
+With vfl pulled toward vh in the collapse bench, the supply switch's gate load (gated by vfl) and its clamp were both off, and the gate leaked down until the switch saw 7.04 V from source to gate at ff_hot and 6.24 V at ss_hot. A long diode-connected PMOS from vh now holds the gate within a threshold of vh in that state (collapse bench: 5.20 V worst device at ff_hot, on another block, and 4.68 V at ss_hot).
+
+## Coupling into the hs_off hold
+The first version of the wake-up hold fed off_end into the upper device of a NAND stack. At wake-up the stack's middle node rose 4 V in 0.15 ns and kicked off_end 0.3 V above v5, which put 5.43 V across a PMOS of the pulse delay at ff_hot. off_end now drives the lower device.
+
 ## Floating rail sink current (open)
 The follower's sink carries 0.09 to 0.26 mA at 0.2 V of error against the 1 mA in the plan (floating_rail bench, slow ramp). The 5 V PMOS gains only 120 to 140 mV a decade below threshold, so 1 mA at 0.2 V needs 22 to 35 uA of quiescent current, against a rail budget of 15 uA. The burst itself stays inside its window (vh less vfl at least 4.24 V against 4.0 V), so the plan's number is kept as an open row.
