@@ -22,6 +22,15 @@ XMDA a a vh vh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1
 * 0.42/4 um: same as XMDA
 XMDB b b vh vh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* pull-ups gated by vfl
+* Without them the latch also holds `a` low at rest, at a threshold below vh, which the first predriver
+* stage reads as low: powered down, that state turned MP on against MN (63 mA at ff_hot). With these,
+* `a` is low only while hs_on pulls it down.
+* 0.42/20 um: about 4 uA against the 3 um pull-down while hs_on is high
+XMUA a vfl vh vh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 0.42/20 um: same as XMUA
+XMUB b vfl vh vh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * cross-coupled pair
 * 2 um: restores a to vh within 1 ns once b is pulled down
 XMXA a b vh vh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -46,7 +46,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
      - At wake-up after a long power-down the sink's gate returns to its bias while its source is near vh, about 5.8 V gate-source.
      - high
      - A 1 MOhm res_high_po holds the sink's gate at vfl, and six diodes clamp vfl within 5.4 V of vh.
-     - collapse bench, ``vgs_max_v`` 5.00 V; planted fault ``sink_clamp_to_ground``
+     - floating_rail bench, ``sink_vsg_max_v`` 1.05 V; collapse bench, ``vgs_max_v``; planted fault ``sink_clamp_to_ground`` (caught by the standby row)
    * - S1
      - A pulse cut short at about 3 ns leaves a low pulse travelling in the floating path while a stale pg_back lets ls_on turn MN on.
      - high
