@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who saw only the specification and the plan and worked concrete failing cases through it. The table keeps each finding, how the circuit answers it, and the bench that shows it. A second set of cases (S1 to S3) was found later by reading the plan again. Figures are schematic figures at tt from the ``signoff sim`` runs named in the last column, made on the circuit as committed.
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the specification and the plan and worked concrete failing cases through it. The table keeps each finding, how the circuit answers it, and the bench that shows it. A second set of cases (S1 to S3) was found later by reading the plan again. Figures are schematic figures at tt from the benches named in the last column, read from the ``signoff run`` of ``.ci/run`` in a clean clone of the commit that the README's results table names.
 
 .. list-table::
    :header-rows: 1
@@ -16,32 +16,32 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
      - At the fast corners with vdd5 at 5.5 V, every gate driven rail to rail from vdd5 sits at 5.5 V, and output coupling pushes it past the limit.
      - high
      - Every 5 V block runs from v5, which logic_rail makes a diode drop below vdd5, at most 5.2 V.
-     - logic_rail bench, ``v5_light_v`` 4.56 V (5.15 V at ff_hot); rows vgs_pulse and vgs_stress, ``pulse.vgs_max_v`` 4.89 V
+     - logic_rail bench, ``v5_light_v`` 4.56 V (5.15 V at ff_hot); rows vgs_pulse and vgs_stress, ``pulse.vgs_max_v`` 4.84 V
    * - R2
      - Powered down with ``a`` low, pg follows a relaxing vfl and MP conducts while MN holds the output low.
      - high
      - hs_off fires on every fall of hs_on, rail_on falls only after ls_on is back high, and a half-latch keeper holds ``a`` at vh.
-     - floating_keep bench, ``pg_hold_v`` 0.004 V; collapse bench, ``mp_vsg_max_v`` 0 V
+     - floating_keep bench, ``pg_hold_v`` 0.005 V; collapse bench, ``mp_vsg_max_v`` below 1 mV
    * - R3
      - A class-A follower of about 10 uA cannot return the charge of an 8-pulse burst, so vh less vfl collapses toward 2.5 V.
      - high
      - A push-pull follower and 158 pF between vh and vfl (MIM over a PMOS gate capacitor).
-     - stress bench, ``rail_min_v`` 4.53 V and ``last_delay_ns`` 4.33 ns; the sink carries only 0.18 mA at 0.2 V of error, which stays open (row rail_sink)
+     - stress bench, ``rail_min_v`` 4.47 V and ``last_delay_ns`` 4.88 ns; floating_rail_cap bench, ``c_pf`` 158 pF; the sink carries only 0.19 mA at 0.2 V of error, which stays open (row rail_sink)
    * - R4
      - ``a`` clamped a fixed distance below vh does not track vfl, so the first predriver stage either conducts or misreads ``a``.
      - medium
      - A PMOS with its gate at vfl in each pull-down path stops ``a`` about one threshold above vfl.
-     - floating_path bench, ``a_low_margin_v`` 2.03 V and ``vh_minus_a_max_v`` 3.83 V
+     - floating_path bench, ``a_low_margin_v`` 2.01 V and ``vh_minus_a_max_v`` 3.80 V
    * - R5
      - A 2 ns trigger gives nothing at ss_hot but a runt near 5 V at ff_cold.
      - medium
      - The rising dead time is at least 2 ns at ff_cold and is the minimum-width filter.
-     - nonoverlap bench, ``dead_rise_ns`` 2.56 ns (2.19 ns at ff_cold); stress bench, ``runt_v`` 2 mV
+     - nonoverlap bench, ``dead_rise_ns`` 2.58 ns (2.21 ns at ff_cold); stress bench, ``runt_v`` 2 mV
    * - R6
      - A fixed falling dead time turns MN on before pg is back at ff_hot in a burst, or stretches the width.
      - medium
      - ls_on is released by pg_back after a 1 ns floor, with a 27 ns timeout.
-     - pulse bench, ``shoot_pct`` 4e-6 and ``width_ns`` 34.5 ns; stress bench, ``last_shoot_pct`` 4e-6
+     - pulse bench, ``shoot_pct`` 4e-6 and ``width_ns`` 33.9 ns; stress bench, ``last_shoot_pct`` 4e-6
    * - R7
      - At wake-up after a long power-down the sink's gate returns to its bias while its source is near vh, about 5.8 V gate-source.
      - high
@@ -55,13 +55,13 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
    * - S2
      - The wake-up time was never measured from a floating rail that had drifted to vh in a long sleep.
      - medium
-     - The wake bench starts once with vfl at vh and once at vh less 5.4 V, and reports the longer time.
-     - wake bench, ``wake_us`` 1.05 us
+     - The wake bench starts once with vfl at vh and once at vh less 5.4 V, and reports the longer time. The run from vh showed a crowbar pulse before ready, fixed by holding hs_off during wake-up.
+     - wake bench, ``wake_us`` 1.06 us
    * - S3
      - No figure judged the output while the trigger was high or pulsing through power-down and wake-up.
      - medium
      - glitch_v in the stress bench spans from the end of each turn-off to the first rising trigger after ready. The wake bench reports the highest output before its first good pulse.
-     - stress bench, ``glitch_v`` 25 uV; wake bench, ``early_max_v`` 25 uV
+     - stress bench, ``glitch_v`` 7 uV; wake bench, ``early_max_v`` 1.2 mV
 
 Review of the changes
 ---------------------

@@ -15,7 +15,26 @@ Every block is a hand-written SPICE subcircuit in `cells/`, and `cells/pulser.sp
 
 ## Results
 
-RESULTS_TABLE
+The figures below are schematic figures (no layout is drawn yet) from the `signoff run` of `.ci/run` in a clean clone of commit "Pull a and b up through vfl-gated loads", at the five corners of `signoff/corners.limits.toml`. Worst is the worst of the five corners.
+
+| Row | Limit | tt | Worst (corner) |
+|---|---|---|---|
+| delay, trigger to output at 50% | at most 20 ns | 4.78 ns | 5.73 ns (ss_hot) |
+| rise, 10% to 90% | at most 10 ns | 2.44 ns | 2.71 ns (ss_hot) |
+| fall, 90% to 10% | at most 10 ns | 2.50 ns | 3.17 ns (ss_hot) |
+| width of a 33 ns trigger | 28 to 38 ns | 33.90 ns | 34.78 ns (ss_hot) |
+| swing | at least 95% of VH | 99.75% | 99.71% (ss_hot) |
+| power-down current, all rails | at most 500 nA | 74 nA | 218 nA (ff_hot) |
+| enable to the first good pulse | at most 2 us | 1.06 us | 1.16 us (ss_hot) |
+| enabled idle current, all rails | at most 50 uA at tt | 28.7 uA | |
+| largest gate-source voltage, pulse and stress | at most 5.5 V | 4.84 V | 5.32 V (ff_hot, stress) |
+| largest drain-source voltage, pulse and stress | at most 10.5 V | 10.03 V | 10.04 V (ff_hot, stress) |
+| output through power-down and wake-up, no trigger | at most 0.5 V | | 7 uV (ff_hot) |
+| shoot-through charge (stretch) | at most 10% of C x VH | 4e-6 % | 1.4e-4 % (ff_hot) |
+| delay sigma from mismatch, 30 samples (stretch) | at most 0.5 ns | 0.034 ns | |
+| model delay against transistors | at most 2 ns | not built | |
+
+The floating rail's sink carries 0.13 to 0.29 mA at 0.2 V of error, against the 1 mA of the plan, which stays an open row. Everything not built yet (the Python model, the three drawn blocks and their extraction, the layout fault) is listed in `signoff/pending`.
 
 ## Use
 

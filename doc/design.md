@@ -21,7 +21,7 @@ The top, `cells/pulser.spice`, holds the instances and estimated wire loads (10 
 
 ## Normal operation
 
-A rising trigger drops ls_on within 0.5 ns, so MN turns off first. After the rising dead time (2.6 ns at tt) hs_on rises and pulls `a` down through a PMOS whose gate is at vfl, so `a` stops about one threshold above vfl wherever vfl sits. The high predriver then pulls pg to vfl and MP turns on. When the trigger falls, hs_on falls and hs_off fires for 3 ns, which pulls the other side of the cross-coupled pair down and restores `a` to vh. pg returns to vh, pg_back rises, and ls_on follows after a 1 ns floor, so MN turns on only once MP is off. The output width is therefore the trigger width plus the falling path less the rising path (34.5 ns for a 33 ns trigger at tt).
+A rising trigger drops ls_on within 0.5 ns, so MN turns off first. After the rising dead time (2.6 ns at tt) hs_on rises and pulls `a` down through a PMOS whose gate is at vfl, so `a` stops about one threshold above vfl wherever vfl sits. The high predriver then pulls pg to vfl and MP turns on. When the trigger falls, hs_on falls and hs_off fires for 3 ns, which pulls the other side of the cross-coupled pair down and restores `a` to vh. pg returns to vh, pg_back rises, and ls_on follows after a 1 ns floor, so MN turns on only once MP is off. The output width is therefore the trigger width plus the falling path less the rising path (33.9 ns for a 33 ns trigger at tt).
 
 The floating rail is a reference string from vh (two PMOS diodes, an NMOS diode and a PMOS diode) biased by irail. It drives an NMOS follower that sources into vfl and a 600 um PMOS follower that sinks from it. Every falling pg edge pushes 7 to 9 pC into vfl, which the 158 pF reservoir absorbs with about 50 mV of step.
 
@@ -29,10 +29,12 @@ Two rules keep the pair from conducting together when a pulse is cut short. Once
 
 ## Power-down and wake-up
 
-en low makes ready fall at once. Any pulse in progress ends with the normal falling sequence, and rail_on falls only after ls_on is back high. With rail_on low, bias stops, irail is zero, and a 1 MOhm res_high_po holds the sink follower's gate at vfl, so that no follower device is over its limit wherever vfl drifts. A PMOS switch opens the supply of the reference string and the source follower, so nothing pulls vfl up and it settles against the six-diode clamp, 5 V or so below vh. That keeps the cascode's and the sink's gates low, where they do not leak. The keeper holds `a` at vh, so pg stays at vh and MN holds the output low. The whole macro then draws 73 nA at tt and 216 nA at ff_hot, mostly the logic rail's bleed.
+en low makes ready fall at once. Any pulse in progress ends with the normal falling sequence, and rail_on falls only after ls_on is back high. With rail_on low, bias stops, irail is zero, and a 1 MOhm res_high_po holds the sink follower's gate at vfl, so that no follower device is over its limit wherever vfl drifts. A PMOS switch opens the supply of the reference string and the source follower, so nothing pulls vfl up and it settles against the six-diode clamp, 5 V or so below vh. That keeps the cascode's and the sink's gates low, where they do not leak. The keeper holds `a` at vh, so pg stays at vh and MN holds the output low. Two long PMOS loads, gated by vfl, also pull `a` and `b` up whenever nothing pulls them down. Without them the latch could also rest with `a` a threshold below vh, which the first predriver stage reads as low. One operating point at ff_hot settled that way, with MP on against MN and 63 mA from vh. The whole macro then draws 74 nA at tt and 218 nA at ff_hot, mostly the logic rail's bleed.
 
 When en rises, bias and the follower start at once and the rail settles within 0.7 us from either end of its power-down range. Until ready rises, hs_off is held high. After a long sleep vfl may have drifted up to vh, and the shifter's latch then rests with both sides a threshold below vh. Without the held hs_off the first predriver stage would read `a` as low once vfl fell, and pg would turn MP on against MN. The wake timer (a res_high_po and itimer into a MOS capacitor, then a Schmitt trigger) raises ready about 1 us after en. A trigger that is already high when ready rises is ignored until it falls.
 
 ## Known limits
 
 The floating rail's sink carries less current at 0.2 V of error than planned (see `doc/failures.md`). The burst still holds vh less vfl inside its window, and the plan's number stays an open row in `signoff/pending`.
+
+The figures on this page are schematic figures from the CI run that the README's results table names, unless a sentence names another bench run.
