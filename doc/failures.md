@@ -36,4 +36,4 @@ With vfl pulled toward vh in the collapse bench, the supply switch's gate load (
 The first version of the wake-up hold fed off_end into the upper device of a NAND stack. At wake-up the stack's middle node rose 4 V in 0.15 ns and kicked off_end 0.3 V above v5, which put 5.43 V across a PMOS of the pulse delay at ff_hot. off_end now drives the lower device.
 
 ## Floating rail sink current (open)
-The follower's sink carries 0.09 to 0.26 mA at 0.2 V of error against the 1 mA in the plan (floating_rail bench, slow ramp). The 5 V PMOS gains only 120 to 140 mV a decade below threshold, so 1 mA at 0.2 V needs 22 to 35 uA of quiescent current, against a rail budget of 15 uA. The burst itself stays inside its window (vh less vfl at least 4.24 V against 4.0 V), so the plan's number is kept as an open row.
+The follower's sink carries 0.13 mA (ss_hot) to 0.29 mA at 0.2 V of error against the 1 mA in the plan (floating_rail bench, slow ramp, in the CI run that the README names). The 5 V PMOS gains only 120 to 140 mV a decade below threshold, so 1 mA at 0.2 V needs 22 to 35 uA of quiescent current, against a rail budget of 15 uA. The burst itself stays inside its window (vh less vfl at least 4.33 V against 4.0 V, stress bench), so the plan's number is kept as an open row.
