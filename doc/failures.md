@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met in simulation, its cause and what was done about it. Open ones are also in `signoff/pending`.
+Each entry is a failure met in simulation, its cause and what was done about it. Open ones are also in `signoff/pending`. Every figure here is a schematic figure from a `signoff sim` run of the bench that the entry names, unless it names the CI run of the README.
 
 ## Decoupling capacitor with no model
 The logic rail's gate capacitor was first drawn 100 um long, and ngspice stopped with "could not find a valid modelname". The kit's g5v0d10v5 models are binned only up to 20 um of length. The capacitor is now 50 fingers of 20 um.
