@@ -9,7 +9,6 @@ Rvh vhs vh 1
 Vls lss 0 pulse({vdd5-0.5} 0 2n 1n 1n 30n 80n)
 Rls lss ls_on 50
 Xdut ls_on ng v5 0 low_predriver
-* MP held off
 * MP held off, the cascode gate at its usual level
 Xout vh ng out vh vfl 0 output_stage
 Vfl vfl 0 {vh-4.7}

@@ -29,6 +29,9 @@ With its maximum time step raised to 10 ns to save time, the collapse bench repo
 ## An unexplained operating point at ff_hot
 One standby run at ff_hot settled in a state with MP and MN both on (109 mA from vh). The netlist then had the rail's gate capacitor as a single 1600 um device, which ngspice without the sign-off command's start-up file refuses as having no model bin. The capacitor is now two devices of 800 um, and the state has not been seen again in any later run, but the cause was not found.
 
+## Shifter latch resting in its on state
+The standby bench of the first clean-clone CI run settled at ff_hot with `a` a threshold below vh, b at vh, pg at vfl and MP on against MN: 63 mA from vh. With hs_on low nothing pulled `a` up past its diode load's level, and the first predriver stage, whose threshold sits near vh, read that level as low, so the state held itself. Long PMOS pull-ups gated by vfl now take `a` and b to vh whenever neither pull-down is on. Started from that state by initial conditions, the standby bench at ff_hot now returns to the off state with 10 uV on the output. The 109 mA state above may have had the same cause, which was not confirmed.
+
 ## Supply switch gate floating with vfl near vh
 With vfl pulled toward vh in the collapse bench, the supply switch's gate load (gated by vfl) and its clamp were both off, and the gate leaked down until the switch saw 7.04 V from source to gate at ff_hot and 6.24 V at ss_hot. A long diode-connected PMOS from vh now holds the gate within a threshold of vh in that state (collapse bench: 5.20 V worst device at ff_hot, on another block, and 4.68 V at ss_hot).
 
