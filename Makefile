@@ -1,15 +1,22 @@
 # shrill-pulser build and checks
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 CORNER ?= tt
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+CROSSINGS := ss_cold_high ff_hot_low ff_hot_split ss_cold_split ff_passive_high ss_passive_low
+CROSSING_BENCHES := logic_rail input_shifter control dead_time floating_rail floating_shifter high_predriver low_predriver pulse
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit signoff lock pulse bench clean
+.PHONY: test unit gds signoff lock pulse bench powerup burst crossings clean
 
-test: unit signoff
+test: unit gds signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+gds:
+	$(LAYOUT_PYTHON) layout/core.py
 
 lock:
 	$(SIGNOFF) lock
@@ -27,6 +34,25 @@ pulse:
 # make bench BENCH=stress CORNER=ss_hot
 bench:
 	$(SIGNOFF) sim signoff/pulser.toml $(BENCH) --corner $(CORNER)
+
+# sweeps too long for CI; their tables in doc/ are copied from these logs
+powerup:
+	@mkdir -p build/sweeps
+	for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim signoff/pulser.toml powerup --corner $$corner --at order=1,2,3,4,5,6; \
+	done 2>&1 | tee build/sweeps/powerup.log
+
+burst:
+	@mkdir -p build/sweeps
+	for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim signoff/pulser.toml burst --corner $$corner; \
+	done 2>&1 | tee build/sweeps/burst.log
+
+crossings:
+	@mkdir -p build/sweeps
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  $(SIGNOFF) sim crossings/crossings.toml $$bench --corner $$corner; \
+	done; done 2>&1 | tee build/sweeps/crossings.log
 
 clean:
 	rm -rf build

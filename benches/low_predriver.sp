@@ -1,6 +1,7 @@
 low predriver driving MN, output discharged from vh
 .csparam v5c={vdd5-0.5}
 .csparam vhc={vh}
+.csparam vddc={vdd}
 * bench stand-in for the logic rail
 Vv5 v5s 0 {vdd5-0.5}
 Rv5 v5s v5 1
@@ -9,6 +10,7 @@ Rvh vhs vh 1
 Vls lss 0 pulse({vdd5-0.5} 0 2n 1n 1n 30n 80n)
 Rls lss ls_on 50
 Xdut ls_on ng v5 0 low_predriver
+.include $ROOT/cells/output_stage.spice
 * MP held off, the cascode gate at its usual level
 Xout vh ng out vh vfl 0 output_stage
 Vfl vfl 0 {vh-4.7}

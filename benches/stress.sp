@@ -79,11 +79,17 @@ let cut_shoot_pct = cut_worst/charge*100
 * short trigger
 meas tran runt_v max v(out) from=800n to=1000n
 
-* no trigger applied, or none since ready rose: after the burst, from the end of the turn-off at 1016 ns
-* to the first new trigger at 3200 ns, and from 3450 ns to the trigger at 5400 ns
-meas tran g1 max v(out) from=700n to=800n
-meas tran g2 max v(out) from=1100n to=3200n
-meas tran g3 max v(out) from=3450n to=5400n
+* no trigger applied, or none since ready rose, each window from the end of a turn-off (output below 1% of
+* vh, a few ns after the 10% point):
+* after the burst to the short trigger at 800 ns, after the pulse cut by en at 1016 ns to the trigger at
+* 3200 ns, and after that pulse, across the power-down at 3400 ns, to the trigger at 5400 ns
+let low1 = 0.01*vhc
+meas tran t_off1 when v(out)=low1 fall=1 from=600n to=800n
+meas tran t_off2 when v(out)=low1 fall=1 from=1000n to=1300n
+meas tran t_off3 when v(out)=low1 fall=1 from=3200n to=3400n
+meas tran g1 max v(out) from=$&t_off1 to=800n
+meas tran g2 max v(out) from=$&t_off2 to=3200n
+meas tran g3 max v(out) from=$&t_off3 to=5400n
 let glitch_v = g1
 if g2 > glitch_v
   let glitch_v = g2

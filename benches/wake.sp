@@ -27,8 +27,8 @@ foreach drop 0 5.4
   tran 0.1n 3.2u 0 0.5n
   let cases = cases + 1
   let wake = -1
-  let early = 0
   let k = 0
+  let t_good = 3.2u
   while k < 30
     let t_start = 150.5n + k*100n
     let t_stop = t_start + 60n
@@ -40,14 +40,15 @@ foreach drop 0 5.4
       let delay = t_cross - t_start
       if delay <= 20n & v_check >= full
         let wake = t_cross - t_en
+        let t_good = t_start
         break
       end
     end
-    if v_peak > early
-      let early = v_peak
-    end
     let k = k + 1
   end
+
+* everything from enable up to the trigger of the first good pulse
+  meas tran early max v(out) from=$&t_en to=$&t_good
   if wake < 0
     echo "no pulse met the delay row and full swing with vh - vfl starting at $drop V"
   else

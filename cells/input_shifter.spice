@@ -10,10 +10,18 @@ XMNI inb in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 XMN1 xb in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
 XMN2 x inb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
 
+* power-up preset
+* With vdd absent both pull-downs are off and the latch is left to itself when v5 comes up. This one-sided
+* pull-down, gated by xb, and the weaker XMP2 settle it with x low (out low), the state that in = 0 gives
+* once vdd is up.
+* 1 um: off whenever out is high, so it costs no static current
+XMNP x xb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * cross-coupled loads
 * 1 um: loses to the pull-down at ss_cold yet finishes the rising edge in under 0.5 ns
 XMP1 xb x v5 v5 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP2 x xb v5 v5 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1/1 um: half of XMP1, so xb leads x while v5 comes up with vdd absent
+XMP2 x xb v5 v5 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output buffers
 * sized for about 60 fF of load each

@@ -13,11 +13,20 @@ XMB5 b2 b2 m3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 
 XMB6 m3 b2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * decoupling
-* 60 pF of gate: carries the low predriver's 3 pC an edge with about 50 mV of droop
+* 2 x 60 pF of gate: carries the low predriver's 3 pC an edge with about 25 mV of droop
 XMC vss v5 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=20 nf=50 ad=290 as=290 pd=2029 ps=2029
-* 4 x 1.8 pF of MIM over the gate capacitor
+XMC2 vss v5 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=20 nf=50 ad=290 as=290 pd=2029 ps=2029
+* 12 x 1.8 pF of MIM over the gate capacitors
 XC1 v5 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC2 v5 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC3 v5 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC4 v5 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC5 v5 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC6 v5 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC7 v5 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC8 v5 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC9 v5 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC10 v5 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC11 v5 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC12 v5 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends

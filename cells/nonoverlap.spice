@@ -30,6 +30,10 @@ Xoff_delay hs_low off_end v5 vss logic_delay_pulse
 * hs_off is also held while the rail is waking up. After a long sleep vfl may start at vh, the shifter's
 * latch then sits with both sides a threshold below vh, and the predriver would read a as low once vfl falls.
 Xwake_nand rail_on ready_b wake_b v5 vss logic_nand2
+* Load on wake_b, which is static once awake. Every rising edge of off_open charges the NAND stack below,
+* and the upper device's gate charge kicked wake_b 0.3 V above v5 at ff_hot.
+* 4/4 um: about 20 fF of gate
+XCW vss wake_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * off_end on the lower device: on the upper one the stack's rise at wake-up kicked it 0.3 V above v5
 Xoff_end_nand wake_b off_end off_open v5 vss logic_nand2
 * hs_on_b rather than hs_low, so a held hs_off drops on the same edge that raises hs_on
