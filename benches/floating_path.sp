@@ -32,7 +32,7 @@ Vhs_on hs_on_source 0 pulse(0 {vdd5-0.5} 22n 1n 1n 32n 1)
 Rhs_on hs_on_source hs_on 50
 Vhs_off hs_off_source 0 pwl(0 0 2n 0 3n {vdd5-0.5} 5n {vdd5-0.5} 6n 0 55n 0 56n {vdd5-0.5} 58n {vdd5-0.5} 59n 0)
 Rhs_off hs_off_source hs_off 50
-Vng ng_source 0 pwl(0 {vdd5-0.5} 20n {vdd5-0.5} 21n 0 62n 0 63n {vdd5-0.5})
+Vng ng_source 0 pwl(0 {vdd5-0.5} 20n {vdd5-0.5} 21n 0 62.3n 0 63.3n {vdd5-0.5})
 Rng ng_source ng 50
 
 * blocks
@@ -57,8 +57,8 @@ Cpg_back_replica pg_back_replica 0 20f
 .control
 set num_threads=1
 save v(a) v(pg) v(hs_on) v(hs_off) v(ng) v(out) v(pg_back) v(vh) v(vfl) v(v5) i(vivh) i(vivfl) v(xshifter.b) v(xshifter.foot_a) v(xshifter.foot_b) v(xpredriver.stage1) v(xpredriver.stage2) v(xpredriver.stage3) v(xpredriver.sense_top) v(xpredriver.sense) v(xreplica.stage1)
-* The timestep can stall on the pg edge. A 20 ps ceiling cures it at ss_cold, but ss_hot with
-* vdrop=5.4 still stalls with it and runs without it.
+* The timestep can stall on the pg edge, which a 20 ps ceiling cures. With gear integration it also
+* stalled at tt where ng's edge ended on 63 ns, so that edge ends at 63.3 ns.
 tran 10p 130n 0 20p
 
 * levels

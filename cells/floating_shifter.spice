@@ -31,6 +31,16 @@ XMUA a vfl vh vh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.126 as=0.126
 * 0.42/20 um: same as XMUA
 XMUB b vfl vh vh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.126 as=0.126 pd=1.44 ps=1.44
 
+* power-up preset
+* vh can come up before v5 with vfl carried up beside it by the rail's reservoir, so that nothing drives
+* the latch. a, which carries the first predriver stage, then lags b and the latch settles with a a
+* threshold below vh. When vfl later sags, the predriver reads that as low and MP conducts against MN.
+* These two capacitors make b lag instead, and hold a against vfl falling from vh in power-down.
+* 2.5 x 2.5 um MIM, about 14 fF
+XCB b vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+* 3 x 3 um MIM, about 20 fF
+XCA a vh sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+
 * cross-coupled pair
 * 2 um: restores a to vh within 1 ns once b is pulled down
 XMXA a b vh vh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.6 as=0.6 pd=4.6 ps=4.6
