@@ -77,17 +77,17 @@ Three later changes changed the architecture: a cascode PMOS under MP with its g
      - Severity
      - Fix
      - Covered by
-   * - D1
+   * - C1
      - en falls within a gate delay of the end of the rising dead time. hs_on rises and latches while the new hold has already raised hs_off, so both are high for about three gate delays.
      - low
      - The hold's last NAND takes hs_on's inverse from the high-side latch itself, so hs_off drops on the edge that raises hs_on.
      - stress bench, ``cut_shoot_pct``; nonoverlap bench, ``hs_off_ns``
-   * - D2
+   * - C2
      - The collapse bench's 1 MOhm pull never holds vfl at vh, because the sink leaks about 1 uA at that voltage, so its rows are judged about 1 V short of the state they name.
      - low
-     - The bench now prints ``rail_at_wake_v`` (vh less vfl when en rises). Starting vfl at vh instead leaves the shifter's latch in an arbitrary state that no slow drift reaches, so that start stays with the wake bench, where the hold of D1 resets it.
+     - The bench now prints ``rail_at_wake_v`` (vh less vfl when en rises). Starting vfl at vh instead leaves the shifter's latch in an arbitrary state that no slow drift reaches, so that start stays with the wake bench, where the hold of C1 resets it.
      - collapse bench, ``rail_at_wake_v``; wake bench, ``early_max_v``
-   * - D3
+   * - C3
      - The cascode was described as free, and its power-down voltages were misstated.
      - low
      - The comment and the design notes now give the cost (both PMOS 900 um) and the 6 to 8 pC it returns into vfl on each output edge.

@@ -16,6 +16,11 @@ MCON = (67, 44)
 MET1 = (68, 20)
 VIA = (68, 44)
 MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
 HVI = (75, 20)
 NSDM = (93, 44)
 PSDM = (94, 20)
@@ -60,11 +65,18 @@ DNWELL_SPACE = 6.3
 NWELL_TO_DNWELL = 4.5        # Magic's nwell.7
 HV_NWELL_SPACE = 2.0         # Magic's nwell.8
 WIRE = 0.3
+CUT = 0.2                    # via2 and via3
+VIA2_PAD = CUT + 2 * 0.085   # met2 around via2, met3 needs only 0.065
+ISLAND = 0.5                 # met3 under a via3 off the MIMs, at least 0.24 um2
+CAPM_MARGIN = 0.14           # met3 past capm, and capm past via3
+MIM_REACH = 1.65             # via stack centre to capm, so its met3 clears capm by 1.34 (Magic's capm.11)
 
 # inverter chains of both predrivers
 GAP = 0.9                    # NMOS top to PMOS bottom, holds the gate contacts and output bars
 BAR = 0.4                    # met1 stage outputs in the gap
 STAGE_GAP = 0.4
+GATE_TO_TAP = 0.4            # gate licon centre to the inner side of a tap ring
+RING_GAP = GAP + 2 * (GATE_TO_TAP + TAP_WIDTH) + NWELL_TO_PTAP   # the gap with both rings' inner sides
 
 
 def nm(value):
@@ -104,6 +116,33 @@ def via(cell, x, y):
     rect(cell, MET1, x - half, y - half, x + half, y + half)
     rect(cell, MET2, x - half, y - half, x + half, y + half)
     rect(cell, VIA, x - VIA_SIZE / 2, y - VIA_SIZE / 2, x + VIA_SIZE / 2, y + VIA_SIZE / 2)
+
+
+def via2(cell, x, y):
+    rect(cell, MET2, x - VIA2_PAD / 2, y - VIA2_PAD / 2, x + VIA2_PAD / 2, y + VIA2_PAD / 2)
+    rect(cell, MET3, x - VIA2_PAD / 2, y - VIA2_PAD / 2, x + VIA2_PAD / 2, y + VIA2_PAD / 2)
+    rect(cell, VIA2, x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
+
+
+def mim(cell, x1, y1, x2, y2, join):
+    """A MIM with capm over (x1, y1, x2, y2) and met3 CAPM_MARGIN past it.
+
+    The top plate is taken up by one via3 just inside the capm edge that faces
+    join, on join's x, and a met4 strap to a via stack down to met1 at join.
+    """
+    rect(cell, CAPM, x1, y1, x2, y2)
+    rect(cell, MET3, x1 - CAPM_MARGIN, y1 - CAPM_MARGIN, x2 + CAPM_MARGIN, y2 + CAPM_MARGIN)
+    x, y = join
+    inset = CAPM_MARGIN + CUT / 2
+    plate_y = y1 + inset if y < y1 else y2 - inset
+    for cut_y in (plate_y, y):
+        rect(cell, VIA3, x - CUT / 2, cut_y - CUT / 2, x + CUT / 2, cut_y + CUT / 2)
+    wire(cell, MET4, x, y, x, plate_y, 0.4)
+
+    # stack at join
+    via(cell, x, y)
+    via2(cell, x, y)
+    rect(cell, MET3, x - ISLAND / 2, y - ISLAND / 2, x + ISLAND / 2, y + ISLAND / 2)
 
 
 def gate_contact(cell, x, y):
@@ -182,6 +221,17 @@ def tap(cell, x1, y1, x2, y2, implant, metal=True):
                 rect(cell, cut, x - CONTACT / 2, y - CONTACT / 2, x + CONTACT / 2, y + CONTACT / 2)
 
 
+def ring(cell, x1, y1, x2, y2, implant, bare):
+    """A tap ring TAP_WIDTH wide just inside (x1, y1, x2, y2).
+
+    Every side but the bare one ("top" or "bottom") gets met1, and met1 wires can cross the bare side.
+    """
+    tap(cell, x1, y1, x2, y1 + TAP_WIDTH, implant, metal=bare != "bottom")
+    tap(cell, x1, y2 - TAP_WIDTH, x2, y2, implant, metal=bare != "top")
+    for x in (x1, x2 - TAP_WIDTH):
+        tap(cell, x, y1 + TAP_WIDTH, x + TAP_WIDTH, y2 - TAP_WIDTH, implant)
+
+
 def isolated_well(cell, x1, y1, x2, y2):
     """Deep n-well with an n-well over everything but the p-well hole."""
     rect(cell, DNWELL, x1, y1, x2, y2)
@@ -194,26 +244,41 @@ def isolated_well(cell, x1, y1, x2, y2):
     return inner
 
 
-def chain(cell, x, nmos_top, stages, low_tap, high_tap):
-    """Inverters in a line from x, the NMOS tops at nmos_top and the PMOS row GAP above.
+def chain(cell, x, nmos_top, stages, low_tap, high_tap, gap=GAP):
+    """Inverters in a line from x, the NMOS tops at nmos_top and the PMOS row gap above.
 
     Each stage's gates join in a poly bar across the gap, and its drains meet a
     met1 bar there that runs on to the next gate contact. Sources run to the taps
-    whose lower edges are at low_tap and high_tap.
+    whose lower edges are at low_tap and high_tap. A gap wider than GAP holds the
+    inner sides of tap rings, so each row then gets its own poly bar and gate
+    contact, GAP / 2 from its diffusion, and the two contacts join in met1.
     """
-    pmos_bottom = nmos_top + GAP
-    middle = nmos_top + GAP / 2
+    pmos_bottom = nmos_top + gap
+    middle = nmos_top + gap / 2
     bar_low, bar_high = middle - BAR / 2, middle + BAR / 2
+    split = gap > GAP
+    reach = GAP / 2 + PAD_Y / 2
     drawn = []
     for pmos_width, pmos_fingers, nmos_width, nmos_length, nmos_fingers in stages:
         pmos, pmos_span = mos(cell, x, pmos_bottom, pmos_width, LENGTH, pmos_fingers,
-                              below=GAP - POLY_ENDCAP)
+                              below=reach if split else GAP - POLY_ENDCAP)
         nmos_finger = nmos_width / nmos_fingers
-        nmos, nmos_span = mos(cell, x, nmos_top - nmos_finger, nmos_width, nmos_length, nmos_fingers)
+        nmos, nmos_span = mos(cell, x, nmos_top - nmos_finger, nmos_width, nmos_length, nmos_fingers,
+                              above=reach if split else POLY_ENDCAP)
         last = max(pmos[-1], nmos[-1])
-        rect(cell, POLY, x + SD / 2 - PAD_X / 2, nmos_top + POLY_ENDCAP, last - SD / 2,
-             pmos_bottom - POLY_ENDCAP)
-        gate_contact(cell, x + SD / 2, middle)
+        gate_x = x + SD / 2
+        if split:
+            pmos_gate, nmos_gate = pmos_bottom - GAP / 2, nmos_top + GAP / 2
+            rect(cell, POLY, gate_x - PAD_X / 2, pmos_bottom - reach, pmos[-1] - SD / 2,
+                 pmos_bottom - POLY_ENDCAP)
+            rect(cell, POLY, gate_x - PAD_X / 2, nmos_top + POLY_ENDCAP, nmos[-1] - SD / 2, nmos_top + reach)
+            gate_contact(cell, gate_x, pmos_gate)
+            gate_contact(cell, gate_x, nmos_gate)
+            rect(cell, MET1, gate_x - VIA_PAD / 2, nmos_gate, gate_x + VIA_PAD / 2, pmos_gate)
+        else:
+            rect(cell, POLY, gate_x - PAD_X / 2, nmos_top + POLY_ENDCAP, last - SD / 2,
+                 pmos_bottom - POLY_ENDCAP)
+            gate_contact(cell, gate_x, middle)
 
         # sources out to the taps, drains into the gap
         for centre in pmos[0::2]:
@@ -350,6 +415,25 @@ def draw_floating_shifter(layout):
     wire(cell, MET1, -cross_via_x, cross_wire_y, -cross_via_x, drain_y)
     wire(cell, MET1, cross_gate_x, cross_wire_y, cross_gate_x, cross_gate_y)
     wire(cell, MET1, -pullup_middle, cross_wire_y, -pullup_middle, pullup_drain_y)
+
+    # The power-up preset MIMs sit over the devices, each next to the rail of its bottom plate. XCA (a to
+    # vh) is at the top of the set half and XCB (b to vss) at the bottom of the reset half.
+    # The top plates join a over XMDA's gate contact and b on XMCB's n-tap.
+    mim_edge = 4.8                                    # outer capm edges
+    a_join = load_gate
+    a_capm = a_join[1] + MIM_REACH
+    mim(cell, -mim_edge, a_capm, -mim_edge + 3, a_capm + 3, a_join)
+    rect(cell, MET3, -mim_edge - CAPM_MARGIN, a_capm, -mim_edge + 3 + CAPM_MARGIN, vh_tap + TAP_WIDTH)
+    b_join = (-column - TAP_WIDTH / 2, cascode_tap + TAP_WIDTH / 2)
+    b_capm = b_join[1] - MIM_REACH
+    mim(cell, mim_edge - 2.5, b_capm - 2.5, mim_edge, b_capm, b_join)
+    rect(cell, MET3, mim_edge - 2.5 - CAPM_MARGIN, 0, mim_edge + CAPM_MARGIN, b_capm)
+
+    # bottom plates onto the taps
+    for x in (1.0, 2.0):
+        for position in ((-mim_edge + x, vh_tap + TAP_WIDTH / 2), (mim_edge - x, ptap_top / 2)):
+            via(cell, *position)
+            via2(cell, *position)
 
     # every device in the thick-oxide marker
     rect(cell, HVI, outer, -IMPLANT, -outer, well_top)
@@ -536,23 +620,27 @@ def draw_low_predriver(layout):
     finger = 10                  # the tallest finger of either row
     ng_width = 2.0
 
-    # rows: vss tap, NMOS, the gap, PMOS, v5 tap
-    left = NWELL_OVER_PDIFF
+    # rows: vss tap, NMOS, the gap with the rings' inner sides, PMOS, v5 tap
+    left = NWELL_OVER_PDIFF + TAP_WIDTH + PTAP_TO_NDIFF
     nmos_top = TAP_WIDTH + PTAP_TO_NDIFF + finger
-    middle = nmos_top + GAP / 2
-    pmos_bottom = nmos_top + GAP
+    middle = nmos_top + RING_GAP / 2
+    pmos_bottom = nmos_top + RING_GAP
     pmos_top = pmos_bottom + finger
     v5_tap = pmos_top + DIFF_TO_TAP
+    ptap_top = nmos_top + GAP / 2 + GATE_TO_TAP + TAP_WIDTH
+    ntap_bottom = pmos_bottom - GAP / 2 - GATE_TO_TAP - TAP_WIDTH
 
-    drawn = chain(cell, left, nmos_top, stages, 0, v5_tap)
+    drawn = chain(cell, left, nmos_top, stages, 0, v5_tap, RING_GAP)
     right = drawn[-1]["right"]
+    ring_right = right + PTAP_TO_NDIFF + TAP_WIDTH
 
-    # implants, the v5 well and the taps
+    # implants, the v5 well and the tap rings
     rect(cell, PSDM, left - IMPLANT, pmos_bottom - IMPLANT, right + IMPLANT, pmos_top + IMPLANT)
     rect(cell, NSDM, left - IMPLANT, nmos_top - finger - IMPLANT, right + IMPLANT, nmos_top + IMPLANT)
-    rect(cell, NWELL, 0, middle, right + NWELL_OVER_PDIFF, v5_tap + TAP_WIDTH + NWELL_OVER_PDIFF)
-    tap(cell, left, 0, right, TAP_WIDTH, PSDM)
-    tap(cell, left, v5_tap, right, v5_tap + TAP_WIDTH, NSDM)
+    rect(cell, NWELL, 0, ntap_bottom - NWELL_OVER_PDIFF, ring_right + NWELL_OVER_PDIFF,
+         v5_tap + TAP_WIDTH + NWELL_OVER_PDIFF)
+    ring(cell, NWELL_OVER_PDIFF, 0, ring_right, ptap_top, PSDM, bare="top")
+    ring(cell, NWELL_OVER_PDIFF, ntap_bottom, ring_right, v5_tap + TAP_WIDTH, NSDM, bare="bottom")
     label(cell, MET1_LABEL, "vss", left + 1, TAP_WIDTH / 2)
     label(cell, MET1_LABEL, "v5", left + 1, v5_tap + TAP_WIDTH / 2)
 

@@ -38,5 +38,27 @@ With vfl pulled toward vh in the collapse bench, the supply switch's gate load (
 ## Coupling into the hs_off hold
 The first version of the wake-up hold fed off_end into the upper device of a NAND stack. At wake-up the stack's middle node rose 4 V in 0.15 ns and kicked off_end 0.3 V above v5, which put 5.43 V across a PMOS of the pulse delay at ff_hot. off_end now drives the lower device.
 
+## Output pulse at power-up with vdd last
+With en and trig low at tt, and vdd5, then vh, then vdd each ramped from zero over 10 us, the output rose to 8.36 V for about 7 ns at 24.9 us (powerup bench, order 3, 1 ns step ceiling). With vdd absent, both pull-downs of each input shifter were off, and each symmetric latch stayed balanced near half of v5 as v5 came up. The control logic read the en shifter's mid level as high and raised ready, and when vdd reached 0.88 V the trig shifter resolved through a rising edge that the armed nonoverlap block took as a trigger. How far the latches stayed balanced depended on the simulator's time step (a 2 ns ceiling missed the pulse and a 5 ns one gave 10 V), because only numerical noise broke the tie. Each input shifter now has a one-sided pull-down on x, gated by xb, and a pull-up on x half as strong as the one on xb, so that the latch comes up with its output low whenever vdd is absent. All six orders at tt then read at most 19 mV on the output (powerup bench, `signoff sim`, 5 ns ceiling).
+
+## MP conducting after power-up with vh first
+With the input shifters mended, the orders with vh first drew 119 uA from vh at ff_hot 6 to 10 us after the last supply came up, and 1.5 mA at 50 us (powerup bench, orders 1 and 2). vh rose with vfl carried up beside it by the rail's reservoir, so the floating shifter's latch had no supply, and `a`, which carries the first predriver stage, lagged `b` and settled a threshold below vh. The sink follower's gate-induced drain leakage then pulled vfl down at about 20 mV/us, and while vh less vfl passed 0.7 to 1 V the predriver read `a` as low and pulled pg down to vfl, so MP conducted against MN. Attempts, each a powerup run at ff_hot with vh first:
+
+1. XMXA twice as wide as XMXB, so that the latch would favour `a` high: no change (119 uA), because the state is set by the lag during the ramp and not by the latch's strength.
+2. A 20 fF MIM from `b` to vss, so that `b` lags instead: 4.1 uA, but the floating_keep bench at tt then read pg 0.92 V below vh while vfl fell back from vh, because the capacitor held `b` while the gate of XMCA pulled `a` down.
+3. A 14 fF MIM from `b` to vss and a 20 fF MIM from `a` to vh (kept): 4.1 uA at ff_hot with vh first, and floating_keep reads 0.055 V at ff_hot. The remaining few microamperes charge the reservoir while vfl settles toward the power-down clamp.
+
+## Device-limit overshoot from trapezoidal integration
+The stress bench at ff_hot reported 5.31 V gate-source on the PMOS of the inverter that follows the wake timer, 0.18 V below ground on its gate as en fell. The node rang with a period of about 0.3 ns, alternating in sign, which is the trapezoidal rule's numerical ringing on the Schmitt trigger's regenerative edge. The same deck with gear integration reads -7 mV on that node. Every simulation of the configuration now uses gear integration.
+
+## wake_b kicked above v5
+With gear integration the stress bench at ff_hot then reported 5.22 V on a PMOS of the NAND that drives wake_b in nonoverlap, as the output rose. Each rising edge of off_open charges the NAND stack below it, and the gate charge of its upper device, driven by wake_b, kicked wake_b 0.3 V above v5. wake_b is static once the macro is awake, so it now carries a 20 fF gate capacitor. The largest gate-source voltage in the stress bench at ff_hot is then 5.13 V.
+
+## Logic rail sagging in a burst at ss_cold
+v5 fell to 3.67 V at ss_cold under the logic_rail bench's burst load (eight 2 pC pulses 67 ns apart), below the 3.8 V floor that holds at ss_hot. A diode twice as wide gave 3.71 V and raised the light-load level at ff_hot to 5.19 V, too close to its 5.2 V ceiling. The dip is set by the decoupling, not the diode, so a second 60 pF gate capacitor and eight more MIM units (21.6 pF in all) were added: 3.85 V at ss_cold, 3.99 V at ss_hot and 5.15 V light-load at ff_hot.
+
+## Floating path bench stalling with gear integration
+With gear integration the floating_path bench stopped at tt with "timestep too small" at 63.0 ns, where ng's rising edge ended. Moving that edge 0.3 ns later lets it run at every corner.
+
 ## Floating rail sink current (open)
 The follower's sink carries 0.13 mA (ss_hot) to 0.29 mA at 0.2 V of error against the 1 mA in the plan (floating_rail bench, slow ramp, in the CI run that the README names). The 5 V PMOS gains only 120 to 140 mV a decade below threshold, so 1 mA at 0.2 V needs 22 to 35 uA of quiescent current, against a rail budget of 15 uA. The burst itself stays inside its window (vh less vfl at least 4.33 V against 4.0 V, stress bench), so the plan's number is kept as an open row.
