@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who saw only the specification and the plan and worked concrete failing cases through it. The table keeps each finding, how the circuit answers it, and the bench that shows it. A second set of cases (S1 to S3) was found later by reading the plan again. Figures are schematic figures at tt from the benches named in the last column, read from the ``signoff run`` of ``.ci/run`` in a clean clone of the commit that the README's results table names.
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the specification and the plan and worked concrete failing cases through it. The table keeps each finding, how the circuit answers it, and the bench that shows it. A second set of cases (S1 to S3) was found later by reading the plan again. Figures in this table and the next are schematic figures at tt from the benches named in the last column, read from the ``signoff run`` of ``.ci/run`` in a clean clone of commit d9beee2, before the core was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -94,3 +94,64 @@ Three later changes changed the architecture: a cascode PMOS under MP with its g
      - none needed
 
 The plan's own checks that were found sound (the input shifter's ratio at ss_cold, the order of the dead times, single-pulse width, kick-back on pg and ng, the largest drain-source voltage, MN holding the output low, the idle current and the CI time) were not reworked here. The power-down current, which the review left open until MP's leakage was simulated, was first over its limit and is now met by the cascode and the switch (``doc/failures.md``).
+
+Review of the drawn-core plan
+-----------------------------
+
+The plan for drawing the core, with the repairs it ordered, was reviewed the same way by a reviewer who ran probe benches in a scratch copy. E1 to E6 are the repairs to the circuit and its benches, D1 to D3 the faults in the layout plan. Unless a line names another run, figures are from the clean-clone CI run that the README's results table names, on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - Power-up at tt with vdd5, then vh, then vdd, each over 10 us, en and trig low: 8.35 V on the output for about 7 ns while vdd passes 0.9 V. A standby run at ff_hot once settled with MP and MN both on.
+     - high
+     - Fixed. The input shifters' latches had no drive with vdd absent and resolved through a trigger when it came up. They now carry a power-up preset. The powerup bench then found MP conducting after power-up with vh first at ff_hot (119 uA from vh), because the floating shifter's latch came up with ``a`` low. Two MIM presets now make it come up with ``a`` at vh (``doc/failures.md``).
+     - powerup bench, rows powerup_out_tt, powerup_out, powerup_vh_tt and powerup_vh. All six orders at every corner by ``make powerup`` (``doc/powerup.md``): at most 21 mV on the output and 5.9 uA from vh.
+   * - E2
+     - logic_rail_burst had been narrowed to ss_hot, where ss_cold read 3.67 V against 3.8 V.
+     - medium
+     - Fixed. The row holds at every corner again. The dip was set by the decoupling, so it was doubled (a second 60 pF gate capacitor and eight more MIM units).
+     - logic_rail bench, row logic_rail_burst: 3.85 V at ss_cold (``signoff sim``)
+   * - E3
+     - The 1 mA sink budget stood for the rail's floor in a long burst, which no bench measured.
+     - medium
+     - Fixed. A 64-pulse burst at 15 MHz with the row rail_long_min, run at ss_hot and ss_cold in CI and at every corner by ``make burst`` (``doc/burst.md``). rail_sink stays open in ``signoff/pending``.
+     - burst bench, row rail_long_min
+   * - E4
+     - glitch_v started 84 ns after en fell mid-pulse and 50 ns after the power-down, and the wake bench read only 60 ns of every 100 ns.
+     - medium
+     - Fixed. Each stress window starts where the turn-off ends (output below 1% of vh). The wake bench reads everything from en rising to the trigger of the first good pulse.
+     - stress bench, row glitch; wake bench, row wake_glitch
+   * - E5
+     - vgs_stress read 5.32 V at ff_hot on the inverter after the wake timer, whose gate went 0.18 V below ground as en fell.
+     - medium
+     - Fixed. The dip was the trapezoidal rule's numerical ringing, so every simulation uses gear integration. A real kick of 0.3 V above v5 on wake_b then showed, and wake_b now carries a gate capacitor.
+     - stress, pulse and collapse benches, rows vgs_stress, vgs_pulse and vgs_collapse, all at most 5.2 V
+   * - E6
+     - The input_shifter and control benches were in the configuration with no row, so nothing ran them.
+     - low
+     - Fixed. Rows shifter_delay (trigger to trig5, at most 1.5 ns) and ready_time (0.8 to 1.5 us). The low_predriver bench has its row in its own configuration and left the pulser's.
+     - input_shifter and control benches
+   * - D1
+     - A block row whose deck names a cell beyond the block cannot run in the block's analog configuration.
+     - high
+     - Fixed. Each block deck includes its next stage (output_stage for both predrivers, high_predriver for the floating shifter), and each block's configuration lists only that block.
+     - signoff/floating_shifter.toml, signoff/high_predriver.toml and signoff/low_predriver.toml, rows a_fall, pg_fall and ng_rise
+   * - D2
+     - The added benches would take CI to about 29 minutes.
+     - medium
+     - Fixed. Power-up orders, the burst and the dead-time samples are cut as the plan's time table says, with the full sweeps as make targets. The CI time is in the README.
+     - the clean-clone CI run
+   * - D3
+     - XMPB, pg_back's PMOS with its body at v5, had no legal well.
+     - low
+     - Fixed. It sits in an n-well of its own at v5, at least 4.55 um from both deep n-wells and 2 um from the vh well.
+     - high_predriver DRC (KLayout and Magic's full rules) and LVS
+

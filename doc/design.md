@@ -6,13 +6,13 @@ The macro turns a 1.8 V trigger into a 0-to-VH pulse on a capacitive transducer.
 
 | Block | Supply | What it does |
 |---|---|---|
-| logic_rail | vdd5 | v5, a diode drop below vdd5 (4.16 V at ss_hot, 5.15 V at ff_hot), with 60 pF of gate and 7 pF of MIM decoupling and a 150 nA bleed |
-| input_shifter | vdd, v5 | 1.8 V inverter, then a cross-coupled shifter with 8 um pull-downs against 1 um loads, then buffers. Two copies, for trig and en |
+| logic_rail | vdd5 | v5, a diode drop below vdd5 (4.16 V at ss_hot, 5.15 V at ff_hot), with 120 pF of gate and 22 pF of MIM decoupling and a 150 nA bleed |
+| input_shifter | vdd, v5 | 1.8 V inverter, then a cross-coupled shifter with 8 um pull-downs against 1 um loads and a power-up preset, then buffers. Two copies, for trig and en |
 | nonoverlap | v5 | hs_on, hs_off and ls_on from trig5, ready and pg_back, in static CMOS with RC delay cells |
 | control | v5 | rail_on, the wake timer and ready |
 | bias | v5 | 2 uA set by a res_high_po, mirrored to irail (4 uA) and itimer (1 uA), off when rail_on is low |
 | floating_rail | vh | vfl from a reference string biased by irail, a push-pull follower, 158 pF to vh, a six-diode clamp, and a switch that opens the string and the source follower in power-down |
-| floating_shifter | vh, vfl | the floating-rail level shifter: hs_on pulls `a` down, hs_off restores it |
+| floating_shifter | vh, vfl | the floating-rail level shifter: hs_on pulls `a` down, hs_off restores it, and two MIM capacitors preset it at power-up |
 | high_predriver | vh, vfl, v5 | four tapered inverters from `a` to pg, the keeper on `a`, and the pg_back sense |
 | low_predriver | v5 | four tapered inverters from ls_on to ng |
 | output_stage | vh, vfl | MP, its cascode, and MN |
@@ -33,8 +33,22 @@ en low makes ready fall at once. Any pulse in progress ends with the normal fall
 
 When en rises, bias and the follower start at once and the rail settles within 0.7 us from either end of its power-down range. Until ready rises, hs_off is held high. After a long sleep vfl may have drifted up to vh, and the shifter's latch then rests with both sides a threshold below vh. Without the held hs_off the first predriver stage would read `a` as low once vfl fell, and pg would turn MP on against MN. The wake timer (a res_high_po and itimer into a MOS capacitor, then a Schmitt trigger) raises ready about 1 us after en. A trigger that is already high when ready rises is ignored until it falls.
 
+## Power-up
+
+The supplies may come up in any order while en and trig are low, and two latches need a defined state before anything drives them. Each input shifter has a one-sided NMOS on x, gated by xb, and its pull-up on x is half as strong as the one on xb. With vdd still absent, its latch therefore comes up with the output low as soon as v5 does, which is the state that a low input gives once vdd arrives. Without the preset, en5 and trig5 sat near half of v5, ready rose, and the latches resolved through a full output pulse when vdd came up.
+
+The floating shifter's latch has no supply while vfl rides up beside vh on the reservoir. It carries two small MIM capacitors, 14 fF from `b` to vss and 20 fF from `a` to vh, so that `b` lags while vh rises and `a` comes up at vh. The same pair keeps `a` high when vfl later falls back from vh. Without them `a` came up a threshold below vh, and once the sink's leakage had drawn vfl about 1 V down, the predriver read `a` as low and MP conducted against MN. After power-up the sink keeps drawing vfl down toward the clamp, which takes a few microamperes from vh that fade over a few hundred microseconds (`doc/powerup.md`).
+
+## Layout
+
+The floating shifter and both predrivers are drawn by `layout/core.py` (`make gds`). The floating shifter's set and reset halves are mirror images except for the two preset capacitors, which sit on met3 and capm above the devices. The high predriver's NMOS sit in a p-well at vfl inside a deep n-well tied to vh, and its sense cascode in a second isolated p-well. Each block has its own analog configuration with one row on the block alone, and the pulser's configuration simulates their extracted netlists in every bench. The output pair, the floating rail and the 5 V logic stay schematics with the estimated wire loads above.
+
+## Simulation
+
+Every bench uses gear integration. The trapezoidal default rings on the regenerative edges of the Schmitt trigger and the shifters, and its overshoot read as 5.3 V gate-source on a gate driven from v5.
+
 ## Known limits
 
 The floating rail's sink carries less current at 0.2 V of error than planned (see `doc/failures.md`). The burst still holds vh less vfl inside its window, and the plan's number stays an open row in `signoff/pending`.
 
-The figures on this page are schematic figures from the CI run that the README's results table names, unless a sentence names another bench run.
+The figures in the sections on normal operation and power-down are schematic figures from the clean-clone CI run of commit d9beee2, before the core was drawn, unless a sentence names another run.

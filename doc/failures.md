@@ -46,7 +46,7 @@ With the input shifters mended, the orders with vh first drew 119 uA from vh at 
 
 1. XMXA twice as wide as XMXB, so that the latch would favour `a` high: no change (119 uA), because the state is set by the lag during the ramp and not by the latch's strength.
 2. A 20 fF MIM from `b` to vss, so that `b` lags instead: 4.1 uA, but the floating_keep bench at tt then read pg 0.92 V below vh while vfl fell back from vh, because the capacitor held `b` while the gate of XMCA pulled `a` down.
-3. A 14 fF MIM from `b` to vss and a 20 fF MIM from `a` to vh (kept): 4.1 uA at ff_hot with vh first, and floating_keep reads 0.055 V at ff_hot. The remaining few microamperes charge the reservoir while vfl settles toward the power-down clamp.
+3. A 14 fF MIM from `b` to vss and a 20 fF MIM from `a` to vh (kept): 4.1 uA at ff_hot with vh first, and floating_keep reads 0.055 V at ff_hot. The few microamperes that remain are the sink's leakage drawing vfl down from vh through the reservoir. They fade as vfl settles, from 5.9 uA 6 to 10 us after the last supply to 0.87 uA at 370 us (the powerup deck at ff_hot with vh last, run by hand to 400 us), while pg stays within 0.4 V of vh.
 
 ## Device-limit overshoot from trapezoidal integration
 The stress bench at ff_hot reported 5.31 V gate-source on the PMOS of the inverter that follows the wake timer, 0.18 V below ground on its gate as en fell. The node rang with a period of about 0.3 ns, alternating in sign, which is the trapezoidal rule's numerical ringing on the Schmitt trigger's regenerative edge. The same deck with gear integration reads -7 mV on that node. Every simulation of the configuration now uses gear integration.
