@@ -32,7 +32,7 @@ Vhs_on hs_on_source 0 pulse(0 {vdd5-0.5} 22n 1n 1n 32n 1)
 Rhs_on hs_on_source hs_on 50
 Vhs_off hs_off_source 0 pwl(0 0 2n 0 3n {vdd5-0.5} 5n {vdd5-0.5} 6n 0 55n 0 56n {vdd5-0.5} 58n {vdd5-0.5} 59n 0)
 Rhs_off hs_off_source hs_off 50
-Vng ng_source 0 pwl(0 {vdd5-0.5} 20n {vdd5-0.5} 21n 0 62.3n 0 63.3n {vdd5-0.5})
+Vng ng_source 0 pwl(0 {vdd5-0.5} 20n {vdd5-0.5} 21n 0 62n 0 63n {vdd5-0.5})
 Rng ng_source ng 50
 
 * blocks
@@ -46,10 +46,11 @@ Cload out 0 41p
 Rload out 0 5k
 
 * Replica of the predriver for the first stage's threshold. It has its own ideal supplies, because
-* a forced input on a shared vh stalls the timestep when pg falls.
-Vreplica a_replica 0 {vh}
-Vvh_replica vh_replica 0 {vh}
-Vfl_replica vfl_replica 0 {vh-vdrop}
+* a forced input on a shared vh stalls the timestep when pg falls. They stay at 0 V through the
+* transient, where even an idle replica stalled it, and are raised for the threshold sweep.
+Vreplica a_replica 0 0
+Vvh_replica vh_replica 0 0
+Vfl_replica vfl_replica 0 0
 Xreplica a_replica pg_replica pg_back_replica vh_replica vfl_replica v5_source 0 high_predriver
 Cpg_replica pg_replica vfl_replica 1p
 Cpg_back_replica pg_back_replica 0 20f
@@ -57,8 +58,7 @@ Cpg_back_replica pg_back_replica 0 20f
 .control
 set num_threads=1
 save v(a) v(pg) v(hs_on) v(hs_off) v(ng) v(out) v(pg_back) v(vh) v(vfl) v(v5) i(vivh) i(vivfl) v(xshifter.b) v(xshifter.foot_a) v(xshifter.foot_b) v(xpredriver.stage1) v(xpredriver.stage2) v(xpredriver.stage3) v(xpredriver.sense_top) v(xpredriver.sense) v(xreplica.stage1)
-* The timestep can stall on the pg edge, which a 20 ps ceiling cures. With gear integration it also
-* stalled at tt where ng's edge ended on 63 ns, so that edge ends at 63.3 ns.
+* The timestep can stall on the pg edge, which a 20 ps ceiling cures.
 tran 10p 130n 0 20p
 
 * levels
@@ -168,6 +168,8 @@ echo "vds_max_v = $&vds_max"
 * The first stage's threshold is where the replica's stage1 crosses the middle of the floating swing.
 let sweep_low = vhc - vdropc
 let sweep_high = vhc
+alter vvh_replica dc = $&sweep_high
+alter vfl_replica dc = $&sweep_low
 dc vreplica $&sweep_low $&sweep_high 2m
 let stage_mid = vhc - vdropc/2
 meas dc threshold when v(xreplica.stage1)=$&stage_mid cross=1

@@ -4,8 +4,12 @@ wake: enable rises after a power-down, with a trigger every 100 ns
 .csparam vddc={vdd}
 
 * vh less the floating rail at the start: 0 is a rail that drifted up to vh in a long sleep
+* With vfl at vh the shifter's latch has no supply, so it starts in its worst state, a a volt below vh
+* and b at vh, which the hold of hs_off must reset before the predriver reads a. With the rail low the
+* keeper holds a at vh.
 .param vfl_drop=0
-.ic v(xdut.vfl)={vh-vfl_drop}
+.param a_start={vfl_drop > 0 ? vh : vh-1}
+.ic v(xdut.vfl)={vh-vfl_drop} v(xdut.a)={a_start} v(xdut.xfs.b)={vh}
 
 Ven ens 0 pwl(0 0 99.5n 0 100.5n {vdd})
 Vtrig trigs 0 pulse(0 {vdd} 150n 1n 1n 32n 100n)

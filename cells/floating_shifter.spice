@@ -16,6 +16,13 @@ XMNB foot_b hs_off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 nf=1 ad=0.9 as
 * 6 um: same as XMCA
 XMCB b vfl foot_b b sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 nf=1 ad=1.8 as=1.8 pd=12.6 ps=12.6
 
+* direct reset
+* While the rail wakes from vfl at vh, hs_off is held but XMCB keeps b a threshold above vfl, so the
+* latch could not be reset before the predriver began to read a. This long device pulls b down
+* whatever vfl does, against the diode load, so b sits 4.3 to 5.1 V below vh and XMXA lifts a.
+* 0.42/20 um: 7 to 12 uA, little enough that b stays within 5.1 V of vh at ff_hot
+XMNR b hs_off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.126 as=0.126 pd=1.44 ps=1.44
+
 * diode loads
 * 0.42/4 um: sets the static current from vh while hs_on is high to tens of uA
 XMDA a a vh vh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.126 as=0.126 pd=1.44 ps=1.44

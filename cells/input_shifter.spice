@@ -14,8 +14,11 @@ XMN2 x inb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=2.32 as=2.32 p
 * With vdd absent both pull-downs are off and the latch is left to itself when v5 comes up. This one-sided
 * pull-down, gated by xb, and the weaker XMP2 settle it with x low (out low), the state that in = 0 gives
 * once vdd is up.
-* 1 um: off whenever out is high, so it costs no static current
-XMNP x xb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 4 um: also holds x down while inb falls, which kicked x 0.11 V below ground through XMN2 at ff_hot.
+* It is off whenever out is high, so it costs no static current.
+XMNP x xb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 3/3 um gate, about 25 fF: lags x further at power-up and softens the same kick
+XCX vss x vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * cross-coupled loads
 * 1 um: loses to the pull-down at ss_cold yet finishes the rising edge in under 0.5 ns
