@@ -313,6 +313,7 @@ def draw_floating_shifter(layout):
     cross_right = -1.8                                # XMXA, its gate pad clear of XMUA's gate
     cross_gate_x = cross_right + GATE_OFFSET
     cross_via_x = cross_right - 0.6
+    reset_x = -outer + NDIFF_TO_NWELL                 # XMNR, past the reset half's wells
 
     # rows, bottom up
     ptap_top = TAP_WIDTH
@@ -329,6 +330,7 @@ def draw_floating_shifter(layout):
     cross_gate_y = cross_y + SD + LENGTH / 2
     load_y = top - 0.75 - 2 * SD - 4                  # XMDA's gate ends 0.25 below XMXA's
     cross_wire_y = cross_y - 0.45
+    reset_y = ptap_top + PTAP_TO_NDIFF
 
     # set half: pull-down in the substrate, gate pad below it
     half = layout.create_cell("floating_shifter_half")
@@ -398,9 +400,31 @@ def draw_floating_shifter(layout):
     cell.flatten(True)
 
     # taps: vss along the bottom, vh along the top and down the axis
-    tap(cell, column, 0, -column, ptap_top, PSDM)
+    tap(cell, column, 0, reset_x + 0.42, ptap_top, PSDM)
     tap(cell, column, vh_tap, -column, vh_tap + TAP_WIDTH, NSDM)
     tap(cell, -TAP_WIDTH / 2, pullup_y, TAP_WIDTH / 2, vh_tap, NSDM, metal=False)
+
+    # direct reset, turned, outside the reset half
+    reset, reset_span = mos(cell, reset_x, reset_y, 0.42, 20, 1, turned=True)
+    reset_top = reset_y + along(20, 1)
+    rect(cell, NSDM, reset_x - IMPLANT, reset_y - IMPLANT, reset_x + 0.42 + IMPLANT, reset_top + IMPLANT)
+
+    # source down to the vss tap, drain over the gate and across to b
+    rect(cell, MET1, reset_span[0], ptap_top - 0.1, reset_span[1], reset[0] + STRAP / 2)
+    wire(cell, MET1, -a_x, load[0], reset_x + 0.21, load[0])
+    wire(cell, MET1, reset_x + 0.21, load[0], reset_x + 0.21, reset[1])
+
+    # XMNR's drain sits 20 um from the vss tap, past Magic's 15 um latch-up limit (LU.2), so a second vss
+    # tap runs up the substrate gap on the reset side.
+    gap_tap = -stem_edge + HV_NWELL_SPACE / 2 - TAP_WIDTH / 2
+    tap(cell, gap_tap, ptap_top, gap_tap + TAP_WIDTH, cascode_y + 6, PSDM)
+
+    # XMNR's gate takes hs_off in poly from XMNB's gate pad, under XMNB's source strap. On met2 it would
+    # come too close to the vias of XCB's bottom plate.
+    hs_off_y = pulldown_y - GATE_OFFSET
+    leg = reset_x - POLY_ENDCAP
+    rect(cell, POLY, -gate_x, hs_off_y - PAD_Y / 2, leg, hs_off_y + PAD_Y / 2)
+    rect(cell, POLY, leg - PAD_Y, hs_off_y - PAD_Y / 2, leg, reset_y + SD + PAD_Y)
 
     # vfl across both halves
     wire(cell, MET2, gate_x, vfl_y, -gate_x, vfl_y)
@@ -436,7 +460,7 @@ def draw_floating_shifter(layout):
             via2(cell, *position)
 
     # every device in the thick-oxide marker
-    rect(cell, HVI, outer, -IMPLANT, -outer, well_top)
+    rect(cell, HVI, outer, -IMPLANT, reset_x + 0.42 + POLY_ENDCAP, well_top)
 
     # ports
     label(cell, MET1_LABEL, "vss", 0, ptap_top / 2)

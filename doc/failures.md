@@ -58,7 +58,13 @@ With gear integration the stress bench at ff_hot then reported 5.22 V on a PMOS 
 v5 fell to 3.67 V at ss_cold under the logic_rail bench's burst load (eight 2 pC pulses 67 ns apart), below the 3.8 V floor that holds at ss_hot. A diode twice as wide gave 3.71 V and raised the light-load level at ff_hot to 5.19 V, too close to its 5.2 V ceiling. The dip is set by the decoupling, not the diode, so a second 60 pF gate capacitor and eight more MIM units (21.6 pF in all) were added: 3.85 V at ss_cold, 3.99 V at ss_hot and 5.15 V light-load at ff_hot.
 
 ## Floating path bench stalling with gear integration
-With gear integration the floating_path bench stopped at tt with "timestep too small" at 63.0 ns, where ng's rising edge ended. Moving that edge 0.3 ns later lets it run at every corner.
+With gear integration the floating_path bench stopped at tt with "timestep too small" at 63.0 ns, where ng's rising edge ended, on a node of the predriver replica that only serves the threshold sweep after the transient. Moving the edge 0.3 ns cured it on the schematic, but the first clean-clone CI run with the drawn core stalled again at 63.3 ns. The replica's sources now stay at 0 V through the transient and are raised for the sweep, and the bench runs at every corner on the schematic and on the extracted core.
+
+## Wake-up from a collapsed rail with the latch in its worst state
+The first clean-clone CI run with the drawn core read 0.81 V on the output at tt before the first good pulse of the wake bench (row wake_glitch), with vfl starting at vh. The bench set only vfl, so the shifter's latch started wherever the operating point put it, which on the extracted core was a balanced state with `a` and `b` 0.4 V below vh. Started with `a` a volt below vh and `b` at vh, the schematic failed as well (0.86 V at tt), and so did the schematic before the power-up capacitors were added (0.83 V at tt). The hold of hs_off cannot reset the latch while vfl is near vh, because XMCB keeps `b` a threshold above vfl, and the predriver starts to read `a` as low once vfl has fallen about 1 V. A long NMOS from `b` to vss, gated by hs_off, now pulls `b` down whatever vfl does, and the wake bench starts the latch in that worst state. early_max_v is then at most 2.1 mV on the extracted core at every corner (wake bench, `signoff sim`).
+
+## x kicked below ground in the input shifter
+After the power-up preset, the collapse bench at ff_hot reported 5.26 V gate-source on XMP1 of the enable shifter as en rose. inb fell fast through XMN2's gate-drain capacitance and kicked x 0.11 V below ground. XMNP is now 4 um and x carries a 25 fF gate capacitor, which gives 5.19 V (collapse bench, schematic, ff_hot).
 
 ## Floating rail sink current (open)
 The follower's sink carries 0.13 mA (ss_hot) to 0.29 mA at 0.2 V of error against the 1 mA in the plan (floating_rail bench, slow ramp, in the CI run that the README names). The 5 V PMOS gains only 120 to 140 mV a decade below threshold, so 1 mA at 0.2 V needs 22 to 35 uA of quiescent current, against a rail budget of 15 uA. The burst itself stays inside its window (vh less vfl at least 4.33 V against 4.0 V, stress bench), so the plan's number is kept as an open row.
