@@ -154,4 +154,9 @@ The plan for drawing the core, with the repairs it ordered, was reviewed the sam
      - low
      - Fixed. It sits in an n-well of its own at v5, at least 4.55 um from both deep n-wells and 2 um from the vh well.
      - high_predriver DRC (KLayout and Magic's full rules) and LVS
+   * - N1
+     - Found by this work: the wake bench set only vfl at vh, so the shifter's latch started wherever the operating point put it. Started with ``a`` a volt below vh, the schematic read 0.86 V on the output before the first good pulse at tt, before and after the power-up capacitors.
+     - high
+     - Fixed. A long NMOS from ``b`` to vss, gated by hs_off, resets the latch during the wake hold whatever vfl does, and the wake bench starts the latch in that worst state.
+     - wake bench, row wake_glitch: 2.1 mV at ff_hot
 

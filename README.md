@@ -11,43 +11,55 @@ shrill-pulser is a single-channel transmit pulser hard macro for a wearable ultr
  bias -> currents for floating_rail and control      floating_rail -> vfl      logic_rail: vdd5 -> v5 for every 5 V block
 ```
 
-Every block is a hand-written SPICE subcircuit in `cells/`, and `cells/pulser.spice` holds the instances and the estimated wire loads. The design is described in `doc/design.md`.
+Every block is a hand-written SPICE subcircuit in `cells/`, and `cells/pulser.spice` holds the instances and the estimated wire loads. The floating shifter and both predrivers are drawn by `layout/core.py`, and every bench of the macro simulates their extracted layouts. The design is described in `doc/design.md`.
 
 ## Results
 
-The figures below are schematic figures (no layout is drawn yet) from the `signoff run` of `.ci/run` in a clean clone of commit "Pull a and b up through vfl-gated loads", at the five corners of `signoff/corners.limits.toml`. Worst is the worst of the five corners.
+The figures below are from the `signoff run` of `.ci/run` in a clean clone of commit 0662069 at the five corners of `signoff/corners.limits.toml`, except the first column. In those runs the floating shifter and both predrivers are simulated from their extracted layouts and the rest of the macro as schematics with estimated wire loads. signoff's table labels every row "met on the schematic", because most of the macro stays a schematic, while its netlist folder shows the three drawn blocks as extractions. The first column is the same benches at tt with every block as a schematic (`signoff sim --schematic`, same commit). Worst is the worst of the five corners.
 
-| Row | Limit | tt | Worst (corner) |
+| Row | Limit | Schematic, tt | Extracted core, tt | Extracted core, worst (corner) |
+|---|---|---|---|---|
+| delay, trigger to output at 50% | at most 20 ns | 4.86 ns | 4.93 ns | 5.92 ns (ss_hot) |
+| rise, 10% to 90% | at most 10 ns | 2.44 ns | 2.44 ns | 2.71 ns (ss_hot) |
+| fall, 90% to 10% | at most 10 ns | 2.44 ns | 2.44 ns | 3.11 ns (ss_hot) |
+| width of a 33 ns trigger | 28 to 38 ns | 34.19 ns | 34.84 ns | 36.19 ns (ss_hot) |
+| swing | at least 95% of VH | 99.75% | 99.75% | 99.71% (ss_hot) |
+| power-down current, all rails | at most 500 nA | 74 nA | 74 nA | 218 nA (ff_hot) |
+| enable to the first good pulse | at most 2 us | 1.06 us | 1.06 us | 1.16 us (ss_hot) |
+| enabled idle current, all rails | at most 50 uA at tt | 28.7 uA | 28.7 uA | |
+| largest gate-source voltage, pulse | at most 5.5 V | 4.82 V | 4.82 V | 5.13 V (ff_hot) |
+| largest gate-source voltage, stress | at most 5.5 V | 4.81 V | 4.81 V | 5.13 V (ff_hot) |
+| largest drain-source voltage, pulse and stress | at most 10.5 V | 10.05 V | 10.06 V | 10.06 V (tt) |
+| output through power-down and wake-up, no trigger | at most 0.5 V | 0.087 V | 0.089 V | 0.090 V (ff_cold) |
+| shoot-through charge (stretch) | at most 10% of C x VH | 4e-6 % | 4e-6 % | 1.4e-4 % (ff_hot) |
+| delay sigma from mismatch, 30 samples (stretch) | at most 0.5 ns | | 0.035 ns | |
+| model delay against transistors | at most 2 ns | not built | | |
+
+The glitch figure starts where each turn-off has brought the output below 1% of VH, so about 0.09 V of it is the tail of that turn-off. The same run meets every row of the project's own (power-up in every order, the 64-pulse burst, the wake-up from a collapsed rail, device limits through collapse) except rail_sink: the floating rail's sink carries 0.12 to 0.28 mA at 0.2 V of error against the 1 mA of the plan, which stays an open row. The whole `.ci/run` took 422 s on 8 cores. Everything not built yet (the Python model and its fault) is listed in `signoff/pending`.
+
+The drawn blocks, each signed off by its own configuration (DRC in KLayout and Magic's full rules, LVS, one row on the block alone at every corner on its extraction):
+
+| Block | Area | Extracted wiring | Row, worst corner |
 |---|---|---|---|
-| delay, trigger to output at 50% | at most 20 ns | 4.78 ns | 5.73 ns (ss_hot) |
-| rise, 10% to 90% | at most 10 ns | 2.44 ns | 2.71 ns (ss_hot) |
-| fall, 90% to 10% | at most 10 ns | 2.50 ns | 3.17 ns (ss_hot) |
-| width of a 33 ns trigger | 28 to 38 ns | 33.90 ns | 34.78 ns (ss_hot) |
-| swing | at least 95% of VH | 99.75% | 99.71% (ss_hot) |
-| power-down current, all rails | at most 500 nA | 74 nA | 218 nA (ff_hot) |
-| enable to the first good pulse | at most 2 us | 1.06 us | 1.16 us (ss_hot) |
-| enabled idle current, all rails | at most 50 uA at tt | 28.7 uA | |
-| largest gate-source voltage, pulse and stress | at most 5.5 V | 4.84 V | 5.32 V (ff_hot, stress) |
-| largest drain-source voltage, pulse and stress | at most 10.5 V | 10.03 V | 10.04 V (ff_hot, stress) |
-| output through power-down and wake-up, no trigger | at most 0.5 V | | 7 uV (ff_hot) |
-| shoot-through charge (stretch) | at most 10% of C x VH | 4e-6 % | 1.4e-4 % (ff_hot) |
-| delay sigma from mismatch, 30 samples (stretch) | at most 0.5 ns | 0.034 ns | |
-| model delay against transistors | at most 2 ns | not built | |
+| floating_shifter | 250.8 um2 | 42 fF | a_fall 0.42 ns, at most 0.5 ns (ss_hot) |
+| high_predriver | 517.9 um2 | 113 fF | pg_fall 0.75 ns, at most 1.0 ns (ss_hot) |
+| low_predriver | 419.2 um2 | 72 fF | ng_rise 0.68 ns, at most 0.9 ns (ss_hot) |
 
-The floating rail's sink carries 0.13 to 0.29 mA at 0.2 V of error, against the 1 mA of the plan, which stays an open row. Everything not built yet (the Python model, the three drawn blocks and their extraction, the layout fault) is listed in `signoff/pending`.
+The high predriver's configuration also carries the planted layout fault (its vfl p-well drawn without the deep n-well), which LVS catches.
 
 ## Use
 
-The pulse bench at the typical corner, the whole transistor-level macro into its load:
+The layout of the drawn core, then the pulse bench at the typical corner, the whole macro into its load:
 
+    make gds
     make pulse
 
-The tests, exactly as CI runs them (the unit tests of the measurement script, then every sign-off configuration):
+The tests, exactly as CI runs them (the unit tests of the measurement scripts, the layout, then every sign-off configuration):
 
     make test
 
-`make bench BENCH=stress CORNER=ss_hot` runs any other bench at one corner.
+`make bench BENCH=stress CORNER=ss_hot` runs any other bench at one corner. Three sweeps are too long for CI and keep their tables in `doc/`: `make powerup` (all six supply orders at every corner, `doc/powerup.md`), `make burst` (the 64-pulse burst at every corner, `doc/burst.md`) and `make crossings` (each block's shortest bench at the crossings of the specification's ranges, `doc/crossings.md`). `tools/sweep_table.py` turns their logs into those tables.
 
 ## Tools
 
-The checks need the machine's `signoff` command, ngspice 45 and the SKY130 PDK under `$PDK_ROOT`, plus Python 3 with NumPy and pytest (`.ci/run` installs the Python packages). `signoff run` is the project's sign-off. The last line of its output is the verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI prints. The limits are locked copies in `signoff/pulser.limits.toml` and `signoff/corners.limits.toml`, which are never edited here.
+The checks need the machine's `signoff` command, ngspice 45, Magic, Netgen and the SKY130 PDK under `$PDK_ROOT`, plus Python 3 with NumPy, pytest and the klayout module (`.ci/run` installs NumPy and pytest, and klayout where the layout Python lacks it). `signoff run` is the project's sign-off. The last line of its output is the verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI prints. The limits are locked copies in `signoff/pulser.limits.toml` and `signoff/corners.limits.toml`, which are never edited here.

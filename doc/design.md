@@ -31,7 +31,7 @@ Two rules keep the pair from conducting together when a pulse is cut short. Once
 
 en low makes ready fall at once. Any pulse in progress ends with the normal falling sequence, and rail_on falls only after ls_on is back high. With rail_on low, bias stops, irail is zero, and a 1 MOhm res_high_po holds the sink follower's gate at vfl, so that no follower device is over its limit wherever vfl drifts. A PMOS switch opens the supply of the reference string and the source follower, so nothing pulls vfl up and it settles against the six-diode clamp, 5 V or so below vh. That keeps the cascode's and the sink's gates low, where they do not leak. The keeper holds `a` at vh, so pg stays at vh and MN holds the output low. Two long PMOS loads, gated by vfl, also pull `a` and `b` up whenever nothing pulls them down. Without them the latch could also rest with `a` a threshold below vh, which the first predriver stage reads as low. One operating point at ff_hot settled that way, with MP on against MN and 63 mA from vh. The whole macro then draws 74 nA at tt and 218 nA at ff_hot, mostly the logic rail's bleed.
 
-When en rises, bias and the follower start at once and the rail settles within 0.7 us from either end of its power-down range. Until ready rises, hs_off is held high. After a long sleep vfl may have drifted up to vh, and the shifter's latch then rests with both sides a threshold below vh. Without the held hs_off the first predriver stage would read `a` as low once vfl fell, and pg would turn MP on against MN. The wake timer (a res_high_po and itimer into a MOS capacitor, then a Schmitt trigger) raises ready about 1 us after en. A trigger that is already high when ready rises is ignored until it falls.
+When en rises, bias and the follower start at once and the rail settles within 0.7 us from either end of its power-down range. Until ready rises, hs_off is held high. After a long sleep vfl may have drifted up to vh, and the shifter's latch then rests with both sides a threshold below vh. Without the held hs_off the first predriver stage would read `a` as low once vfl fell, and pg would turn MP on against MN. The hold works through a long NMOS that pulls `b` straight to vss, because the normal reset path keeps `b` a threshold above vfl and cannot act until vfl has fallen a few volts. The wake timer (a res_high_po and itimer into a MOS capacitor, then a Schmitt trigger) raises ready about 1 us after en. A trigger that is already high when ready rises is ignored until it falls.
 
 ## Power-up
 
@@ -41,7 +41,15 @@ The floating shifter's latch has no supply while vfl rides up beside vh on the r
 
 ## Layout
 
-The floating shifter and both predrivers are drawn by `layout/core.py` (`make gds`). The floating shifter's set and reset halves are mirror images except for the two preset capacitors, which sit on met3 and capm above the devices. The high predriver's NMOS sit in a p-well at vfl inside a deep n-well tied to vh, and its sense cascode in a second isolated p-well. Each block has its own analog configuration with one row on the block alone, and the pulser's configuration simulates their extracted netlists in every bench. The output pair, the floating rail and the 5 V logic stay schematics with the estimated wire loads above.
+The floating shifter and both predrivers are drawn by `layout/core.py` (`make gds`). The floating shifter's set and reset halves are mirror images except for the two preset capacitors, which sit on met3 and capm above the devices. The high predriver's NMOS sit in a p-well at vfl inside a deep n-well tied to vh, and its sense cascode in a second isolated p-well. Each block has its own analog configuration with one row on the block alone, and the pulser's configuration simulates their extracted netlists in every bench.
+
+| Block | Area | Extracted wiring |
+|---|---|---|
+| floating_shifter | 250.8 um2 | 42 fF |
+| high_predriver | 517.9 um2 | 113 fF |
+| low_predriver | 419.2 um2 | 72 fF |
+
+These come from the clean-clone CI run that the README names. Extraction adds 0.1 ns to the delay at tt and 0.65 ns to the width, most of it in pg_back's sense node, which swings nearly to vh and is sensitive to the wire between the two deep n-wells. The output pair, the floating rail and the 5 V logic stay schematics with the estimated wire loads above.
 
 ## Simulation
 
