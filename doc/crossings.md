@@ -1,6 +1,6 @@
 # Crossings
 
-The five sign-off corners pair slow devices with low supplies and fast devices with high ones. The crossings below take the other pairings that the specification's ranges allow, and pair fast devices with high resistors and capacitors and slow devices with low ones. Each block's shortest bench was run once at each crossing, on the schematic, from `crossings/crossings.toml` (which holds the crossing corners and copies of the block rows) by `make crossings` on commit 38849d2. Every row was met, so no block needed mending and no case became a row of the sign-off.
+The five sign-off corners pair slow devices with low supplies and fast devices with high ones. The crossings below take the other pairings that the specification's ranges allow, and pair fast devices with high resistors and capacitors and slow devices with low ones. Each block's shortest bench was run once at each crossing, on the schematic, from `crossings/crossings.toml` (which holds the crossing corners and copies of the block rows) by `make crossings` on commit 5fcfb86. Every row was met, so no block needed mending and no case became a row of the sign-off.
 
 | Case | Process | Temperature | vdd | vdd5 | vh | Resistors and capacitors |
 |---|---|---|---|---|---|---|
@@ -17,97 +17,97 @@ The benches are logic_rail, input_shifter, control, dead_time, floating_rail, fl
 |---|---|---|---|---|
 | ss_cold_high | logic_rail_max | 4.93764 V | at most 5.2 | yes |
 | ss_cold_high | logic_rail_burst | 4.77013 V | at least 3.8 | yes |
-| ss_cold_high | shifter_delay | 0.472084 ns | at most 1.5 | yes |
+| ss_cold_high | shifter_delay | 0.499501 ns | at most 1.5 | yes |
 | ss_cold_high | ready_time | 1.11767 us | at least 0.8, at most 1.5 | yes |
 | ss_cold_high | dead_time | 2.64439 ns | at least 2, at most 4.5 | yes |
 | ss_cold_high | rail_static | 4.86491 V | at least 4.4, at most 5.1 | yes |
 | ss_cold_high | rail_wake | 0.37573 us | at most 0.8 | yes |
 | ss_cold_high | pg_fall | 0.630729 ns | at most 1 | yes |
 | ss_cold_high | ng_rise | 0.483343 ns | at most 0.9 | yes |
-| ss_cold_high | delay | 4.83469 ns | at most 20 | yes |
-| ss_cold_high | rise | 2.32871 ns | at most 10 | yes |
-| ss_cold_high | fall | 2.16449 ns | at most 10 | yes |
-| ss_cold_high | width | 33.7604 ns | at least 28, at most 38 | yes |
+| ss_cold_high | delay | 4.8606 ns | at most 20 | yes |
+| ss_cold_high | rise | 2.3287 ns | at most 10 | yes |
+| ss_cold_high | fall | 2.16615 ns | at most 10 | yes |
+| ss_cold_high | width | 33.9259 ns | at least 28, at most 38 | yes |
 | ss_cold_high | function | 99.7589 % of VH | at least 95 | yes |
-| ss_cold_high | vgs_pulse | 4.9773 V | at most 5.5 | yes |
-| ss_cold_high | vds_pulse | 10.0282 V | at most 10.5 | yes |
+| ss_cold_high | vgs_pulse | 5.0127 V | at most 5.5 | yes |
+| ss_cold_high | vds_pulse | 10.0543 V | at most 10.5 | yes |
 | ff_hot_low | logic_rail_max | 4.21454 V | at most 5.2 | yes |
 | ff_hot_low | logic_rail_burst | 4.03909 V | at least 3.8 | yes |
-| ff_hot_low | shifter_delay | 0.531872 ns | at most 1.5 | yes |
+| ff_hot_low | shifter_delay | 0.561633 ns | at most 1.5 | yes |
 | ff_hot_low | ready_time | 0.913937 us | at least 0.8, at most 1.5 | yes |
 | ff_hot_low | dead_time | 2.56336 ns | at least 2, at most 4.5 | yes |
 | ff_hot_low | rail_static | 4.51232 V | at least 4.4, at most 5.1 | yes |
 | ff_hot_low | rail_wake | 0.398547 us | at most 0.8 | yes |
 | ff_hot_low | pg_fall | 0.626598 ns | at most 1 | yes |
 | ff_hot_low | ng_rise | 0.552582 ns | at most 0.9 | yes |
-| ff_hot_low | delay | 4.97276 ns | at most 20 | yes |
-| ff_hot_low | rise | 2.54068 ns | at most 10 | yes |
-| ff_hot_low | fall | 2.81082 ns | at most 10 | yes |
-| ff_hot_low | width | 34.5434 ns | at least 28, at most 38 | yes |
+| ff_hot_low | delay | 5.00099 ns | at most 20 | yes |
+| ff_hot_low | rise | 2.54066 ns | at most 10 | yes |
+| ff_hot_low | fall | 2.81324 ns | at most 10 | yes |
+| ff_hot_low | width | 34.7414 ns | at least 28, at most 38 | yes |
 | ff_hot_low | function | 99.7235 % of VH | at least 95 | yes |
-| ff_hot_low | vgs_pulse | 4.5937 V | at most 5.5 | yes |
-| ff_hot_low | vds_pulse | 9.0248 V | at most 10.5 | yes |
+| ff_hot_low | vgs_pulse | 4.5935 V | at most 5.5 | yes |
+| ff_hot_low | vds_pulse | 9.052 V | at most 10.5 | yes |
 | ff_hot_split | logic_rail_max | 5.15318 V | at most 5.2 | yes |
 | ff_hot_split | logic_rail_burst | 4.97985 V | at least 3.8 | yes |
-| ff_hot_split | shifter_delay | 0.406178 ns | at most 1.5 | yes |
+| ff_hot_split | shifter_delay | 0.434878 ns | at most 1.5 | yes |
 | ff_hot_split | ready_time | 0.943476 us | at least 0.8, at most 1.5 | yes |
 | ff_hot_split | dead_time | 2.40678 ns | at least 2, at most 4.5 | yes |
 | ff_hot_split | rail_static | 4.62153 V | at least 4.4, at most 5.1 | yes |
 | ff_hot_split | rail_wake | 0.374734 us | at most 0.8 | yes |
 | ff_hot_split | pg_fall | 0.626597 ns | at most 1 | yes |
 | ff_hot_split | ng_rise | 0.491926 ns | at most 0.9 | yes |
-| ff_hot_split | delay | 4.6414 ns | at most 20 | yes |
-| ff_hot_split | rise | 2.45221 ns | at most 10 | yes |
-| ff_hot_split | fall | 2.19072 ns | at most 10 | yes |
-| ff_hot_split | width | 33.9046 ns | at least 28, at most 38 | yes |
+| ff_hot_split | delay | 4.66819 ns | at most 20 | yes |
+| ff_hot_split | rise | 2.45222 ns | at most 10 | yes |
+| ff_hot_split | fall | 2.19261 ns | at most 10 | yes |
+| ff_hot_split | width | 34.0628 ns | at least 28, at most 38 | yes |
 | ff_hot_split | function | 99.7272 % of VH | at least 95 | yes |
-| ff_hot_split | vgs_pulse | 5.1249 V | at most 5.5 | yes |
-| ff_hot_split | vds_pulse | 9.0252 V | at most 10.5 | yes |
+| ff_hot_split | vgs_pulse | 5.125 V | at most 5.5 | yes |
+| ff_hot_split | vds_pulse | 9.0532 V | at most 10.5 | yes |
 | ss_cold_split | logic_rail_max | 4.93764 V | at most 5.2 | yes |
 | ss_cold_split | logic_rail_burst | 4.77013 V | at least 3.8 | yes |
-| ss_cold_split | shifter_delay | 0.639138 ns | at most 1.5 | yes |
+| ss_cold_split | shifter_delay | 0.676925 ns | at most 1.5 | yes |
 | ss_cold_split | ready_time | 1.11767 us | at least 0.8, at most 1.5 | yes |
 | ss_cold_split | dead_time | 2.64439 ns | at least 2, at most 4.5 | yes |
 | ss_cold_split | rail_static | 4.81424 V | at least 4.4, at most 5.1 | yes |
 | ss_cold_split | rail_wake | 0.437641 us | at most 0.8 | yes |
 | ss_cold_split | pg_fall | 0.631532 ns | at most 1 | yes |
 | ss_cold_split | ng_rise | 0.483343 ns | at most 0.9 | yes |
-| ss_cold_split | delay | 5.01888 ns | at most 20 | yes |
+| ss_cold_split | delay | 5.04982 ns | at most 20 | yes |
 | ss_cold_split | rise | 2.23121 ns | at most 10 | yes |
-| ss_cold_split | fall | 2.1214 ns | at most 10 | yes |
-| ss_cold_split | width | 33.8911 ns | at least 28, at most 38 | yes |
+| ss_cold_split | fall | 2.12316 ns | at most 10 | yes |
+| ss_cold_split | width | 34.1209 ns | at least 28, at most 38 | yes |
 | ss_cold_split | function | 99.7575 % of VH | at least 95 | yes |
-| ss_cold_split | vgs_pulse | 5.0287 V | at most 5.5 | yes |
-| ss_cold_split | vds_pulse | 9.0268 V | at most 10.5 | yes |
+| ss_cold_split | vgs_pulse | 5.041 V | at most 5.5 | yes |
+| ss_cold_split | vds_pulse | 9.0575 V | at most 10.5 | yes |
 | ff_passive_high | logic_rail_max | 5.00754 V | at most 5.2 | yes |
 | ff_passive_high | logic_rail_burst | 4.84169 V | at least 3.8 | yes |
-| ff_passive_high | shifter_delay | 0.393713 ns | at most 1.5 | yes |
+| ff_passive_high | shifter_delay | 0.420595 ns | at most 1.5 | yes |
 | ff_passive_high | ready_time | 1.1527 us | at least 0.8, at most 1.5 | yes |
 | ff_passive_high | dead_time | 2.65984 ns | at least 2, at most 4.5 | yes |
 | ff_passive_high | rail_static | 4.44047 V | at least 4.4, at most 5.1 | yes |
 | ff_passive_high | rail_wake | 0.379141 us | at most 0.8 | yes |
 | ff_passive_high | pg_fall | 0.578623 ns | at most 1 | yes |
 | ff_passive_high | ng_rise | 0.441784 ns | at most 0.9 | yes |
-| ff_passive_high | delay | 4.76731 ns | at most 20 | yes |
-| ff_passive_high | rise | 2.3905 ns | at most 10 | yes |
-| ff_passive_high | fall | 1.98927 ns | at most 10 | yes |
-| ff_passive_high | width | 33.2118 ns | at least 28, at most 38 | yes |
+| ff_passive_high | delay | 4.79222 ns | at most 20 | yes |
+| ff_passive_high | rise | 2.39049 ns | at most 10 | yes |
+| ff_passive_high | fall | 1.99089 ns | at most 10 | yes |
+| ff_passive_high | width | 33.3503 ns | at least 28, at most 38 | yes |
 | ff_passive_high | function | 99.764 % of VH | at least 95 | yes |
-| ff_passive_high | vgs_pulse | 5.0251 V | at most 5.5 | yes |
-| ff_passive_high | vds_pulse | 10.0258 V | at most 10.5 | yes |
+| ff_passive_high | vgs_pulse | 5.0463 V | at most 5.5 | yes |
+| ff_passive_high | vds_pulse | 10.0433 V | at most 10.5 | yes |
 | ss_passive_low | logic_rail_max | 4.15817 V | at most 5.2 | yes |
 | ss_passive_low | logic_rail_burst | 3.98208 V | at least 3.8 | yes |
-| ss_passive_low | shifter_delay | 0.628538 ns | at most 1.5 | yes |
+| ss_passive_low | shifter_delay | 0.660607 ns | at most 1.5 | yes |
 | ss_passive_low | ready_time | 0.888979 us | at least 0.8, at most 1.5 | yes |
 | ss_passive_low | dead_time | 2.66602 ns | at least 2, at most 4.5 | yes |
 | ss_passive_low | rail_static | 5.02273 V | at least 4.4, at most 5.1 | yes |
 | ss_passive_low | rail_wake | 0.39085 us | at most 0.8 | yes |
 | ss_passive_low | pg_fall | 0.686788 ns | at most 1 | yes |
 | ss_passive_low | ng_rise | 0.616934 ns | at most 0.9 | yes |
-| ss_passive_low | delay | 5.14794 ns | at most 20 | yes |
-| ss_passive_low | rise | 2.43272 ns | at most 10 | yes |
-| ss_passive_low | fall | 3.12824 ns | at most 10 | yes |
-| ss_passive_low | width | 35.4055 ns | at least 28, at most 38 | yes |
+| ss_passive_low | delay | 5.17743 ns | at most 20 | yes |
+| ss_passive_low | rise | 2.43273 ns | at most 10 | yes |
+| ss_passive_low | fall | 3.13093 ns | at most 10 | yes |
+| ss_passive_low | width | 35.659 ns | at least 28, at most 38 | yes |
 | ss_passive_low | function | 99.7203 % of VH | at least 95 | yes |
-| ss_passive_low | vgs_pulse | 5.1038 V | at most 5.5 | yes |
-| ss_passive_low | vds_pulse | 9.0271 V | at most 10.5 | yes |
+| ss_passive_low | vgs_pulse | 5.104 V | at most 5.5 | yes |
+| ss_passive_low | vds_pulse | 9.0626 V | at most 10.5 | yes |
