@@ -35,7 +35,7 @@ pulse:
 bench:
 	$(SIGNOFF) sim signoff/pulser.toml $(BENCH) --corner $(CORNER)
 
-# sweeps too long for CI; their tables in doc/ are copied from these logs
+# sweeps too long for CI; tools/sweep_table.py makes their tables in doc/ from these logs
 powerup:
 	@mkdir -p build/sweeps
 	for corner in $(CORNERS); do \

@@ -1,20 +1,7 @@
-* The macro in its application: supplies through 1 ohm, trigger and enable through 50 ohm, transducer load.
+* The macro in its application with steady supplies.
 * A bench that includes this defines the sources ens (enable) and trigs (trigger).
-.include $ROOT/cells/pulser.spice
+.include $ROOT/benches/application.inc
 
 Vvdd vdds 0 {vdd}
-Rvdd vdds vdd 1
 Vvdd5 vdd5s 0 {vdd5}
-Rvdd5 vdd5s vdd5 1
 Vvh vhs 0 {vh}
-Rvh vhs vh 1
-
-Ren ens en 50
-Rtrig trigs trig 50
-
-Xdut trig en out vdd vdd5 vh 0 pulser
-
-* transducer element and bond pad
-Cload out 0 40p
-Rload out 0 5k
-Cbond out 0 1p

@@ -1,5 +1,5 @@
 powerup: en and trig low, vh, vdd5 and vdd ramped from zero one after another in the order set by order
-.include $ROOT/cells/pulser.spice
+.include $ROOT/benches/application.inc
 
 * order: 1 vh vdd5 vdd, 2 vh vdd vdd5, 3 vdd5 vh vdd, 4 vdd5 vdd vh, 5 vdd vh vdd5, 6 vdd vdd5 vh
 .param order=3
@@ -10,25 +10,13 @@ powerup: en and trig low, vh, vdd5 and vdd ramped from zero one after another in
 .csparam vhc={vh}
 .csparam vddc={vdd}
 
-* supplies, each from zero over 10 us in its own slot, through 1 ohm
+* supplies, each from zero over 10 us in its own slot
 Vvdd vdds 0 pwl(0 0 {slot_vdd*ramp+1n} 0 {(slot_vdd+1)*ramp} {vdd})
-Rvdd vdds vdd 1
 Vvdd5 vdd5s 0 pwl(0 0 {slot_vdd5*ramp+1n} 0 {(slot_vdd5+1)*ramp} {vdd5})
-Rvdd5 vdd5s vdd5 1
 Vvh vhs 0 pwl(0 0 {slot_vh*ramp+1n} 0 {(slot_vh+1)*ramp} {vh})
-Rvh vhs vh 1
 
-Ren ens en 50
 Ven ens 0 0
-Rtrig trigs trig 50
 Vtrig trigs 0 0
-
-Xdut trig en out vdd vdd5 vh 0 pulser
-
-* transducer element and bond pad
-Cload out 0 40p
-Rload out 0 5k
-Cbond out 0 1p
 
 .control
 set num_threads=1

@@ -1,0 +1,17 @@
+* The macro in its application: supplies through 1 ohm, trigger and enable through 50 ohm, transducer load.
+* A bench that includes this defines the sources vdds, vdd5s and vhs (supplies), ens (enable) and trigs (trigger).
+.include $ROOT/cells/pulser.spice
+
+Rvdd vdds vdd 1
+Rvdd5 vdd5s vdd5 1
+Rvh vhs vh 1
+
+Ren ens en 50
+Rtrig trigs trig 50
+
+Xdut trig en out vdd vdd5 vh 0 pulser
+
+* transducer element and bond pad
+Cload out 0 40p
+Rload out 0 5k
+Cbond out 0 1p

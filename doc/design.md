@@ -53,7 +53,7 @@ These come from the clean-clone CI run that the README names. Extraction adds 0.
 
 ## Simulation
 
-Every bench uses gear integration. The trapezoidal default rings on the regenerative edges of the Schmitt trigger and the shifters, and its overshoot read as 5.3 V gate-source on a gate driven from v5.
+Every bench uses gear integration. The trapezoidal default rings on the regenerative edges of the Schmitt trigger and the shifters, and its overshoot read as 5.31 V gate-source on a gate driven from v5 (stress bench at ff_hot, schematic, `signoff sim`).
 
 ## Known limits
 

@@ -67,4 +67,4 @@ The first clean-clone CI run with the drawn core read 0.81 V on the output at tt
 After the power-up preset, the collapse bench at ff_hot reported 5.26 V gate-source on XMP1 of the enable shifter as en rose. inb fell fast through XMN2's gate-drain capacitance and kicked x 0.11 V below ground. XMNP is now 4 um and x carries a 25 fF gate capacitor, which gives 5.19 V (collapse bench, schematic, ff_hot).
 
 ## Floating rail sink current (open)
-The follower's sink carries 0.13 mA (ss_hot) to 0.29 mA at 0.2 V of error against the 1 mA in the plan (floating_rail bench, slow ramp, in the CI run that the README names). The 5 V PMOS gains only 120 to 140 mV a decade below threshold, so 1 mA at 0.2 V needs 22 to 35 uA of quiescent current, against a rail budget of 15 uA. The burst itself stays inside its window (vh less vfl at least 4.33 V against 4.0 V, stress bench), so the plan's number is kept as an open row.
+The follower's sink carries 0.12 mA (ss_hot) to 0.28 mA at 0.2 V of error against the 1 mA in the plan (floating_rail bench, slow ramp, in the CI run that the README names). The 5 V PMOS gains only 120 to 140 mV a decade below threshold, so 1 mA at 0.2 V needs 22 to 35 uA of quiescent current, against a rail budget of 15 uA. The burst itself stays inside its window (vh less vfl at least 4.33 V against 4.0 V, stress and burst benches), so the plan's number is kept as an open row.
