@@ -8,7 +8,7 @@ CROSSINGS := ss_cold_high ff_hot_low ff_hot_split ss_cold_split ff_passive_high 
 CROSSING_BENCHES := logic_rail input_shifter control dead_time floating_rail floating_shifter high_predriver low_predriver pulse
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit gds signoff lock pulse bench powerup burst crossings clean
+.PHONY: test unit gds signoff lock pulse bench powerup burst crossings plots clean
 
 test: unit gds signoff
 
@@ -53,6 +53,22 @@ crossings:
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  $(SIGNOFF) sim crossings/crossings.toml $$bench --corner $$corner; \
 	done; done 2>&1 | tee build/sweeps/crossings.log
+
+# the datasheet's plots: extracted-core runs under build/plots, then the pictures in doc/
+plots: gds
+	@mkdir -p build/plots
+	for corner in tt ss_hot ff_cold; do \
+	  $(SIGNOFF) sim signoff/pulser.toml pulse --corner $$corner --samples 0 --out build/plots/pulse_$$corner & \
+	done; \
+	for corner in tt ss_hot; do \
+	  $(SIGNOFF) sim signoff/pulser.toml burst --corner $$corner --out build/plots/burst_$$corner & \
+	done; \
+	for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim signoff/pulser.toml model --corner $$corner --out build/plots/model_$$corner & \
+	done; \
+	wait
+	$(PYTHON) tools/plots.py
+	$(LAYOUT_PYTHON) tools/layout_pictures.py
 
 clean:
 	rm -rf build

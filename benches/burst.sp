@@ -15,6 +15,8 @@ let half = vhc/2
 let tmid = vddc/2
 
 let rail = v(vh) - v(xdut.vfl)
+* waveforms for the datasheet
+wrdata burst.txt rail v(out)
 meas tran rail_long_min_v min rail from=50n to=4.5u
 meas tran rail_long_max_v max rail from=50n to=4.5u
 

@@ -13,6 +13,8 @@ set num_threads=1
 save all @m.xdut.xout.xmp.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xout.xmn.msky130_fd_pr__nfet_g5v0d10v5[id]
 tran 10p 150n
 write limits.raw
+* waveforms for the datasheet
+wrdata pulse.txt v(trig) v(out)
 
 * levels
 let half = vhc/2

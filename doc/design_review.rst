@@ -160,3 +160,28 @@ The plan for drawing the core, with the repairs it ordered, was reviewed the sam
      - Fixed. A long NMOS from ``b`` to vss, gated by hs_off, resets the latch during the wake hold whatever vfl does, and the wake bench starts the latch in that worst state.
      - wake bench, row wake_glitch: 2.1 mV at ff_hot
 
+Model and datasheet
+-------------------
+
+The Python model, its bench and the datasheet were checked against the extracted core at the five corners in the clean-clone CI run that the README names. Two faults of the model bench were found on the way, neither of them in the circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The low predriver's model deck never finished at ff_cold and ff_hot stepped to 35 C: the time step crawled at MN's turn-on under gear integration.
+     - medium
+     - Fixed. Every model deck has a 20 ps step ceiling.
+     - model bench at every corner
+   * - M2
+     - Mismatch samples set by a second seed option after the header would all be the same sample, because ngspice keeps the first seed (a probe deck, seeds 7 and 8).
+     - medium
+     - Fixed. Each sample gets a copy of the header with the mismatch switch and the seed set in place.
+     - model bench at tt, model_delay_sigma_ns
+

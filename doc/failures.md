@@ -68,3 +68,9 @@ After the power-up preset, the collapse bench at ff_hot reported 5.26 V gate-sou
 
 ## Floating rail sink current (open)
 The follower's sink carries 0.12 mA (ss_hot) to 0.28 mA at 0.2 V of error against the 1 mA in the plan (floating_rail bench, slow ramp, in the CI run that the README names). The 5 V PMOS gains only 120 to 140 mV a decade below threshold, so 1 mA at 0.2 V needs 22 to 35 uA of quiescent current, against a rail budget of 15 uA. The burst itself stays inside its window (vh less vfl at least 4.33 V against 4.0 V, stress and burst benches), so the plan's number is kept as an open row.
+
+## Model deck crawling at ff, 35 C
+The model bench's low predriver deck never finished at ff_cold and ff_hot when stepped to 35 C. ngspice's time step shrank to about 1e-15 s as ng rose and MN began to discharge the output, with gear integration and no step ceiling, and the deck ran at 0 C and 40 C. A 20 ps ceiling on the transient lets it finish in half a second at each of those temperatures. Every model deck now carries that ceiling.
+
+## Mismatch samples that would all be one sample
+A probe deck run while the model bench was written gave the same delay for seeds 7 and 8 when each seed was set by an `.option seed=N` after the corner's header. ngspice warns about the second seed option and keeps the first. The bench therefore writes a copy of the header for each sample, with the mismatch switch and the seed set in place.
