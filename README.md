@@ -11,31 +11,33 @@ shrill-pulser is a single-channel transmit pulser hard macro for a wearable ultr
  bias -> currents for floating_rail and control      floating_rail -> vfl      logic_rail: vdd5 -> v5 for every 5 V block
 ```
 
-Every block is a hand-written SPICE subcircuit in `cells/`, and `cells/pulser.spice` holds the instances and the estimated wire loads. The floating shifter and both predrivers are drawn by `layout/core.py`, and every bench of the macro simulates their extracted layouts. The design is described in `doc/design.md`.
+Every block is a hand-written SPICE subcircuit in `cells/`, and `cells/pulser.spice` holds the instances and the estimated wire loads. The floating shifter and both predrivers are drawn by `layout/core.py`, and every bench of the macro simulates their extracted layouts. The design is described in `doc/design.md`, and `doc/datasheet.md` is the integrator's datasheet.
+
+The macro has no synthesised logic. It has no clock, and its sequencing runs on v5 from analog senses (pg_back and the wake timer) built from hand-drawn 5 V gates. The kit's only installed standard-cell library, sky130_fd_sc_hd, is a 1.8 V library, so there is no OpenROAD flow and no planted logic fault.
 
 ## Results
 
-The figures below are from the `signoff run` of `.ci/run` in a clean clone of commit 0662069 at the five corners of `signoff/corners.limits.toml`, except the first column. In those runs the floating shifter and both predrivers are simulated from their extracted layouts and the rest of the macro as schematics with estimated wire loads. signoff's table labels every row "met on the schematic", because most of the macro stays a schematic, while its netlist folder shows the three drawn blocks as extractions. The first column is the same benches at tt with every block as a schematic (`signoff sim --schematic`, same commit). Worst is the worst of the five corners.
+The figures below are from the `signoff run` of `.ci/run` in a clean clone of commit CIRUN at the five corners of `signoff/corners.limits.toml`, except the first column. In those runs the floating shifter and both predrivers are simulated from their extracted layouts and the rest of the macro as schematics with estimated wire loads. signoff's table labels every row "met on the schematic", because most of the macro stays a schematic, while its netlist folder shows the three drawn blocks as extractions. The first column is the same benches at tt with every block as a schematic (`signoff sim --schematic` on commit 0662069, whose circuits are those of CIRUN). Worst is the worst of the five corners.
 
-| Row | Limit | Schematic, tt | Extracted core, tt | Extracted core, worst (corner) |
-|---|---|---|---|---|
-| delay, trigger to output at 50% | at most 20 ns | 4.86 ns | 4.93 ns | 5.92 ns (ss_hot) |
-| rise, 10% to 90% | at most 10 ns | 2.44 ns | 2.44 ns | 2.71 ns (ss_hot) |
-| fall, 90% to 10% | at most 10 ns | 2.44 ns | 2.44 ns | 3.11 ns (ss_hot) |
-| width of a 33 ns trigger | 28 to 38 ns | 34.19 ns | 34.84 ns | 36.19 ns (ss_hot) |
-| swing | at least 95% of VH | 99.75% | 99.75% | 99.71% (ss_hot) |
-| power-down current, all rails | at most 500 nA | 74 nA | 74 nA | 218 nA (ff_hot) |
-| enable to the first good pulse | at most 2 us | 1.06 us | 1.06 us | 1.16 us (ss_hot) |
-| enabled idle current, all rails | at most 50 uA at tt | 28.7 uA | 28.7 uA | |
-| largest gate-source voltage, pulse | at most 5.5 V | 4.82 V | 4.82 V | 5.13 V (ff_hot) |
-| largest gate-source voltage, stress | at most 5.5 V | 4.81 V | 4.81 V | 5.13 V (ff_hot) |
-| largest drain-source voltage, pulse and stress | at most 10.5 V | 10.05 V | 10.06 V | 10.06 V (tt) |
-| output through power-down and wake-up, no trigger | at most 0.5 V | 0.087 V | 0.089 V | 0.090 V (ff_cold) |
-| shoot-through charge (stretch) | at most 10% of C x VH | 4e-6 % | 4e-6 % | 1.4e-4 % (ff_hot) |
-| delay sigma from mismatch, 30 samples (stretch) | at most 0.5 ns | | 0.035 ns | |
-| model delay against transistors | at most 2 ns | not built | | |
+| Row | Limit | Schematic, tt | Extracted core, tt | Extracted core, worst (corner) | Model, tt |
+|---|---|---|---|---|---|
+| delay, trigger to output at 50% | at most 20 ns | 4.86 ns | 4.93 ns | 5.92 ns (ss_hot) | 4.90 ns |
+| rise, 10% to 90% | at most 10 ns | 2.44 ns | 2.44 ns | 2.71 ns (ss_hot) | 2.32 ns |
+| fall, 90% to 10% | at most 10 ns | 2.44 ns | 2.44 ns | 3.11 ns (ss_hot) | 2.36 ns |
+| width of a 33 ns trigger | 28 to 38 ns | 34.19 ns | 34.84 ns | 36.19 ns (ss_hot) | 34.98 ns |
+| swing | at least 95% of VH | 99.75% | 99.75% | 99.71% (ss_hot) | |
+| power-down current, all rails | at most 500 nA | 74 nA | 74 nA | 218 nA (ff_hot) | |
+| enable to the first good pulse | at most 2 us | 1.06 us | 1.06 us | 1.16 us (ss_hot) | |
+| enabled idle current, all rails | at most 50 uA at tt | 28.7 uA | 28.7 uA | | |
+| largest gate-source voltage, pulse | at most 5.5 V | 4.82 V | 4.82 V | 5.13 V (ff_hot) | |
+| largest gate-source voltage, stress | at most 5.5 V | 4.81 V | 4.81 V | 5.13 V (ff_hot) | |
+| largest drain-source voltage, pulse and stress | at most 10.5 V | 10.05 V | 10.06 V | 10.06 V (tt) | |
+| output through power-down and wake-up, no trigger | at most 0.5 V | 0.087 V | 0.089 V | 0.090 V (ff_cold) | |
+| shoot-through charge (stretch) | at most 10% of C x VH | 4e-6 % | 4e-6 % | 1.4e-4 % (ff_hot) | |
+| delay sigma from mismatch, 30 samples (stretch) | at most 0.5 ns | | 0.035 ns | | 0.026 ns |
+| model delay less transistor delay, magnitude | at most 2 ns | | 0.026 ns | 0.041 ns (ff_hot) | |
 
-The glitch figure starts where each turn-off has brought the output below 1% of VH, so about 0.09 V of it is the tail of that turn-off. The same run meets every row of the project's own (power-up in every order, the 64-pulse burst, the wake-up from a collapsed rail, device limits through collapse) except rail_sink: the floating rail's sink carries 0.12 to 0.28 mA at 0.2 V of error against the 1 mA of the plan, which stays an open row. The whole `.ci/run` took 422 s on 8 cores. Everything not built yet (the Python model and its fault) is listed in `signoff/pending`.
+The glitch figure starts where each turn-off has brought the output below 1% of VH, so about 0.09 V of it is the tail of that turn-off. The model column is the Python model fitted at tt by the model bench of the same run. Its delay lies within 0.011 to 0.041 ns of the transistors at every corner. Its edges are about 0.1 ns faster than the transistors', because it takes the gates of MP and MN as steps at their middle. The same run meets every row of the project's own (power-up in every order, the 64-pulse burst, the wake-up from a collapsed rail, device limits through collapse) except rail_sink: the floating rail's sink carries 0.12 to 0.28 mA at 0.2 V of error against the 1 mA of the plan. Three attempts are recorded in `doc/failures.md`, and the row stays open in `signoff/pending`. The whole `.ci/run` took CITIME s on 8 cores.
 
 The drawn blocks, each signed off by its own configuration (DRC in KLayout and Magic's full rules, LVS, one row on the block alone at every corner on its extraction):
 
@@ -45,7 +47,19 @@ The drawn blocks, each signed off by its own configuration (DRC in KLayout and M
 | high_predriver | 517.9 um2 | 113 fF | pg_fall 0.75 ns, at most 1.0 ns (ss_hot) |
 | low_predriver | 419.2 um2 | 72 fF | ng_rise 0.68 ns, at most 0.9 ns (ss_hot) |
 
-The high predriver's configuration also carries the planted layout fault (its vfl p-well drawn without the deep n-well), which LVS catches.
+Three faults are planted, each a patch that signoff applies to a copy of the project:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| sink_clamp_to_ground | the sink's gate clamp resistor returns to ground instead of to vfl | standby_current at every corner |
+| mn_a_tenth_as_wide | MN drawn 24 um wide for 240 um, which the model's fall time reads | fall, 22.5 ns at tt |
+| vfl_pwell_without_deep_nwell | the high predriver's vfl p-well drawn without its deep n-well | LVS of the high predriver |
+
+## Model
+
+`model/pulser.py` writes the delay, the width distortion (output width less trigger width), the rise and fall times and the delay's mismatch spread as sums of block terms. The rising delay is the input shifter, the rising dead time, the floating shifter and the high predriver, plus the time for MP's on-current, with its cascode, to charge 41 pF in parallel with 5 kOhm to half of VH. The falling delay is the input shifter's fall, hs_off's lag, the floating shifter's restore, the high predriver's rise, the pg_back sense, the floor of the low-side release and the low predriver, plus MN's discharge from the level that MP left. Each block term is its value at the corner, scaled by a power law in VH, VDD5, VDD and absolute temperature.
+
+The model bench `model` in `signoff/pulser.toml` runs `model/bench.py`. At each corner it simulates the seven decks in `model/decks/` through the corner's header and netlist, at the corner and at one step of each variable, fits the terms and their exponents, and writes `parameters.json` in its run folder. At tt it also runs 10 mismatch samples of the rising path and adds their spreads in quadrature. It then runs the pulse bench's deck on the same netlist and prints `delay_error_ns` (row model_delay) with the model's and the transistors' delay, width distortion, rise and fall. `make plots` draws the model's curves against VH, VDD5 and temperature with the transistor points of the five corners, for the datasheet.
 
 ## Use
 
@@ -54,12 +68,12 @@ The layout of the drawn core, then the pulse bench at the typical corner, the wh
     make gds
     make pulse
 
-The tests, exactly as CI runs them (the unit tests of the measurement scripts, the layout, then every sign-off configuration):
+The tests, exactly as CI runs them (the unit tests of the measurement scripts and the model, the layout, then every sign-off configuration):
 
     make test
 
-`make bench BENCH=stress CORNER=ss_hot` runs any other bench at one corner. Three sweeps are too long for CI and keep their tables in `doc/`: `make powerup` (all six supply orders at every corner, `doc/powerup.md`), `make burst` (the 64-pulse burst at every corner, `doc/burst.md`) and `make crossings` (each block's shortest bench at the crossings of the specification's ranges, `doc/crossings.md`). `tools/sweep_table.py` turns their logs into those tables.
+`make bench BENCH=stress CORNER=ss_hot` runs any other bench at one corner. `make plots` runs the pulse, burst and model benches at the corners that the datasheet shows and draws its plots into `doc/`. Three sweeps are too long for CI and keep their tables in `doc/`: `make powerup` (all six supply orders at every corner, `doc/powerup.md`), `make burst` (the 64-pulse burst at every corner, `doc/burst.md`) and `make crossings` (each block's shortest bench at the crossings of the specification's ranges, `doc/crossings.md`). `tools/sweep_table.py` turns their logs into those tables.
 
 ## Tools
 
-The checks need the machine's `signoff` command, ngspice 45, Magic, Netgen and the SKY130 PDK under `$PDK_ROOT`, plus Python 3 with NumPy, pytest and the klayout module (`.ci/run` installs NumPy and pytest, and klayout where the layout Python lacks it). `signoff run` is the project's sign-off. The last line of its output is the verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI prints. The limits are locked copies in `signoff/pulser.limits.toml` and `signoff/corners.limits.toml`, which are never edited here.
+The checks need the machine's `signoff` command, ngspice 45, Magic, Netgen and the SKY130 PDK under `$PDK_ROOT`, plus Python 3 with NumPy, pytest and the klayout module. `.ci/run` installs make with apt where it is missing, NumPy and pytest with pip, and klayout with pip where the layout Python lacks it. `make plots` also needs matplotlib, installed with pip, which CI does not use. `signoff run` is the project's sign-off. The last line of its output is the verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI prints. The limits are locked copies in `signoff/pulser.limits.toml` and `signoff/corners.limits.toml`, which are never edited here.
