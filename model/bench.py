@@ -157,7 +157,7 @@ def pair_table(folder, name, vh, reverse):
     return vds[order], amps[order]
 
 
-def simulate_point(runner, label, at, header=None, decks=BLOCKS):
+def simulate_point(runner, label, at, header=None, decks=BLOCKS, pair=True):
     """Every block term at one operating point, and the output pair's currents."""
     _, rail = runner.block("rail", f"{label}/rail", at, 0.0, 0.0, ("rail_v", "v5_v"), header)
     v5, vrail = rail["v5_v"], rail["rail_v"]
@@ -165,17 +165,15 @@ def simulate_point(runner, label, at, header=None, decks=BLOCKS):
     for deck, names in decks.items():
         _, figures = runner.block(deck, f"{label}/{deck}", at, v5, vrail, [f"{n}_ns" for n in names], header)
         terms.update({name: figures[f"{name}_ns"] for name in names})
-    if decks is not BLOCKS:
+    if not pair:
         return terms, None
     folder, figures = runner.block("output_stage", f"{label}/output_stage", at, v5, vrail, ("c_out_pf",))
-    pair = {
+    currents = {
         "mp": pair_table(folder, "mp", at["vh"], reverse=True),
         "mn": pair_table(folder, "mn", at["vh"], reverse=False),
         "pair_pf": figures["c_out_pf"],
-        "rail_v": vrail,
-        "v5_v": v5,
     }
-    return terms, pair
+    return terms, currents
 
 
 def fit(corner, point, results, sigma):
@@ -216,7 +214,7 @@ def mismatch(runner, point, folder):
     samples = {name: [] for name in model.RISING}
     for seed in range(1, MISMATCH_SAMPLES + 1):
         header = seeded_header(runner.header, seed, folder)
-        terms, _ = simulate_point(runner, f"sample_{seed}", point, header, rising)
+        terms, _ = simulate_point(runner, f"sample_{seed}", point, header, rising, pair=False)
         for name in model.RISING:
             samples[name].append(terms[name])
     return {name: float(np.std(values, ddof=1)) for name, values in samples.items()}

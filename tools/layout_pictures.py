@@ -44,6 +44,18 @@ def outline_markers(view):
         layers.next()
 
 
+def ruler(view, start, end, text, xalign, yalign):
+    annotation = lay.Annotation()
+    annotation.p1 = start
+    annotation.p2 = end
+    annotation.fmt = text
+    annotation.style = lay.Annotation.StyleArrowBoth
+    annotation.main_position = lay.Annotation.PositionCenter
+    annotation.main_xalign = xalign
+    annotation.main_yalign = yalign
+    view.insert_annotation(annotation)
+
+
 def scale_rulers(view, box, dbu):
     width = box.width() * dbu
     height = box.height() * dbu
@@ -51,25 +63,10 @@ def scale_rulers(view, box, dbu):
     left = box.left * dbu
     bottom = box.bottom * dbu
 
-    below = lay.Annotation()
-    below.p1 = db.DPoint(left, bottom - offset)
-    below.p2 = db.DPoint(left + width, bottom - offset)
-    below.fmt = f"{round(width, 3):g} um"
-    below.style = lay.Annotation.StyleArrowBoth
-    below.main_position = lay.Annotation.PositionCenter
-    below.main_xalign = lay.Annotation.AlignCenter
-    below.main_yalign = lay.Annotation.AlignTop
-    view.insert_annotation(below)
-
-    beside = lay.Annotation()
-    beside.p1 = db.DPoint(left - offset, bottom)
-    beside.p2 = db.DPoint(left - offset, bottom + height)
-    beside.fmt = f"{round(height, 3):g} um"
-    beside.style = lay.Annotation.StyleArrowBoth
-    beside.main_position = lay.Annotation.PositionCenter
-    beside.main_xalign = lay.Annotation.AlignRight
-    beside.main_yalign = lay.Annotation.AlignCenter
-    view.insert_annotation(beside)
+    ruler(view, db.DPoint(left, bottom - offset), db.DPoint(left + width, bottom - offset),
+          f"{round(width, 3):g} um", lay.Annotation.AlignCenter, lay.Annotation.AlignTop)
+    ruler(view, db.DPoint(left - offset, bottom), db.DPoint(left - offset, bottom + height),
+          f"{round(height, 3):g} um", lay.Annotation.AlignRight, lay.Annotation.AlignCenter)
 
 
 def render(gds, lyp, png):

@@ -17,7 +17,7 @@ The macro has no synthesised logic. It has no clock, and its sequencing runs on 
 
 ## Results
 
-The figures below are from the `signoff run` of `.ci/run` in a clean clone of commit CIRUN at the five corners of `signoff/corners.limits.toml`, except the first column. In those runs the floating shifter and both predrivers are simulated from their extracted layouts and the rest of the macro as schematics with estimated wire loads. signoff's table labels every row "met on the schematic", because most of the macro stays a schematic, while its netlist folder shows the three drawn blocks as extractions. The first column is the same benches at tt with every block as a schematic (`signoff sim --schematic` on commit 0662069, whose circuits are those of CIRUN). Worst is the worst of the five corners.
+The figures below are from the `signoff run` of `.ci/run` in a clean clone of commit 9fff49c at the five corners of `signoff/corners.limits.toml`, except the first column. In those runs the floating shifter and both predrivers are simulated from their extracted layouts and the rest of the macro as schematics with estimated wire loads. signoff's table labels every row "met on the schematic", because most of the macro stays a schematic, while its netlist folder shows the three drawn blocks as extractions. The first column is the same benches at tt with every block as a schematic (`signoff sim --schematic` on commit 0662069, whose circuits are those of 9fff49c). Worst is the worst of the five corners.
 
 | Row | Limit | Schematic, tt | Extracted core, tt | Extracted core, worst (corner) | Model, tt |
 |---|---|---|---|---|---|
@@ -37,7 +37,7 @@ The figures below are from the `signoff run` of `.ci/run` in a clean clone of co
 | delay sigma from mismatch, 30 samples (stretch) | at most 0.5 ns | | 0.035 ns | | 0.026 ns |
 | model delay less transistor delay, magnitude | at most 2 ns | | 0.026 ns | 0.041 ns (ff_hot) | |
 
-The glitch figure starts where each turn-off has brought the output below 1% of VH, so about 0.09 V of it is the tail of that turn-off. The model column is the Python model fitted at tt by the model bench of the same run. Its delay lies within 0.011 to 0.041 ns of the transistors at every corner. Its edges are about 0.1 ns faster than the transistors', because it takes the gates of MP and MN as steps at their middle. The same run meets every row of the project's own (power-up in every order, the 64-pulse burst, the wake-up from a collapsed rail, device limits through collapse) except rail_sink: the floating rail's sink carries 0.12 to 0.28 mA at 0.2 V of error against the 1 mA of the plan. Three attempts are recorded in `doc/failures.md`, and the row stays open in `signoff/pending`. The whole `.ci/run` took CITIME s on 8 cores.
+The glitch figure starts where each turn-off has brought the output below 1% of VH, so about 0.09 V of it is the tail of that turn-off. The model column is the Python model fitted at tt by the model bench of the same run. Its delay lies within 0.011 to 0.041 ns of the transistors at every corner. Its edges are about 0.1 ns faster than the transistors', because it takes the gates of MP and MN as steps at their middle. The same run meets every row of the project's own (power-up in every order, the 64-pulse burst, the wake-up from a collapsed rail, device limits through collapse) except rail_sink: the floating rail's sink carries 0.12 to 0.28 mA at 0.2 V of error against the 1 mA of the plan. Three attempts are recorded in `doc/failures.md`, and the row stays open in `signoff/pending`. The whole `.ci/run` took 489 s on 8 cores.
 
 The drawn blocks, each signed off by its own configuration (DRC in KLayout and Magic's full rules, LVS, one row on the block alone at every corner on its extraction):
 

@@ -27,7 +27,7 @@ The internal `ready` signal rises about 1 us after `en` and gates the trigger. I
 | vh | 9.0 | 10.0 | 10.0 | V |
 | vdd5 | 4.5 | 5.0 | 5.5 | V |
 | vdd | 1.62 | 1.8 | 1.98 | V |
-| Ambient temperature | 0 | 25 | 70 | C |
+| Temperature | 0 | 25 | 70 | C |
 | Load | | 40 pF parallel 5 kOhm, plus 1 pF | | |
 | Trigger and enable source | | 50 Ohm, 1 ns edges | | |
 
@@ -35,7 +35,7 @@ The supplies may come up in any order while `en` and `trig` are low. Every figur
 
 ## Electrical characteristics
 
-Min, typical and max are over the five corners of the sign-off: tt (25 C, nominal supplies), ss_cold and ss_hot (slow process, 0 C and 70 C, vh 9 V, vdd5 4.5 V, vdd 1.62 V), ff_cold and ff_hot (fast process, 0 C and 70 C, vh 10 V, vdd5 5.5 V, vdd 1.98 V). Typical is tt. "Extracted core" means the whole macro on transistors with the floating shifter and both predrivers extracted from their layouts and every other block a schematic with estimated wire loads. "Schematic" is a bench of one block. "Model" is the Python model fitted at that corner. Every figure comes from the clean-clone CI run of commit CIRUN, in which `signoff run` ran each bench at each corner.
+Min, typical and max are over the five corners of the sign-off: tt (25 C, nominal supplies), ss_cold and ss_hot (slow process, 0 C and 70 C, vh 9 V, vdd5 4.5 V, vdd 1.62 V), ff_cold and ff_hot (fast process, 0 C and 70 C, vh 10 V, vdd5 5.5 V, vdd 1.98 V). Typical is tt. "Extracted core" means the whole macro on transistors with the floating shifter and both predrivers extracted from their layouts and every other block a schematic with estimated wire loads. "Schematic" is a bench of one block. "Model" is the Python model fitted at that corner. Every figure comes from the `signoff run` of the clean-clone CI run of commit 9fff49c.
 
 | Parameter | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|
@@ -57,9 +57,9 @@ Min, typical and max are over the five corners of the sign-off: tt (25 C, nomina
 | vh less vfl, lowest through 64 pulses at 15 MHz (ss_cold, ss_hot only) | 4.33 | | 4.46 | V | extracted core, burst bench |
 | Largest gate-source voltage, any device, any bench | | 4.82 | 5.19 | V | extracted core, pulse, stress and collapse benches |
 | Largest drain-source voltage, any device, any bench | | 10.07 | 10.10 | V | extracted core, pulse, stress and collapse benches |
-| Delay | MODELDELAY | | | ns | model |
-| Model delay less transistor delay, magnitude | MODELERROR | | | ns | model against extracted core |
-| Delay spread from mismatch, 1 sigma (tt) | | MODELSIGMA | | ns | model, 10 samples of each block |
+| Delay | 4.24 | 4.90 | 5.90 | ns | model |
+| Model delay less transistor delay, magnitude | 0.011 | 0.026 | 0.041 | ns | model against extracted core, model bench |
+| Delay spread from mismatch, 1 sigma (tt) | | 0.026 | | ns | model, 10 samples of each rising-path block |
 
 The output's glitch figure is read from where each turn-off has brought the output below 1% of vh, so most of its 0.09 V is the tail of that turn-off rather than a glitch.
 
@@ -67,13 +67,13 @@ The output's glitch figure is read from where each turn-off has brought the outp
 
 The output follows the trigger with a delay of about 5 ns, and its width is the trigger's plus 1.2 to 3.2 ns. The rising path is the input shifter, the rising dead time, the floating shifter and the high predriver, then MP's charge of the load to half of vh. The falling path is longer because the low-side switch waits until MP is off: hs_off restores the floating shifter, pg returns to vh, the pg_back sense confirms it, and only then does the low predriver turn MN on.
 
-A trigger shorter than the rising dead time (2.2 ns at ff_cold) is filtered, and a 1.5 ns trigger moves the output by less than 3 mV. Bursts of 64 pulses at 15 MHz hold vh less vfl above 4.33 V, and the last pulse of the burst has the delay of the first within 0.2 ns.
+A trigger shorter than the rising dead time (2.2 ns at ff_cold) is filtered, and a 1.5 ns trigger moves the output by less than 3 mV. In a burst at 15 MHz the eighth pulse is at most 0.21 ns later than a lone pulse (ss_hot), and 64 pulses hold vh less vfl above 4.33 V.
 
 A pulse that is cut short, by the trigger or by `en` falling, still ends with the normal falling sequence, so MP and MN never conduct together.
 
 ![Delay, width distortion and edge rates against supply and temperature](model_curves.png)
 
-The curves above come from the model, each fitted at its own corner, and the dots are the extracted core at that corner (model bench, `make plots`). A full sweep on transistors would be too long for CI. Delay rises by about 0.5 ns from vh of 10 V to 9 V, mostly from the output's larger share of the charge time, and by about 0.3 ns from 0 C to 70 C.
+The curves above come from the model, each fitted at its own corner, and the dots are the extracted core at that corner (model bench, `make plots`). A sweep on transistors would be too long for CI. At tt the delay hardly depends on vh (4.96 ns at 9 V, 4.90 ns at 10 V), because the floating rail sets MP's gate drive whatever vh is. It rises from 4.73 ns at 0 C to 5.20 ns at 70 C. The width distortion depends most on vdd5, from 2.5 ns at 4.5 V to 1.6 ns at 5.5 V, because the falling path runs through more 5 V logic than the rising one. The model's rise and fall are about 0.1 ns shorter than the transistors', because it takes the gates of MP and MN as steps.
 
 ## Power-down and wake-up
 
