@@ -61,6 +61,18 @@ Three faults are planted, each a patch that signoff applies to a copy of the pro
 
 The model bench `model` in `signoff/pulser.toml` runs `model/bench.py`. At each corner it simulates the seven decks in `model/decks/` through the corner's header and netlist, at the corner and at one step of each variable, fits the terms and their exponents, and writes `parameters.json` in its run folder. At tt it also runs 10 mismatch samples of the rising path and adds their spreads in quadrature. It then runs the pulse bench's deck on the same netlist and prints `delay_error_ns` (row model_delay) with the model's and the transistors' delay, width distortion, rise and fall. `make plots` draws the model's curves against VH, VDD5 and temperature with the transistor points of the five corners, for the datasheet.
 
+The table compares the model with the extracted core in the CI run of 9fff49c, each corner with its own fit. Width distortion, rise and fall are given as model / transistors.
+
+| Corner | Model delay | Transistor delay | Error (row model_delay, at most 2 ns) | Width distortion | Rise | Fall |
+|---|---|---|---|---|---|---|
+| tt | 4.90 ns | 4.93 ns | 0.026 ns | 1.98 / 1.84 ns | 2.32 / 2.44 ns | 2.36 / 2.44 ns |
+| ss_cold | 5.35 ns | 5.36 ns | 0.011 ns | 2.85 / 2.73 ns | 2.19 / 2.30 ns | 2.73 / 2.83 ns |
+| ss_hot | 5.90 ns | 5.92 ns | 0.017 ns | 3.25 / 3.19 ns | 2.59 / 2.71 ns | 2.99 / 3.10 ns |
+| ff_cold | 4.24 ns | 4.27 ns | 0.031 ns | 1.37 / 1.20 ns | 2.09 / 2.20 ns | 1.93 / 2.00 ns |
+| ff_hot | 4.67 ns | 4.71 ns | 0.041 ns | 1.65 / 1.52 ns | 2.41 / 2.54 ns | 2.16 / 2.24 ns |
+
+The model's delay spread from 10 mismatch samples of each rising-path block at tt is 0.026 ns, against 0.035 ns from 30 samples of the whole macro (row delay_sigma).
+
 ## Use
 
 The layout of the drawn core, then the pulse bench at the typical corner, the whole macro into its load:
