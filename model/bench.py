@@ -176,32 +176,32 @@ def simulate_point(runner, label, at, header=None, decks=BLOCKS, pair=True):
     return terms, currents
 
 
+def exponents(point, value0, stepped_value, where):
+    """Power-law exponent in each variable, from the value at the corner and at that variable's step."""
+    fitted = {}
+    for variable in model.VARIABLES:
+        x = absolute(variable, step(point, variable)[variable])
+        x0 = absolute(variable, point[variable])
+        fitted[variable] = exponent(stepped_value(variable), value0, x, x0, f"{where} in {variable}")
+    return fitted
+
+
 def fit(corner, point, results, sigma):
     """Values at the corner, and each term's exponents from its step in each variable."""
     terms0, pair0 = results["corner"]
     terms = {}
     for name in model.TERMS:
-        exponents = {}
-        for variable in model.VARIABLES:
-            stepped = step(point, variable)
-            exponents[variable] = exponent(results[variable][0][name], terms0[name],
-                                           absolute(variable, stepped[variable]),
-                                           absolute(variable, point[variable]), f"{name} in {variable}")
-        terms[name] = {"ns": terms0[name], "exponents": exponents}
+        fitted = exponents(point, terms0[name], lambda variable: results[variable][0][name], name)
+        terms[name] = {"ns": terms0[name], "exponents": fitted}
 
+    # each device's current at half of vh across it
+    probe = point["vh"] / 2
     pairs = {}
     for device in ("mp", "mn"):
         vds0, amps0 = pair0[device]
-        probe = point["vh"] / 2
-        current0 = float(np.interp(probe, vds0, amps0))
-        exponents = {}
-        for variable in model.VARIABLES:
-            stepped = step(point, variable)
-            vds, amps = results[variable][1][device]
-            exponents[variable] = exponent(float(np.interp(probe, vds, amps)), current0,
-                                           absolute(variable, stepped[variable]),
-                                           absolute(variable, point[variable]), f"{device} current in {variable}")
-        pairs[device] = {"vds": vds0.tolist(), "amps": amps0.tolist(), "exponents": exponents}
+        current = lambda variable: float(np.interp(probe, *results[variable][1][device]))  # noqa: E731
+        fitted = exponents(point, float(np.interp(probe, vds0, amps0)), current, f"{device} current")
+        pairs[device] = {"vds": vds0.tolist(), "amps": amps0.tolist(), "exponents": fitted}
 
     return model.from_dict({"corner": corner, "point": point, "terms": terms, **pairs,
                             "pair_pf": pair0["pair_pf"], "sigma": sigma})

@@ -1,7 +1,6 @@
 model deck: output pair, MP's and MN's on-current against the output level, and the pair's capacitance
 .csparam vhc={vh}
 .csparam v5c={v5}
-.csparam pg_on={vh-vrail}
 .csparam half={vh/2}
 Vvh vh 0 {vh}
 Vfl vfl 0 {vh-vrail}

@@ -39,7 +39,7 @@ The figures below are from the `signoff run` of `.ci/run` in a clean clone of co
 
 The glitch figure starts where each turn-off has brought the output below 1% of VH, so about 0.09 V of it is the tail of that turn-off. The model column is the Python model fitted at tt by the model bench of the same run. Its delay lies within 0.011 to 0.041 ns of the transistors at every corner. Its edges are about 0.1 ns faster than the transistors', because it takes the gates of MP and MN as steps at their middle. The same run meets every row of the project's own (power-up in every order, the 64-pulse burst, the wake-up from a collapsed rail, device limits through collapse) except rail_sink: the floating rail's sink carries 0.12 to 0.28 mA at 0.2 V of error against the 1 mA of the plan. Three attempts are recorded in `doc/failures.md`, and the row stays open in `signoff/pending`. The whole `.ci/run` took 489 s on 8 cores.
 
-The drawn blocks, each signed off by its own configuration (DRC in KLayout and Magic's full rules, LVS, one row on the block alone at every corner on its extraction):
+The drawn blocks, each signed off by its own configuration (DRC in KLayout and Magic's full rules, LVS, one row on the block alone at every corner on its extraction), with figures from the same run:
 
 | Block | Area | Extracted wiring | Row, worst corner |
 |---|---|---|---|
@@ -47,12 +47,12 @@ The drawn blocks, each signed off by its own configuration (DRC in KLayout and M
 | high_predriver | 517.9 um2 | 113 fF | pg_fall 0.75 ns, at most 1.0 ns (ss_hot) |
 | low_predriver | 419.2 um2 | 72 fF | ng_rise 0.68 ns, at most 0.9 ns (ss_hot) |
 
-Three faults are planted, each a patch that signoff applies to a copy of the project:
+Three faults are planted, each a patch that signoff applies to a copy of the project. The figures are from the faults check of the same run, on the extracted core:
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| sink_clamp_to_ground | the sink's gate clamp resistor returns to ground instead of to vfl | standby_current at every corner |
-| mn_a_tenth_as_wide | MN drawn 24 um wide for 240 um, which the model's fall time reads | fall, 22.5 ns at tt |
+| sink_clamp_to_ground | the sink's gate clamp resistor returns to ground instead of to vfl | standby_current, 2.7 to 10.4 uA over the five corners |
+| mn_a_tenth_as_wide | MN drawn 24 um wide for 240 um, which the model's fall time reads | fall, 18.3 to 28.7 ns over the five corners |
 | vfl_pwell_without_deep_nwell | the high predriver's vfl p-well drawn without its deep n-well | LVS of the high predriver |
 
 ## Model

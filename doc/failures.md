@@ -76,7 +76,11 @@ The follower's sink carries 0.12 mA (ss_hot) to 0.28 mA at 0.2 V of error agains
 The third attempt meets the plan's number, but it spends 45% more idle current on a margin that no binding row needs, since the burst rows already hold with 0.33 V to spare. It was not taken, and the row stays open with the figure of the circuit as built.
 
 ## Model deck crawling at ff, 35 C
-The model bench's low predriver deck never finished at ff_cold and ff_hot when stepped to 35 C. ngspice's time step shrank to about 1e-15 s as ng rose and MN began to discharge the output, with gear integration and no step ceiling, and the deck ran at 0 C and 40 C. A 20 ps ceiling on the transient lets it finish in half a second at each of those temperatures. Every model deck now carries that ceiling.
+The model bench's low predriver deck never finished at ff_cold and ff_hot when stepped to 35 C. ngspice's time step shrank to about 1e-15 s as ng rose and MN began to discharge the output, with gear integration and no step ceiling, and the deck ran at 0 C and 40 C. Starting the deck with MN off, so that the output's initial level no longer fought MN, moved the stall from 0.44 ns to 11.4 ns but did not cure it. A 20 ps ceiling on the transient lets it finish in half a second at each of those temperatures. Every model deck now carries that ceiling.
 
 ## Mismatch samples that would all be one sample
 A probe deck run while the model bench was written gave the same delay for seeds 7 and 8 when each seed was set by an `.option seed=N` after the corner's header. ngspice warns about the second seed option and keeps the first. The bench therefore writes a copy of the header for each sample, with the mismatch switch and the seed set in place.
+
+## Planted fault caught only by a voided run
+The second circuit fault was first the rising dead time's resistor drawn ten times too long, aimed at row dead_time. The faults check passed it, but only because the nonoverlap bench's later measures (the cut and timeout cases) found nothing with a 26 ns dead time, which voided the whole run. The row's own figure was never read. The fault is now MN drawn a tenth as wide, aimed at row fall, which reads 18.3 to 28.7 ns against 10 ns over the five corners (faults check of the CI run that the README names).
+
