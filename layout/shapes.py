@@ -17,7 +17,10 @@ VIA2 = (69, 44)
 MET3 = (70, 20)
 VIA3 = (70, 44)
 MET4 = (71, 20)
+VIA4 = (71, 44)
+MET5 = (72, 20)
 CAPM = (89, 44)
+CAP2M = (97, 44)
 HVI = (75, 20)
 NSDM = (93, 44)
 PSDM = (94, 20)
@@ -67,6 +70,18 @@ VIA2_PAD = CUT + 2 * 0.085   # met2 around via2, met3 needs only 0.065
 ISLAND = 0.5                 # met3 under a via3 off the MIMs, at least 0.24 um2
 CAPM_MARGIN = 0.14           # met3 past capm, and capm past via3
 MIM_REACH = 1.65             # via stack centre to capm, so its met3 clears capm by 1.34 (Magic's capm.11)
+VIA4_SIZE = 0.8
+PLATE_SPACE = 1.2            # a MIM's bottom plate to other metal of its layer (capm.2b, cap2m.2b)
+UNRELATED = 1.34             # metal that is not a MIM's bottom plate to that MIM (Magic's capm.11, cap2m.11)
+
+# capacitor bank tiles: two MOS fingers under a stacked pair of MIMs
+CAP_LENGTH = 14
+CAP_PITCH = 2 * (CAP_LENGTH + SD)                                  # 28.6, both ways
+CAP_DIFF_Y = TAP_WIDTH + PTAP_TO_NDIFF                             # tap strip, then the fingers
+CAP_FINGER = CAP_PITCH - CAP_DIFF_Y - (GATE_OFFSET + 0.135 + 0.3)  # gate bar and its gap to the next tap
+# KLayout grows each capm by 0.14 and wants 1.2 um between the grown plates, even on one bottom plate.
+CAP_INSET = 0.75
+CAP_MIM = CAP_PITCH - 2 * CAP_INSET
 
 def nm(value):
     return int(round(value * 1000))
@@ -231,3 +246,96 @@ def isolated_well(cell, x1, y1, x2, y2):
     rect(cell, NWELL, outer[0], outer[1], outer[2], inner[1])
     rect(cell, NWELL, outer[0], inner[3], outer[2], outer[3])
     return inner
+
+
+def capacitor_bank(cell, x, y, columns, rows, body):
+    """Gate capacitors under stacked MIMs, columns x rows tiles from the tile corner (x, y).
+
+    Each tile holds two fingers (W CAP_FINGER, L CAP_LENGTH) of one MOS row, a
+    cap_mim_m3_1 and a cap_mim_m3_2 of CAP_MIM square over them. body is "nwell"
+    (PMOS in an n-well drawn over the bank, n-taps) or "substrate" (NMOS, p-taps).
+    Gates, capm and met4 are the gate net G. Sources, drains, taps, met3 and met5
+    are the body net B, so the schematic lists per tile "G B cap_mim_m3_1" and
+    "B G cap_mim_m3_2", and per row one MOS of nf = 2 * columns. G comes out on a
+    met2 spine left of the tiles and B on one right of them. Returns both spines
+    and the bank's box as (x1, y1, x2, y2).
+    """
+    pmos = body == "nwell"
+    diff_implant, tap_implant = (PSDM, NSDM) if pmos else (NSDM, PSDM)
+    fingers = 2 * columns
+    right = x + columns * CAP_PITCH
+    top = y + rows * CAP_PITCH
+    gate_spine = (x - 1.6, y, x - 0.6, top + TAP_WIDTH)
+    body_spine = (right + 0.6, y, right + 2.2, top + TAP_WIDTH)
+    tap_left, tap_right = x - 0.5, right + 0.5
+
+    # MOS rows, each between two tap strips
+    for row in range(rows + 1):
+        tap_y = y + row * CAP_PITCH
+        tap(cell, tap_left, tap_y, tap_right, tap_y + TAP_WIDTH, tap_implant)
+        rect(cell, MET1, tap_right, tap_y, body_spine[2], tap_y + TAP_WIDTH)
+        via(cell, (body_spine[0] + body_spine[2]) / 2, tap_y + TAP_WIDTH / 2)
+        if row == rows:
+            break
+        diff_y = tap_y + CAP_DIFF_Y
+        diff_top = diff_y + CAP_FINGER
+        strips, span = mos(cell, x - SD / 2, diff_y, fingers * CAP_FINGER, CAP_LENGTH, fingers)
+        rect(cell, diff_implant, x - SD / 2 - IMPLANT, diff_y - IMPLANT, right + SD / 2 + IMPLANT,
+             diff_top + IMPLANT)
+        for centre in strips:
+            rect(cell, MET1, centre - STRAP / 2, tap_y + TAP_WIDTH - 0.1, centre + STRAP / 2, span[0])
+
+        # gate bar along the fingers' tops, contacted over every finger
+        bar_y = diff_top + GATE_OFFSET
+        rect(cell, POLY, x + SD / 2, diff_top + POLY_ENDCAP, right - SD / 2, bar_y + 0.135)
+        rect(cell, NPC, x + SD / 2, bar_y - CONTACT / 2 - NPC_ENCLOSURE, right - SD / 2,
+             bar_y + CONTACT / 2 + NPC_ENCLOSURE)
+        rect(cell, LI, x + SD / 2, bar_y - 0.125, right - SD / 2, bar_y + 0.125)
+        rect(cell, MET1, gate_spine[0], bar_y - 0.12, right - SD / 2, bar_y + 0.16)
+        for finger in range(fingers):
+            gate = x + SD / 2 + finger * (CAP_LENGTH + SD)
+            for cut, space in ((LICON, LICON_SPACE), (MCON, MCON_SPACE)):
+                for cut_x in cut_positions(gate + 0.1, gate + CAP_LENGTH - 0.1, CONTACT, space):
+                    rect(cell, cut, cut_x - CONTACT / 2, bar_y - CONTACT / 2, cut_x + CONTACT / 2,
+                         bar_y + CONTACT / 2)
+        via(cell, (gate_spine[0] + gate_spine[2]) / 2, bar_y + 0.02)
+
+    # MIMs: capm on the met3 sheet, cap2m on the met4 plate, contacts kept apart
+    for column in range(columns):
+        for row in range(rows):
+            x1, y1 = x + column * CAP_PITCH + CAP_INSET, y + row * CAP_PITCH + CAP_INSET
+            x2, y2 = x1 + CAP_MIM, y1 + CAP_MIM
+            rect(cell, CAPM, x1, y1, x2, y2)
+            rect(cell, CAP2M, x1, y1, x2, y2)
+            for cut_x in (x1 + 0.24, x2 - 0.24):
+                for cut_y in cut_positions(y1 + 0.14, y2 - 0.14, CUT, 0.6):
+                    rect(cell, VIA3, cut_x - CUT / 2, cut_y - CUT / 2, cut_x + CUT / 2, cut_y + CUT / 2)
+            centres = cut_positions(x1 + 2, x2 - 2, VIA4_SIZE, 2.4)
+            for cut_x in centres:
+                for cut_y in cut_positions(y1 + 2, y2 - 2, VIA4_SIZE, 2.4):
+                    rect(cell, VIA4, cut_x - VIA4_SIZE / 2, cut_y - VIA4_SIZE / 2, cut_x + VIA4_SIZE / 2,
+                         cut_y + VIA4_SIZE / 2)
+    low, high = y + CAP_INSET - 0.14, top - CAP_INSET + 0.14
+    rect(cell, MET3, x + CAP_INSET - 0.14, low, body_spine[2], high)
+    rect(cell, MET4, gate_spine[0], low, right - CAP_INSET + 0.14, high)
+    rect(cell, MET5, x + CAP_INSET - 0.14, low, body_spine[2], high)
+
+    # G: met4 plate down to the left spine; B: met5 and met3 to the right spine through a met4 island
+    rect(cell, MET2, *gate_spine)
+    rect(cell, MET3, gate_spine[0], low, gate_spine[2], high)
+    rect(cell, MET2, *body_spine)
+    rect(cell, MET4, body_spine[0], low, body_spine[2], high)
+    for spine, stack in ((gate_spine, (VIA2, VIA3)), (body_spine, (VIA2, VIA3, VIA4))):
+        middle = (spine[0] + spine[2]) / 2
+        for cut_y in cut_positions(low + 0.5, high - 0.5, VIA4_SIZE, 1.6):
+            for layer in stack:
+                size = VIA4_SIZE if layer == VIA4 else CUT
+                rect(cell, layer, middle - size / 2, cut_y - size / 2, middle + size / 2, cut_y + size / 2)
+
+    box = (gate_spine[0], y, body_spine[2], top + TAP_WIDTH)
+    if pmos:
+        rect(cell, NWELL, tap_left - NWELL_OVER_PDIFF, y - NWELL_OVER_PDIFF, tap_right + NWELL_OVER_PDIFF,
+             top + TAP_WIDTH + NWELL_OVER_PDIFF)
+    rect(cell, HVI, tap_left - NWELL_OVER_PDIFF, y - NWELL_OVER_PDIFF, tap_right + NWELL_OVER_PDIFF,
+         top + TAP_WIDTH + NWELL_OVER_PDIFF)
+    return {"gate": gate_spine, "body": body_spine, "box": box}
