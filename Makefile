@@ -7,6 +7,7 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CROSSINGS := ss_cold_high ff_hot_low ff_hot_split ss_cold_split ff_passive_high ss_passive_low
 CROSSING_BENCHES := logic_rail input_shifter control dead_time floating_rail floating_shifter high_predriver low_predriver pulse
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LAYOUTS := $(filter-out layout/shapes.py,$(wildcard layout/*.py))
 
 .PHONY: test unit gds signoff lock pulse bench powerup burst crossings plots clean
 
@@ -15,34 +16,35 @@ test: unit gds signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# every drawn block into build/gds; each script writes its own blocks
 gds:
-	$(LAYOUT_PYTHON) layout/core.py
+	@for script in $(LAYOUTS); do echo "$(LAYOUT_PYTHON) $$script"; $(LAYOUT_PYTHON) $$script || exit 1; done
 
 lock:
 	$(SIGNOFF) lock
 
 # every configuration, whole; the last line of each run is its verdict
-signoff:
+signoff: gds
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-pulse:
+pulse: gds
 	$(SIGNOFF) sim signoff/pulser.toml pulse --corner $(CORNER)
 
 # make bench BENCH=stress CORNER=ss_hot
-bench:
+bench: gds
 	$(SIGNOFF) sim signoff/pulser.toml $(BENCH) --corner $(CORNER)
 
 # sweeps too long for CI; tools/sweep_table.py makes their tables in doc/ from these logs
-powerup:
+powerup: gds
 	@mkdir -p build/sweeps
 	for corner in $(CORNERS); do \
 	  $(SIGNOFF) sim signoff/pulser.toml powerup --corner $$corner --at order=1,2,3,4,5,6; \
 	done 2>&1 | tee build/sweeps/powerup.log
 
-burst:
+burst: gds
 	@mkdir -p build/sweeps
 	for corner in $(CORNERS); do \
 	  $(SIGNOFF) sim signoff/pulser.toml burst --corner $$corner; \

@@ -10,7 +10,7 @@ Vtrig trigs 0 pulse(0 {vdd} 50n 1n 1n 32n 1u)
 
 .control
 set num_threads=1
-save all @m.xdut.xout.xmp.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xout.xmn.msky130_fd_pr__nfet_g5v0d10v5[id]
+save all @r.xdut.rstrap_vh[i] @r.xdut.rstrap_vss[i]
 tran 10p 150n
 write limits.raw
 * waveforms for the datasheet
@@ -46,13 +46,23 @@ meas tran v_after find v(out) at=t_after
 let swing_pct = (v_middle - v_after)/vhc*100
 
 * shoot-through: the smaller of MP's and MN's currents, integrated over the pulse
-let imp = abs(@m.xdut.xout.xmp.msky130_fd_pr__pfet_g5v0d10v5[id])
-let imn = abs(@m.xdut.xout.xmn.msky130_fd_pr__nfet_g5v0d10v5[id])
+* The strap currents also carry the junction charge of out, so each counts only while its device's
+* gate is 0.3 V or more into its swing, below either device's threshold at every corner.
+let mp_gate = (v(vh) - v(xdut.pg)) gt 0.3
+let mn_gate = v(xdut.ng) gt 0.3
+let imp = abs(@r.xdut.rstrap_vh[i])*mp_gate
+let imn = abs(@r.xdut.rstrap_vss[i])*mn_gate
 let both = (imp + imn - abs(imp - imn))/2
 meas tran q_shoot integ both from=40n to=145n
 let shoot_pct = q_shoot/(41p*vhc)*100
 
+* logic rail before and through the pulse
+meas tran v5_v find v(xdut.v5) at=45n
+meas tran v5_min_v min v(xdut.v5) from=45n to=150n
+
 echo "ready_v = $&ready_v"
+echo "v5_v = $&v5_v"
+echo "v5_min_v = $&v5_min_v"
 echo "delay_ns = $&delay_ns"
 echo "rise_ns = $&rise_ns"
 echo "fall_ns = $&fall_ns"

@@ -31,7 +31,7 @@ Ven ens 0 pwl(0 {vdd} 1016n {vdd} 1017n 0 1500n 0 1501n {vdd} 3400n {vdd} 3401n 
 
 .control
 set num_threads=1
-save all @m.xdut.xout.xmp.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xout.xmn.msky130_fd_pr__nfet_g5v0d10v5[id]
+save all @r.xdut.rstrap_vh[i] @r.xdut.rstrap_vss[i]
 tran 50p 6.3u 0 0.2n
 write limits.raw
 
@@ -58,8 +58,12 @@ meas tran t_last_out when v(out)=half rise=8
 let last_delay_ns = (t_last_out - t_last_trig)*1e9
 
 * shoot-through, pulse by pulse
-let imp = abs(@m.xdut.xout.xmp.msky130_fd_pr__pfet_g5v0d10v5[id])
-let imn = abs(@m.xdut.xout.xmn.msky130_fd_pr__nfet_g5v0d10v5[id])
+* The strap currents also carry the junction charge of out, so each counts only while its device's
+* gate is 0.3 V or more into its swing, below either device's threshold at every corner.
+let mp_gate = (v(vh) - v(xdut.pg)) gt 0.3
+let mn_gate = v(xdut.ng) gt 0.3
+let imp = abs(@r.xdut.rstrap_vh[i])*mp_gate
+let imn = abs(@r.xdut.rstrap_vss[i])*mn_gate
 let both = (imp + imn - abs(imp - imn))/2
 meas tran q_last integ both from=566n to=633n
 let last_shoot_pct = q_last/charge*100

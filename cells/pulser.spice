@@ -10,7 +10,15 @@ Xnov trig5 ready rail_on pg_back hs_on hs_off ls_on v5 vss nonoverlap
 Xfs hs_on hs_off a vh vfl vss floating_shifter
 Xhp a pg pg_back vh vfl v5 vss high_predriver
 Xlp ls_on ng v5 vss low_predriver
-Xout pg ng out vh vfl vss output_stage
+Xout pg ng out_strap vh_strap vfl vss_strap output_stage
+
+* output straps
+* Extraction gives capacitance only, so each strap's resistance is the hand computation of the drawn metal
+* and cuts at the high-resistance corner and 70 C. The shoot-through measurement reads MP's and MN's
+* currents in the vh and vss straps.
+Rstrap_vh vh vh_strap 0.040
+Rstrap_out out_strap out 0.187
+Rstrap_vss vss_strap vss 0.212
 
 * wire loads
 * logic nets: about 100 um of metal each
@@ -30,9 +38,9 @@ Cw_irail irail vss 10f
 Cw_itimer itimer vss 10f
 * a sits inside the floating area
 Cw_a a vss 5f
-* MP's gate runs along its 30 fingers; ng along MN's 12
-Cw_pg pg vss 60f
-Cw_ng ng vss 40f
+* pg and ng from the predrivers to the output stage, whose extraction holds the wires along the gates
+Cw_pg pg vss 20f
+Cw_ng ng vss 15f
 * the output bus to the pad, and vfl's strap
 Cw_out out vss 150f
 Cw_vfl vfl vss 50f

@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-BLOCKS = ("floating_shifter", "high_predriver", "low_predriver")
+BLOCKS = ("floating_shifter", "high_predriver", "low_predriver", "output_stage", "floating_rail", "logic_rail")
 LONG_SIDE = 900
 MARGIN = 0.12
 MARKERS = {"64/20", "64/18", "75/20", "93/44", "94/20", "95/20"}
@@ -123,15 +123,19 @@ def main():
     parser = argparse.ArgumentParser(description="Render doc/layout_<block>.png for each drawn block.")
     parser.add_argument("--gds", type=Path, default=Path("build/gds"), help="folder with the block GDS files")
     parser.add_argument("--out", type=Path, default=Path("doc"), help="folder for the pictures")
+    parser.add_argument("blocks", nargs="*", default=list(BLOCKS), help="blocks to draw (all)")
     args = parser.parse_args()
 
     try:
+        unknown = [block for block in args.blocks if block not in BLOCKS]
+        if unknown:
+            raise PictureError(f"not a drawn block: {', '.join(unknown)}")
         lyp = layer_properties()
-        missing = [block for block in BLOCKS if not (args.gds / f"{block}.gds").is_file()]
+        missing = [block for block in args.blocks if not (args.gds / f"{block}.gds").is_file()]
         if missing:
             names = ", ".join(f"{block}.gds" for block in missing)
             raise PictureError(f"missing in {args.gds}: {names} (run make gds)")
-        for block in BLOCKS:
+        for block in args.blocks:
             png = args.out / f"layout_{block}.png"
             width, height = render(args.gds / f"{block}.gds", lyp, png)
             print(f"{png}: {block}, {width:g} x {height:g} um, {png.stat().st_size // 1024} kB")
