@@ -3,11 +3,16 @@ floating rail and bias: static level, burst, sink, wake-up and power-down
 * burst and the sink ramp. Copy b wakes with vfl at vh - 5.4 V and then powers down. Copy c stays powered
 * down with vfl at vh, the state after a long sleep, and gives the power-down current.
 .param vh_bench = {vh}
+.include $ROOT/cells/bias.spice
+.include $ROOT/cells/logic_rail.spice
 
 * supplies
 Vvdd5 vdd5s 0 {vdd5}
 Rvdd5 vdd5s vdd5 1
-Xlrail vdd5 v5 0 logic_rail
+* the logic rail on its own vh, enabled with copy a
+Vvh_l vhs_l 0 {vh_bench}
+Rvh_l vhs_l vh_l 1
+Xlrail vdd5 v5 vh_l rail_on_a 0 logic_rail
 Vvh_a vhs_a 0 {vh_bench}
 Rvh_a vhs_a vh_a 1
 Vvh_b vhs_b 0 {vh_bench}
@@ -47,8 +52,9 @@ Iburst_a 0 vfl_a pwl(
 + 5766.917n 4.8m 5769.167n 4.8m 5769.417n 0 5833.333n 0 5833.583n 4.8m 5835.833n 4.8m
 + 5836.083n 0 5900.000n 0 5900.250n 4.8m 5902.500n 4.8m 5902.750n 0 5966.667n 0
 + 5966.917n 4.8m 5969.167n 4.8m 5969.417n 0 )
-* slow ramp of sink current
-Iramp_a 0 vfl_a pwl(0 0 7u 0 17u 2m)
+* slow ramp of sink current, doubling every 2 us from 1 mA at 13 us (v(ramp) in volts is the current in mA)
+Vramp ramp 0 pwl(0 0 7u 0 13u 1 15u 2 17u 4 19u 8 21u 16)
+Bramp_a 0 vfl_a i = v(ramp) * 1m
 
 * copy b
 Xbias_b rail_on_b irail_bias_b itimer_b v5_b 0 bias
@@ -69,10 +75,10 @@ Cvfl_c vfl_c 0 50f
 
 .control
 set num_threads=1
-save vh_a vfl_a vh_b vfl_b v5 rail_on_a rail_on_b irail_bias_a irail_bias_b
+save ramp vh_a vfl_a vh_b vfl_b v5 rail_on_a rail_on_b irail_bias_a irail_bias_b
 + irail_rail_a xrail_a.vrefn irail_rail_b xrail_b.vrefn
 + i(vvh_a) i(vvh_b) i(vvh_c) i(vam5_c) i(vron_c) i(vam5_a) i(vam5_b) i(vamr_a) i(vamr_b) i(vtim_a) i(virail_a)
-tran 0.5n 21u
+tran 0.5n 23u
 let rail_a = v(vh_a) - v(vfl_a)
 let rail_b = v(vh_b) - v(vfl_b)
 let supply_a = -i(vvh_a) + i(vam5_a) + i(vamr_a)
@@ -85,8 +91,8 @@ meas tran static_b find rail_b at=4.9u
 meas tran iq avg supply_a from=4u to=5u
 meas tran itimer avg i(vtim_a) from=4u to=5u
 meas tran irail avg i(virail_a) from=4u to=5u
-meas tran off avg supply_c from=10u to=21u
-meas tran off_after avg supply_b from=15u to=21u
+meas tran off avg supply_c from=10u to=23u
+meas tran off_after avg supply_b from=15u to=23u
 meas tran v5_level find v(v5) at=4.9u
 let static_v = static_a
 let iq_ua = iq * 1e6
@@ -122,19 +128,21 @@ echo "burst_max_v = $&burst_max_v"
 
 * sink, from the slow ramp
 let target = static_a - 0.2
-meas tran t_sink when rail_a=target fall=1 from=7u to=17u
-let sink_ma_at_200mv = (t_sink - 7u) / 10u * 2
+meas tran t_sink when rail_a=target fall=1 from=7u to=21u
+meas tran sink_ma find v(ramp) at=t_sink
+let sink_ma_at_200mv = sink_ma
 echo "sink_ma_at_200mv = $&sink_ma_at_200mv"
 
 * follower gate-source voltages through wake-up and power-down
+* irail is the excess sink's sense gate and the sink's gate sits above it, so vfl less irail bounds both.
 let mpf_vsg_a = v(vfl_a) - v(irail_rail_a)
 let mpf_vsg_b = v(vfl_b) - v(irail_rail_b)
 let mnf_vgs_a = abs(v(xrail_a.vrefn) - v(vfl_a))
 let mnf_vgs_b = abs(v(xrail_b.vrefn) - v(vfl_b))
 meas tran vsg_a max mpf_vsg_a from=0 to=5u
-meas tran vsg_b max mpf_vsg_b from=0 to=21u
+meas tran vsg_b max mpf_vsg_b from=0 to=23u
 meas tran vgs_a max mnf_vgs_a from=0 to=5u
-meas tran vgs_b max mnf_vgs_b from=0 to=21u
+meas tran vgs_b max mnf_vgs_b from=0 to=23u
 let sink_vsg_max_v = max(vsg_a, vsg_b)
 let source_vgs_max_v = max(vgs_a, vgs_b)
 echo "sink_vsg_max_v = $&sink_vsg_max_v"

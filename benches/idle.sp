@@ -13,6 +13,7 @@ meas tran i_vdd avg i(Vvdd) from=1u to=3u
 meas tran i_vdd5 avg i(Vvdd5) from=1u to=3u
 meas tran i_vh avg i(Vvh) from=1u to=3u
 meas tran out_max max v(out) from=1u to=3u
+meas tran v5_v avg v(xdut.v5) from=1u to=3u
 let current_ua = -(i_vdd + i_vdd5 + i_vh)*1e6
 let vdd_ua = -i_vdd*1e6
 let vdd5_ua = -i_vdd5*1e6
@@ -22,5 +23,6 @@ echo "vdd_ua = $&vdd_ua"
 echo "vdd5_ua = $&vdd5_ua"
 echo "vh_ua = $&vh_ua"
 echo "out_max_v = $&out_max"
+echo "v5_v = $&v5_v"
 .endc
 .end

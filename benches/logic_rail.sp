@@ -1,22 +1,41 @@
-logic rail: level at light load and under a predriver's load
+logic rail: v5 in power-down, at the macro's idle load and through a 15 MHz burst of its pulses
 .csparam vdd5c={vdd5}
 Vvdd5 vdd5s 0 {vdd5}
 Rvdd5 vdd5s vdd5 1
-Xrail vdd5 v5 0 logic_rail
+Vvh vhs 0 {vh}
+Rvh vhs vh 1
+Xrail vdd5 v5 vh rail_on 0 logic_rail
 
-* mean load of a burst: 3 pC every 67 ns
-Iload v5 0 pulse(0 1m 2u 1n 1n 2n 66.7n 8)
+* enable at 2 us; rail_on swings to v5 as control drives it
+Ven en 0 pwl(0 0 2u 0 2.01u 1)
+Bron rail_on 0 v = v(en) > 0.5 ? v(v5) : 0
+
+* Loads measured on the whole macro: 4 uA enabled and idle (the lowest of the five corners), and
+* 18.2 pC a pulse at v5 = 4.5 V (ff_hot, the largest), which grows as v5^1.9. Power-down leaves the bleed alone.
+Bidle v5 0 i = v(en) > 0.5 ? 4u : 0
+Vshape shape 0 pulse(0 1 30u 1n 1n 5n 66.667n 64)
+Bburst v5 0 i = 3.033m * v(shape) * pow(max(v(v5), 0)/4.5, 1.9)
+
 .control
 set num_threads=1
-tran 1n 4u
-meas tran v5_light avg v(v5) from=1.5u to=2u
-meas tran v5_burst min v(v5) from=2u to=2.6u
-meas tran ivdd5 avg i(Vvdd5) from=1.5u to=2u
-let v5_light_v = v5_light
-let v5_burst_min_v = v5_burst
-let bleed_na = -ivdd5*1e9
+save v(v5) v(en) i(Vvdd5) i(Vvh)
+tran 1n 35u 0 2n
+
+meas tran v5_down_v avg v(v5) from=0.5u to=2u
+meas tran i_down avg i(Vvdd5) from=0.5u to=2u
+meas tran v5_idle_v avg v(v5) from=28u to=30u
+meas tran i_vh avg i(Vvh) from=28u to=30u
+meas tran v5_burst_min_v min v(v5) from=30u to=35u
+meas tran v5_burst_mean_v avg v(v5) from=33.2u to=34.27u
+let v5_light_v = max(v5_down_v, v5_idle_v)
+let down_na = -i_down*1e9
+let vh_ua = -i_vh*1e6
 echo "v5_light_v = $&v5_light_v"
+echo "v5_down_v = $&v5_down_v"
+echo "v5_idle_v = $&v5_idle_v"
 echo "v5_burst_min_v = $&v5_burst_min_v"
-echo "bleed_na = $&bleed_na"
+echo "v5_burst_mean_v = $&v5_burst_mean_v"
+echo "down_na = $&down_na"
+echo "vh_ua = $&vh_ua"
 .endc
 .end

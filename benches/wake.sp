@@ -21,6 +21,7 @@ let full = 0.95*vhc
 let t_en = 100n
 let wake_worst = 0
 let early_worst = 0
+let v5_worst = 10
 let cases = 0
 let found = 0
 
@@ -66,6 +67,12 @@ foreach drop 0 5.4
   if early > early_worst
     let early_worst = early
   end
+
+* logic rail through the wake-up and the pulses that follow
+  meas tran v5_low min v(xdut.v5) from=$&t_en to=3.2u
+  if v5_low < v5_worst
+    let v5_worst = v5_low
+  end
 end
 
 * a case with no good pulse leaves wake_us unprinted, so the row fails
@@ -74,5 +81,6 @@ if found = cases
   echo "wake_us = $&wake_us"
 end
 echo "early_max_v = $&early_worst"
+echo "v5_min_v = $&v5_worst"
 .endc
 .end

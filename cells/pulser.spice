@@ -1,6 +1,6 @@
 * shrill-pulser top: instances and estimated wire loads
 .subckt pulser trig en out vdd vdd5 vh vss
-Xrail vdd5 v5 vss logic_rail
+Xrail vdd5 v5 vh rail_on vss logic_rail
 Xtrig trig trig5 trig5b vdd v5 vss input_shifter
 Xen en en5 en5b vdd v5 vss input_shifter
 Xcontrol en5 ls_on itimer ready rail_on v5 vss control

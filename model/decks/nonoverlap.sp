@@ -18,6 +18,9 @@ Vpg pgs 0 pwl(0 {v5} 16n {v5} 17n 0 49.5n 0 50.5n {v5})
 Rpg pgs pg_back 50
 
 Xdut trig5 ready v5 pg_back hs_on hs_off ls_on v5 0 nonoverlap
+* The high-side latch clears itself only through its 27 ns timeout, and an operating point can leave it
+* balanced at half of v5, to resolve high before the trigger. It starts off, as power-up leaves it.
+.ic v(hs_on)=0
 
 * next stages and the pulser's wires
 Xfs hs_on hs_off a vh vfl 0 floating_shifter

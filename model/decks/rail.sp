@@ -3,7 +3,7 @@ Vvdd5 vdd5s 0 {vdd5}
 Rvdd5 vdd5s vdd5 1
 Vvh vhs 0 {vh}
 Rvh vhs vh 1
-Xlogic vdd5 v5 0 logic_rail
+Xlogic vdd5 v5 vh v5 0 logic_rail
 Xbias v5 irail itimer v5 0 bias
 Xrail vh vfl irail v5 v5 0 floating_rail
 * the wake timer's capacitor sits near mid-range

@@ -51,6 +51,42 @@ The floating shifter and both predrivers are drawn by `layout/core.py` (`make gd
 
 These come from the clean-clone CI run that the README names. Extraction adds 0.1 ns to the delay at tt and 0.65 ns to the width, most of it in pg_back's sense node, which swings nearly to vh and is sensitive to the wire between the two deep n-wells. The output pair, the floating rail and the 5 V logic stay schematics with the estimated wire loads above.
 
+## Output stage straps
+
+The output stage is drawn by `layout/output_stage.py`. MP and its cascode share one p+ diffusion in the vh well: 46 contacted strips alternate between vh and out, and between each pair sit MP's gate, 0.3 um of uncontacted diffusion (the mid node) and MC's gate. The schematic lists the 45 stacks one by one, because netgen merges parallel devices but not series stacks, so a single shared mid could not match the drawing. MN has 12 fingers of 20 um in a p-tap ring at vss. Since `out` carries p+ in the vh well and n+ in the substrate, an n-well collector ring at vh sits between MN's ring and the PMOS well, with its own n-tap. vh and vss leave along the bottom edge on met1 and met2 plates, and out on a met3 plate over both devices. pg (met1) and vfl (met2) run along the gate contacts at the top.
+
+Extraction gives capacitance only, so we compute the resistance of the straps by hand from the drawn geometry. Sheet and cut resistances come from the PDK's ngspice parameters (`libs.tech/ngspice/r+c`), at the typical corner and at the high-resistance corner taken to 70 C with the kit's temperature coefficients:
+
+| Element | Typical, 25 C | High, 70 C |
+|---|---|---|
+| met1, met2 | 0.123 ohm/sq | 0.157 ohm/sq |
+| met3 | 0.046 ohm/sq | 0.061 ohm/sq |
+| mcon | 9.25 ohm | 19.2 ohm |
+| via1 | 4.48 ohm | 12.4 ohm |
+| via2 | 3.37 ohm | 7.14 ohm |
+
+We assume every finger carries the same current, so N strips in parallel give the sum of (n/N) squared times one strip's resistance, where n is the number of fingers a strip serves. Along a strip the current leaves evenly into the diffusion, so a strip counts a third of its end-to-end resistance. The met3 plate over MN is taken only as wide as MN's diffusion (9.9 um). The licons into the diffusion are left out, because the device models are fitted on contacted transistors (counted anyway they would add about 1 ohm to each path).
+
+| Segment, vh to out | Typical | High, 70 C |
+|---|---|---|
+| vh plate, met1 and met2, 74.8 um wide, 4.5 um to the edge | 3.7 mohm | 4.7 mohm |
+| vh strips, 1.4 um wide, 20 um along the fingers and 0.5 um to the plate | 13.9 mohm | 17.6 mohm |
+| via1 and mcon on the vh strips (248 and 55 a strip) | 8.2 mohm | 17.6 mohm |
+| mcon, via1 and via2 on the out strips (55, 124 and 100 a strip) | 10.5 mohm | 22.9 mohm |
+| out plate, met3, 72.3 um wide, to the edge | 7.5 mohm | 9.8 mohm |
+| vh to out | 44 mohm | 73 mohm |
+
+| Segment, out to vss | Typical | High, 70 C |
+|---|---|---|
+| out plate, met3, taken 9.9 um wide | 54.5 mohm | 71.4 mohm |
+| via2, via1 and mcon on the out strips (50, 62 and 55 a strip) | 51.2 mohm | 115.3 mohm |
+| mcon and via1 on the vss strips (55 and 124 a strip) | 31.2 mohm | 68.7 mohm |
+| vss strips, 0.86 um wide, 20 um along the fingers and 0.5 um to the plate | 78.3 mohm | 99.7 mohm |
+| vss plate along the edge, over the collector and over the p-tap ring | 34.4 mohm | 43.9 mohm |
+| out to vss | 250 mohm | 399 mohm |
+
+Both paths are within 0.5 ohm. Until the top is drawn, `cells/pulser.spice` carries the high-corner figures as series resistors on the output stage's nets: 0.040 ohm on vh, 0.187 ohm on out (MN's side of the out plate, the larger share) and 0.212 ohm on vss. The edge current peaks above the 140 mA mean of a 10% to 90% edge: the output stage's own bench reads 139 to 226 mA on the rise and 228 to 476 mA on the fall over the five corners. The largest drop across the out-to-vss straps is therefore about 90 mV at ss_hot and at most 120 mV at ff_cold.
+
 ## Simulation
 
 Every bench uses gear integration. The trapezoidal default rings on the regenerative edges of the Schmitt trigger and the shifters, and its overshoot read as 5.31 V gate-source on a gate driven from v5 (stress bench at ff_hot, schematic, `signoff sim`).
