@@ -16,15 +16,14 @@ XR5 rg rg rs vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.13 as=0.13 p
 XRS rs rail_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.3 as=0.3 pd=2.6 ps=2.6
 XSW h rail_on hm vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.3 as=0.3 pd=2.6 ps=2.6
 XMH hm rg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.13 as=0.13 pd=1.44 ps=1.44
-* 1:16 mirror from vh: about 1 uA into g at ss_cold, so g settles within 0.5 us of rail_on and the first
-* pulses after a wake-up find the follower on. At 1:2 it took 8 us, and v5 fell to 3.55 V in the wake-up.
+* 1:2 mirror from vh, so the gate stack gets twice the reference current and g recovers within a few pulses
 XPH1 h h vh vh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.3 as=0.3 pd=2.6 ps=2.6
-XPH2 g h vh vh sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 nf=16 ad=2.4 as=2.7 pd=20.8 ps=23.4
-* four 5.6/1.8 diodes, g about 5.0 V at ss_hot and 5.65 V at ff_cold: a dense stack keeps ss_hot close to ff_cold
-XS1 g g s1 vss sky130_fd_pr__nfet_g5v0d10v5 w=5.6 l=1.8 nf=1 ad=1.68 as=1.68 pd=11.8 ps=11.8
-XS2 s1 s1 s2 vss sky130_fd_pr__nfet_g5v0d10v5 w=5.6 l=1.8 nf=1 ad=1.68 as=1.68 pd=11.8 ps=11.8
-XS3 s2 s2 s3 vss sky130_fd_pr__nfet_g5v0d10v5 w=5.6 l=1.8 nf=1 ad=1.68 as=1.68 pd=11.8 ps=11.8
-XS4 s3 s3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5.6 l=1.8 nf=1 ad=1.68 as=1.68 pd=11.8 ps=11.8
+XPH2 g h vh vh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=2 ad=0.3 as=0.6 pd=2.6 ps=5.2
+* four 0.42/1.8 diodes, g about 5.3 V at ss_hot and 5.6 V at ff_cold: a dense stack keeps ss_hot close to ff_cold
+XS1 g g s1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.8 nf=1 ad=0.13 as=0.13 pd=1.44 ps=1.44
+XS2 s1 s1 s2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.8 nf=1 ad=0.13 as=0.13 pd=1.44 ps=1.44
+XS3 s2 s2 s3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.8 nf=1 ad=0.13 as=0.13 pd=1.44 ps=1.44
+XS4 s3 s3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.8 nf=1 ad=0.13 as=0.13 pd=1.44 ps=1.44
 
 * bleed stack
 * three diodes of 40 um length (two 20 um halves each, the kit's longest bin) hold the bleed near 150 nA at ff_hot

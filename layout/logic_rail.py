@@ -11,8 +11,6 @@ FINGER = 10                  # XMD and XMF
 PASS_GAP = 1.5               # XMD's diffusion to XMF's
 ROW_PITCH = 3.0              # substrate rows
 SHEET = 1.0                  # met2 bus width
-MIRROR_FINGERS = 17          # XPH1 and XPH2, 1 um fingers
-STACK_FINGER = 5.6           # XS1 to XS4, one finger each
 
 
 def pass_device(cell, x, y, fingers):
@@ -115,13 +113,11 @@ def draw_logic_rail(layout):
     g_via = (xmf[-1] - 0.5, bar_y)
     via(cell, *g_via)
 
-    # PMOS mirror in its own n-well at vh, clear of the deep n-well: strips h, vh, g, vh ..., gates below, tap
-    # above; XPH1 is the first finger and XPH2 the other sixteen
+    # PMOS mirror in its own n-well at vh, clear of the deep n-well: strips h, vh, g, vh, gates below, tap above
     mirror_x = well_right + NWELL_TO_DNWELL + 0.1 + NWELL_OVER_PDIFF
     mirror_y = bar_y + 1.5
     mirror_gate_y = mirror_y - GATE_OFFSET
-    mirror, mirror_span = mos(cell, mirror_x, mirror_y, MIRROR_FINGERS, 2, MIRROR_FINGERS,
-                              below=GATE_OFFSET + PAD_Y / 2)
+    mirror, mirror_span = mos(cell, mirror_x, mirror_y, 3, 2, 3, below=GATE_OFFSET + PAD_Y / 2)
     mirror_right = mirror[-1] + SD / 2
     mirror_top = mirror_y + 1
     rect(cell, POLY, mirror_x + SD, mirror_gate_y - PAD_Y / 2, mirror_right - SD, mirror_gate_y + PAD_Y / 2)
@@ -131,13 +127,11 @@ def draw_logic_rail(layout):
     tap(cell, mirror_x, vh_tap_y, mirror_right, vh_tap_y + TAP_WIDTH, NSDM)
     rect(cell, NWELL, mirror_x - NWELL_OVER_PDIFF, mirror_gate_y - PAD_Y / 2 - 0.2, mirror_right + NWELL_OVER_PDIFF,
          vh_tap_y + TAP_WIDTH + NWELL_OVER_PDIFF)
-    for centre in mirror[1::2]:
+    for centre in (mirror[1], mirror[3]):
         rect(cell, MET1, centre - STRAP / 2, mirror_span[0], centre + STRAP / 2, vh_tap_y + 0.1)
     label(cell, MET1_LABEL, "vh", mirror[1], vh_tap_y + TAP_WIDTH / 2)
-    # every g strip down onto the g wire below
-    for centre in mirror[2::2]:
-        rect(cell, MET1, centre - STRAP / 2, bar_y, centre + STRAP / 2, mirror_span[1])
-        via(cell, centre, bar_y)
+    rect(cell, MET1, mirror[2] - STRAP / 2, bar_y, mirror[2] + STRAP / 2, mirror_span[1])
+    via(cell, mirror[2], bar_y)
 
     # substrate rows, right-justified on a vss p-tap column beside the bank's body spine
     column_x = body_spine[0] - 2.5
@@ -236,7 +230,7 @@ def draw_logic_rail(layout):
     stack_x = rows_right - along(1.8, 4)
     stack_y = top_row
     contacts = [stack_x + SD + index * (SD + 1.8) + 0.9 for index in range(4)]
-    stack, stack_span, stack_contact_y = row_device(cell, stack_x, stack_y, 4 * STACK_FINGER, 1.8, 4, contacts)
+    stack, stack_span, stack_contact_y = row_device(cell, stack_x, stack_y, 1.68, 1.8, 4, contacts)
     for index in range(4):
         strip = stack[index]
         rect(cell, MET1, strip - STRAP / 2, stack_span[0], strip + STRAP / 2, stack_contact_y + 0.16)

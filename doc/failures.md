@@ -54,7 +54,7 @@ The stress bench at ff_hot reported 5.31 V gate-source on the PMOS of the invert
 ## wake_b kicked above v5
 With gear integration the stress bench at ff_hot then reported 5.22 V on a PMOS of the NAND that drives wake_b in nonoverlap, as the output rose. Each rising edge of off_open charges the NAND stack below it, and the gate charge of its upper device, driven by wake_b, kicked wake_b 0.3 V above v5. wake_b is static once the macro is awake, so it now carries a 20 fF gate capacitor. The largest gate-source voltage in the stress bench at ff_hot is then 5.13 V.
 
-## Logic rail sagging in a burst at ss_cold
+## Logic rail sagging in a burst at ss_cold, on its old load
 v5 fell to 3.67 V at ss_cold under the logic_rail bench's burst load (eight 2 pC pulses 67 ns apart), below the 3.8 V floor that holds at ss_hot. A diode twice as wide gave 3.71 V and raised the light-load level at ff_hot to 5.19 V, too close to its 5.2 V ceiling. The dip is set by the decoupling, not the diode, so a second 60 pF gate capacitor and eight more MIM units (21.6 pF in all) were added: 3.85 V at ss_cold, 3.99 V at ss_hot and 5.15 V light-load at ff_hot.
 
 ## Floating path bench stalling with gear integration
@@ -108,3 +108,25 @@ The pulse and stress benches read MP's and MN's drain currents by device name, w
 
 ## Planted MN fault that no longer reached the simulation
 The fault that narrows MN changed the schematic only. With the output stage drawn, the pulser simulates its extraction, and the patched run still read a fall of 2.51 ns at tt. The slip is now made in the drawing and the schematic together (MN's fingers 2 um tall for 20 um, which still passes LVS), and the fall reads 18.4 ns at ff_cold and 22.7 ns at tt (pulse bench on a patched copy, extracted output stage).
+
+## Logic rail under the macro's own load
+The whole macro draws 4.1 to 6.3 uA from vdd5 while enabled and at rest, and each pulse takes 11 to 14 pC from v5 at 3.8 V and 15 to 18 pC at 4.5 V (idle bench and a four-pulse probe of the pulser with v5 held stiff, schematic). A 15 MHz burst therefore draws about 250 uA, and the lone diode let v5 settle at 3.55 V at ss_cold, where its drop would have had to stay between 0.3 V (ff_hot at rest) and 0.7 V over four decades of current. The rail now keeps the diode for power-down and adds a 400 um follower (XMF) whose gate g is fed from vh through a PMOS mirror while rail_on is high and set by a stack of four diodes. At ss that gate sits above vdd5, so the follower nearly drops out and v5 rides close to vdd5. Three attempts came first (logic_rail bench, and the whole macro on a scratch copy, schematic unless named):
+
+1. The mirror referenced to the bleed stack's last diode pair, 2:1 into a stack of 0.42/2 diodes: 4.35 V at ss_hot through the burst, but 30.9 uA of idle current at tt against the 30.7 uA that this block was allowed. Half the reference and a longer stack gave 30.3 uA and 4.08 V.
+2. On the extracted rail, which the block's bench starts from power-down, the burst floor was 3.51 V at ss_cold and 3.58 V at ss_hot, and the enabled level equalled the diode's (3.75 V at ss_cold, 24 nA from vh). The bleed's current falls steeply with v5, so a reference taken from it starved itself and the rail had two stable states. The whole macro's operating point had found the high one. The reference is now its own stack from vdd5, switched by rail_on.
+3. With a 2:1 mirror the gate current was about 38 nA at ss_hot, g had not settled 26 us after enable, and the burst floor was 3.67 V. A 1:2 mirror and 1.8 um stack diodes gave 4.00 V at ss_hot and 5.09 V at ff_cold, enabled.
+
+A measure of the bench that waited for v5 to move 50 mV found nothing at the corners where it does not move, which voided the run, and was removed.
+
+## Logic rail slow to wake up (open)
+The follower's gate g is charged by about 0.3 uA at ss_cold, so it reaches its level about 8 us after rail_on (4 us at tt). Until then v5 rests on the diode, and in the wake bench, which triggers every 100 ns from the moment en rises, v5 falls to 3.55 V at ss_cold and 3.63 V at ss_hot (whole macro with the logic rail and the output stage extracted). Every pulse still meets the delay row and full swing. One attempt is recorded. A 1:16 mirror with stack diodes of 5.6/1.8 settled g within 0.5 us at every corner and kept the rail's levels (logic_rail bench, schematic: 5.05 V enabled at ff_cold, 4.02 V burst floor at ss_hot), after two stack sizes that missed one end (3.36/1.8 gave 5.28 V at ff_cold, 6.72/1.8 a floor of 3.96 V at ss_hot, and a first try scaled the stack the wrong way, so that g ran up to 8.9 V). But in the clean-clone CI run the stress bench then read 5.4985 V gate-source at ff_cold, on the wake timer's inverter, 53 ns after en rose. With rail_on low, the reference switch XRS at the bottom of the reference stack lets the mirror's gate rg float up to 2.0 V against its 1.30 V level, so at wake-up XMH pulls a surge through the mirror, which at 1:16 drove g to 6.49 V and v5 up to vdd5 (5.50 V). The bench that starts the rail from a long power-down never showed it, because there rg had settled elsewhere. The rail is back at the 1:2 mirror, where the same bench reads 5.28 V on another device. A fix needs rg held at or below its level in power-down, by a switch above XR5 instead of below it or a pull-down gated by the floating node, before the mirror is made faster.
+
+## Model deck with the high-side latch balanced
+With the new logic rail the model bench failed at ss_cold and ff_cold: the nonoverlap deck read a rising dead time of -8.0 ns when vdd5 was stepped to 5.0 V at ss_cold (v5 4.90 V), and -8.2 ns with vh stepped at ff_cold. The operating point left nonoverlap's high-side latch balanced at 2.34 V with ready low, and it resolved high at 1.5 ns, before the trigger. The latch clears itself only through its 27 ns timeout. No power-up reaches that state (the powerup bench ramps the supplies and keeps the output below 21 mV), so the deck now starts with hs_on at 0 V, and the model agrees with the transistors within 0.035 ns at both corners.
+
+## Floating rail drawing: an open gate, implant gaps and short resistors
+Three faults of the first drawing, each found by `signoff extract` or the DRC check:
+
+1. XSP's gates formed a net of their own. The poly and met1 from its gate bar to the contact beside it started 0.15 um past the bar's end. The extension now starts at the middle strip.
+2. KLayout's deck reported nsdm and psdm spacing faults (one and three) that Magic passed: same-type diffusions 0.5 to 0.6 um apart carried their own implants, which left 0.25 to 0.35 um between them against 0.38 um. One implant now covers each pair.
+3. Magic extracted the serpentines 3% short (971.3, 52.8 and 242.1 um for 1000, 55 and 250 um), because it counts about 0.13 um for each bend against the centreline. XRG has 44 segments now, and the schematic gives the lengths that LVS reports.
