@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
 # Draws the floating shifter and both predrivers into build/gds, one GDS a block
-import os
-
 import klayout.db as db
 
 from shapes import *  # noqa: F403
@@ -456,16 +454,9 @@ def draw_low_predriver(layout):
     label(cell, MET2_LABEL, "ng", ng_right - 1, middle + 3)
 
     # every device and well in the thick-oxide marker
-    box = cell.bbox()
-    rect(cell, HVI, box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000)
+    thick_oxide(cell)
     return cell
 
 
 if __name__ == "__main__":
-    folder = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds")
-    os.makedirs(folder, exist_ok=True)
-    for draw in (draw_floating_shifter, draw_high_predriver, draw_low_predriver):
-        layout = db.Layout()
-        layout.dbu = 0.001
-        block = draw(layout)
-        layout.write(os.path.join(folder, block.name + ".gds"))
+    write_blocks(draw_floating_shifter, draw_high_predriver, draw_low_predriver)

@@ -1,12 +1,7 @@
 #!/usr/bin/env python3
 # Draws the floating rail into build/gds/floating_rail.gds
-import os
-
-import klayout.db as db
-
 from shapes import *  # noqa: F403
 
-MET3_LABEL = (70, 5)
 POLYRES = (66, 13)
 RPM = (86, 20)
 
@@ -446,8 +441,7 @@ def draw_floating_rail(layout):
     tap(cell, 0.5, BUS[0] + 0.4, enable[1] + 0.5, BUS[1] - 0.4, PSDM)
 
     # every device and well in the thick-oxide marker
-    box = cell.bbox()
-    rect(cell, HVI, box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000)
+    thick_oxide(cell)
 
     # ports
     label(cell, MET2_LABEL, "vfl", 2, (VFL_BAND[0] + VFL_BAND[1]) / 2)
@@ -457,9 +451,4 @@ def draw_floating_rail(layout):
 
 
 if __name__ == "__main__":
-    folder = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds")
-    os.makedirs(folder, exist_ok=True)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    block = draw_floating_rail(layout)
-    layout.write(os.path.join(folder, block.name + ".gds"))
+    write_blocks(draw_floating_rail)

@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
 # Draws the logic rail into build/gds/logic_rail.gds
-import os
-
-import klayout.db as db
-
 from shapes import *  # noqa: F403
 
 COLUMNS, ROWS = 6, 4         # capacitor bank tiles
@@ -246,15 +242,9 @@ def draw_logic_rail(layout):
     wire(cell, MET2, body_x, body_spine[3] - 0.5, body_x, rows_y, 0.5)
 
     # every device and well in the thick-oxide marker
-    box = cell.bbox()
-    rect(cell, HVI, box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000)
+    thick_oxide(cell)
     return cell
 
 
 if __name__ == "__main__":
-    folder = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds")
-    os.makedirs(folder, exist_ok=True)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    block = draw_logic_rail(layout)
-    layout.write(os.path.join(folder, "logic_rail.gds"))
+    write_blocks(draw_logic_rail)

@@ -1,12 +1,6 @@
 #!/usr/bin/env python3
 # Draws the output stage into build/gds/output_stage.gds
-import os
-
-import klayout.db as db
-
 from shapes import *  # noqa: F403
-
-MET3_LABEL = (70, 5)
 
 FINGER = 20                  # MP and MC
 PULLDOWN_FINGER = 20         # MN
@@ -202,8 +196,7 @@ def draw_output_stage(layout):
     rect(cell, MET3, 0, 0, outer[2], device_top)
 
     # every device and well in the thick-oxide marker
-    box = cell.bbox()
-    rect(cell, HVI, box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000)
+    thick_oxide(cell)
 
     # ports: inputs along the top, straps along the output edge
     label(cell, MET1_LABEL, "pg", strips[2], top - BAR / 2)
@@ -216,9 +209,4 @@ def draw_output_stage(layout):
 
 
 if __name__ == "__main__":
-    folder = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds")
-    os.makedirs(folder, exist_ok=True)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    block = draw_output_stage(layout)
-    layout.write(os.path.join(folder, block.name + ".gds"))
+    write_blocks(draw_output_stage)

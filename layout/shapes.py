@@ -1,4 +1,6 @@
 # Device shapes and kit rules shared by every drawn block
+import os
+
 import klayout.db as db
 
 # layers
@@ -27,6 +29,7 @@ PSDM = (94, 20)
 NPC = (95, 20)
 MET1_LABEL = (68, 5)
 MET2_LABEL = (69, 5)
+MET3_LABEL = (70, 5)
 
 # kit rules, um
 CONTACT = 0.17               # licon and mcon
@@ -339,3 +342,20 @@ def capacitor_bank(cell, x, y, columns, rows, body):
     rect(cell, HVI, tap_left - NWELL_OVER_PDIFF, y - NWELL_OVER_PDIFF, tap_right + NWELL_OVER_PDIFF,
          top + TAP_WIDTH + NWELL_OVER_PDIFF)
     return {"gate": gate_spine, "body": body_spine, "box": box}
+
+
+def thick_oxide(cell):
+    """hvi over the whole cell, so that every device and n-well in it is a g5v0d10v5 one."""
+    box = cell.bbox()
+    rect(cell, HVI, box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000)
+
+
+def write_blocks(*draws):
+    """Draws each block into a layout of its own and writes it to build/gds/BLOCK.gds."""
+    folder = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds")
+    os.makedirs(folder, exist_ok=True)
+    for draw in draws:
+        layout = db.Layout()
+        layout.dbu = 0.001
+        block = draw(layout)
+        layout.write(os.path.join(folder, block.name + ".gds"))
