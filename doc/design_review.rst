@@ -185,3 +185,48 @@ The Python model, its bench and the datasheet were checked against the extracted
      - Fixed. Each sample gets a copy of the header with the mismatch switch and the seed set in place.
      - model bench at tt, model_delay_sigma_ns
 
+
+Power path
+----------
+
+The review of the landed core and model found one fault in the power path (P1), and drawing the power path and the crossings found five more (L1 to L5). Unless a line names another run, figures are from the clean-clone CI run of commit 052f79f, with the floating shifter, both predrivers, the output stage, the floating rail and the logic rail extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The logic_rail bench loaded v5 with its bleed and 45 uA, while the macro draws 4 to 6 uA at rest and about 250 uA in a 15 MHz burst. A probe of the pulser took v5 to 3.55 V at ss_cold in a 32-pulse burst, against the 3.8 V for which MN is sized.
+     - medium
+     - Fixed. The logic_rail bench takes the macro's measured idle current and charge per pulse. The rail keeps its diode for power-down and adds a 400 um follower whose gate is fed from vh while rail_on is high, so v5 rides near vdd5 at the slow corners and stays at or under 5.2 V at the fast ones.
+     - burst bench, row v5_burst_floor: 4.06 V at ss_hot, 4.41 V at ss_cold; logic_rail bench, rows logic_rail_burst (4.00 V at ss_hot) and logic_rail_max (5.15 V at ff_hot); signoff/logic_rail.toml, row rail_floor
+   * - L1
+     - The follower's gate takes 4 to 8 us after rail_on to settle, so a burst that starts as soon as ready rises runs on the diode: v5 falls to 3.55 V at ss_cold in the wake bench. A 1:16 mirror that settled it in 0.5 us let v5 reach vdd5 (5.50 V) at a wake-up at ff_cold, because the mirror's reference node floats up in power-down.
+     - medium
+     - Open, in ``signoff/pending``. The pulses still meet the delay and swing rows. The fix needs the reference node held down in power-down before the mirror is made faster (``doc/failures.md``).
+     - wake bench, ``v5_min_v`` (printed); stress bench, row vgs_stress (5.28 V at ff_cold)
+   * - L2
+     - The first overshoot figure of the floating rail's load step divided the first dip by the settled change and read 134 to 161%. That ratio grows with the loop's gain and says nothing about its damping.
+     - low
+     - Fixed. The row reads how far the loop's recovery carries the rail past its settled level, as a share of the first dip, and the dip is printed beside it.
+     - floating_rail_step bench, row rail_step_overshoot: at most 0.19% (ss_hot)
+   * - L3
+     - Once a block is drawn, the pulser simulates its extraction, so the two circuit faults, each a patch of a drawn block's schematic, no longer reached the simulation (the narrowed MN still gave a fall of 2.51 ns at tt).
+     - medium
+     - Fixed. Both faults now make the same slip in the drawing and the schematic, so LVS passes and the rows read the fault.
+     - faults checks of the pulser configuration: rows standby_current and fall
+   * - L4
+     - The top benches read MP's and MN's currents by device name, which an extraction renumbers, so the shoot-through rows were voided once the output stage was drawn.
+     - medium
+     - Fixed. The currents come from the output stage's vh and vss straps, each counted only while its device's gate is at least 0.3 V into its swing, because the straps also carry the junction charge of ``out``.
+     - pulse and stress benches, rows shoot_through, last_shoot and cut_shoot: 0 at every corner
+   * - L5
+     - At the crossings, the logic rail's follower gate, set by a diode stack that follows the process, lets v5 reach 5.228 V at ss_cold_high (vdd5 5.5 V, 5.478 V gate-source in the pulse bench) and drop out to 3.799 V at ff_hot_low (vdd5 4.5 V) in a burst.
+     - medium
+     - Open, in ``signoff/pending``. The gate needs a level that does not follow the process (``doc/failures.md``).
+     - ``make crossings`` (``doc/crossings.md``), rows logic_rail_max and logic_rail_burst

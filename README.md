@@ -11,49 +11,59 @@ shrill-pulser is a single-channel transmit pulser hard macro for a wearable ultr
  bias -> currents for floating_rail and control      floating_rail -> vfl      logic_rail: vdd5 -> v5 for every 5 V block
 ```
 
-Every block is a hand-written SPICE subcircuit in `cells/`, and `cells/pulser.spice` holds the instances and the estimated wire loads. The floating shifter and both predrivers are drawn by `layout/core.py`, and every bench of the macro simulates their extracted layouts. The design is described in `doc/design.md`, and `doc/datasheet.md` is the integrator's datasheet.
+Every block is a hand-written SPICE subcircuit in `cells/`, and `cells/pulser.spice` holds the instances, the estimated wire loads between blocks and the hand-computed resistance of the output straps. Six blocks are drawn by klayout.db scripts in `layout/`: the floating shifter and both predrivers (`layout/core.py`), the output stage, the floating rail and the logic rail (one file each), with the device shapes that they share in `layout/shapes.py`. Every bench of the macro simulates their extracted layouts. The two input shifters, nonoverlap, control and bias are still schematics. The design is described in `doc/design.md`, and `doc/datasheet.md` is the integrator's datasheet.
 
 The macro has no synthesised logic. It has no clock, and its sequencing runs on v5 from analog senses (pg_back and the wake timer) built from hand-drawn 5 V gates. The kit's only installed standard-cell library, sky130_fd_sc_hd, is a 1.8 V library, so there is no OpenROAD flow and no planted logic fault.
 
 ## Results
 
-The figures below are from the `signoff run` of `.ci/run` in a clean clone of commit 9fff49c at the five corners of `signoff/corners.limits.toml`, except the first column. In those runs the floating shifter and both predrivers are simulated from their extracted layouts and the rest of the macro as schematics with estimated wire loads. signoff's table labels every row "met on the schematic", because most of the macro stays a schematic, while its netlist folder shows the three drawn blocks as extractions. The first column is the same benches at tt with every block as a schematic (`signoff sim --schematic` on commit 0662069, whose circuits are those of 9fff49c). Worst is the worst of the five corners.
+The figures below are from the `signoff run` of `.ci/run` in a clean clone of commit 052f79f at the five corners of `signoff/corners.limits.toml`. In those runs the six drawn blocks are simulated from their extracted layouts and the rest of the macro as schematics with estimated wire loads. signoff's table labels every row "met on the schematic", because part of the macro stays a schematic, while its netlist folder shows the drawn blocks as extractions. Worst is the worst of the five corners. The model column is the Python model fitted at tt by the model bench of the same run.
 
-| Row | Limit | Schematic, tt | Extracted core, tt | Extracted core, worst (corner) | Model, tt |
-|---|---|---|---|---|---|
-| delay, trigger to output at 50% | at most 20 ns | 4.86 ns | 4.93 ns | 5.92 ns (ss_hot) | 4.90 ns |
-| rise, 10% to 90% | at most 10 ns | 2.44 ns | 2.44 ns | 2.71 ns (ss_hot) | 2.32 ns |
-| fall, 90% to 10% | at most 10 ns | 2.44 ns | 2.44 ns | 3.11 ns (ss_hot) | 2.36 ns |
-| width of a 33 ns trigger | 28 to 38 ns | 34.19 ns | 34.84 ns | 36.19 ns (ss_hot) | 34.98 ns |
-| swing | at least 95% of VH | 99.75% | 99.75% | 99.71% (ss_hot) | |
-| power-down current, all rails | at most 500 nA | 74 nA | 74 nA | 218 nA (ff_hot) | |
-| enable to the first good pulse | at most 2 us | 1.06 us | 1.06 us | 1.16 us (ss_hot) | |
-| enabled idle current, all rails | at most 50 uA at tt | 28.7 uA | 28.7 uA | | |
-| largest gate-source voltage, pulse | at most 5.5 V | 4.82 V | 4.82 V | 5.13 V (ff_hot) | |
-| largest gate-source voltage, stress | at most 5.5 V | 4.81 V | 4.81 V | 5.13 V (ff_hot) | |
-| largest drain-source voltage, pulse and stress | at most 10.5 V | 10.05 V | 10.06 V | 10.06 V (tt) | |
-| output through power-down and wake-up, no trigger | at most 0.5 V | 0.087 V | 0.089 V | 0.090 V (ff_cold) | |
-| shoot-through charge (stretch) | at most 10% of C x VH | 4e-6 % | 4e-6 % | 1.4e-4 % (ff_hot) | |
-| delay sigma from mismatch, 30 samples (stretch) | at most 0.5 ns | | 0.035 ns | | 0.026 ns |
-| model delay less transistor delay, magnitude | at most 2 ns | | 0.026 ns | 0.041 ns (ff_hot) | |
+| Row | Limit | tt | Worst (corner) | Model, tt |
+|---|---|---|---|---|
+| delay, trigger to output at 50% | at most 20 ns | 4.88 ns | 5.76 ns (ss_hot) | 4.84 ns |
+| rise, 10% to 90% | at most 10 ns | 2.46 ns | 2.70 ns (ss_hot) | 2.34 ns |
+| fall, 90% to 10% | at most 10 ns | 2.21 ns | 2.66 ns (ss_hot) | 2.09 ns |
+| width of a 33 ns trigger | 28 to 38 ns | 34.44 ns | 35.39 ns (ss_hot) | 34.55 ns |
+| swing | at least 95% of VH | 99.74% | 99.70% (ss_hot) | |
+| power-down current, all rails | at most 500 nA | 75 nA | 227 nA (ff_hot) | |
+| enable to the first good pulse | at most 2 us | 1.06 us | 1.16 us (ss_hot) | |
+| enabled idle current, all rails | at most 50 uA at tt | 28.3 uA | | |
+| largest gate-source voltage, pulse | at most 5.5 V | 5.10 V | 5.26 V (ff_cold) | |
+| largest gate-source voltage, stress | at most 5.5 V | 5.12 V | 5.28 V (ff_cold) | |
+| largest drain-source voltage, pulse and stress | at most 10.5 V | 10.06 V | 10.06 V (ff_cold) | |
+| output through power-down and wake-up, no trigger | at most 0.5 V | 0.083 V | 0.093 V (ff_cold) | |
+| shoot-through charge (stretch) | at most 10% of C x VH | 0 | 0 | |
+| delay sigma from mismatch, 30 samples (stretch) | at most 0.5 ns | 0.038 ns | | 0.029 ns |
+| model delay less transistor delay, magnitude | at most 2 ns | 0.033 ns | 0.038 ns (ff_hot) | |
 
-The glitch figure starts where each turn-off has brought the output below 1% of VH, so about 0.09 V of it is the tail of that turn-off. The model column is the Python model fitted at tt by the model bench of the same run. Its delay lies within 0.011 to 0.041 ns of the transistors at every corner. Its edges are about 0.1 ns faster than the transistors', because it takes the gates of MP and MN as steps at their middle. The same run meets every row of the project's own (power-up in every order, the 64-pulse burst, the wake-up from a collapsed rail, device limits through collapse) except rail_sink: the floating rail's sink carries 0.12 to 0.28 mA at 0.2 V of error against the 1 mA of the plan. Three attempts are recorded in `doc/failures.md`, and the row stays open in `signoff/pending`. The whole `.ci/run` took 489 s on 8 cores.
+The glitch figure starts where each turn-off has brought the output below 1% of VH, so about 0.08 V of it is the tail of that turn-off. Shoot-through is read from the output stage's vh and vss straps, each counted only while its device's gate is at least 0.3 V into its swing, because an extracted output stage has no device currents to probe. MP's and MN's gates never overlap by that much, so it reads 0 where the device currents of the schematic gave 4e-6% at tt. The model's edges are about 0.12 ns faster than the transistors', because it takes the gates of MP and MN as steps at their middle.
 
-The drawn blocks, each signed off by its own configuration (DRC in KLayout and Magic's full rules, LVS, one row on the block alone at every corner on its extraction), with figures from the same run:
+The same run meets every row of the project's own (power-up in every order, the 64-pulse burst, the wake-up from a collapsed rail, device limits through collapse, the floating rail's sink and its load step, the logic rail's floor). The floating rail's sink carries 4.2 to 9.5 mA at 0.2 V of error (at least 1 mA), and the rail's recovery from a 1 mA load step never passes its settled level by more than 0.19% of its first excursion (at most 10%). Through a 64-pulse burst at 15 MHz, v5 stays above 4.06 V (ss_hot) and vh less vfl above 4.46 V. Three items stay open in `signoff/pending`, all of the logic rail. Pulses that start right after a wake-up take v5 down to 3.55 V at ss_cold, because the rail's follower needs 4 to 8 us to turn on, although each of those pulses still meets the delay and swing rows. At two crossings of the specification's ranges outside CI (`make crossings`), v5 reaches 5.228 V against its 5.2 V ceiling (ss_cold_high, with 5.478 V gate-source in the pulse bench) and falls to 3.799 V against its 3.8 V floor in a burst (ff_hot_low), because the follower's gate level follows the process. The whole `.ci/run` took 1,143 s on 8 cores and 8,043 s of CPU, of which the pulser configuration took about 7,360 s and the six block configurations 677 s (floating rail 507 s).
+
+The drawn blocks, each signed off by its own configuration (DRC in KLayout and Magic's full rules, LVS, and rows on the block alone at every corner on its extraction), with figures from the same run:
 
 | Block | Area | Extracted wiring | Row, worst corner |
 |---|---|---|---|
 | floating_shifter | 250.8 um2 | 42 fF | a_fall 0.42 ns, at most 0.5 ns (ss_hot) |
 | high_predriver | 517.9 um2 | 113 fF | pg_fall 0.75 ns, at most 1.0 ns (ss_hot) |
 | low_predriver | 419.2 um2 | 72 fF | ng_rise 0.68 ns, at most 0.9 ns (ss_hot) |
+| output_stage | 2,567.6 um2 | 795 fF | out_rise 2.72 ns and out_fall 2.93 ns, at most 3.5 ns (ss_hot) |
+| floating_rail | 36,472.7 um2 | 9,615 fF | rail_level 4.62 V, 4.4 to 5.1 V (ss_hot) |
+| logic_rail | 23,670.2 um2 | 4,172 fF | rail_floor 4.00 V, at least 3.8 V (ss_hot) |
 
-Three faults are planted, each a patch that signoff applies to a copy of the project. The figures are from the faults check of the same run, on the extracted core:
+The six drawn blocks cover 63,898 um2. What is still schematic (the two input shifters, nonoverlap, control and bias) holds 182 transistors and 8 resistors, which we estimate at 3,000 to 5,000 um2 drawn, so about 93 to 96% of the blocks' area is drawn, before the top's own wiring. The floating rail's reservoir (36 tiles, 192 pF at tt) and the logic rail's decoupling (24 tiles) take 84% of it. Most of the extracted wiring of the two rails lies between their own plates, so it adds to their capacitance.
+
+Four faults are planted, each a patch that signoff applies to a copy of the project. The figures are from the faults checks of the same run:
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| sink_clamp_to_ground | the sink's gate clamp resistor returns to ground instead of to vfl | standby_current, 2.7 to 10.4 uA over the five corners |
-| mn_a_tenth_as_wide | MN drawn 24 um wide for 240 um, which the model's fall time reads | fall, 18.3 to 28.7 ns over the five corners |
+| sink_clamp_to_ground | the sink's gate clamp resistor is strapped to vss instead of vfl, in the drawing and the schematic alike | standby_current, in the pulser configuration |
+| mn_a_tenth_as_wide | MN's fingers drawn 2 um tall for 20 um, in the drawing and the schematic alike, which the model's fall time reads | fall, in the pulser configuration |
 | vfl_pwell_without_deep_nwell | the high predriver's vfl p-well drawn without its deep n-well | LVS of the high predriver |
+| vfl_band_onto_vh_spine | the floating rail's vfl band drawn out over the reservoir's vh spine | LVS of the floating rail |
+
+A patch that changed only the schematic of a drawn block would no longer reach the simulation, which uses the extraction, so both circuit faults change the drawing too. On copies of the project they read 2.7 to 10.4 uA of standby current and 18.4 to 22.7 ns of fall (`signoff sim` of the standby and pulse benches at the corners named in `doc/failures.md`).
 
 ## Model
 
@@ -61,30 +71,29 @@ Three faults are planted, each a patch that signoff applies to a copy of the pro
 
 The model bench `model` in `signoff/pulser.toml` runs `model/bench.py`. At each corner it simulates the seven decks in `model/decks/` through the corner's header and netlist, at the corner and at one step of each variable, fits the terms and their exponents, and writes `parameters.json` in its run folder. At tt it also runs 10 mismatch samples of the rising path and adds their spreads in quadrature. It then runs the pulse bench's deck on the same netlist and prints `delay_error_ns` (row model_delay) with the model's and the transistors' delay, width distortion, rise and fall. `make plots` draws the model's curves against VH, VDD5 and temperature with the transistor points of the five corners, for the datasheet.
 
-The table compares the model with the extracted core in the CI run of 9fff49c, each corner with its own fit. Width distortion, rise and fall are given as model / transistors.
+The table compares the model with the transistors in the CI run of 052f79f, each corner with its own fit. Width distortion, rise and fall are given as model / transistors.
 
 | Corner | Model delay | Transistor delay | Error (row model_delay, at most 2 ns) | Width distortion | Rise | Fall |
 |---|---|---|---|---|---|---|
-| tt | 4.90 ns | 4.93 ns | 0.026 ns | 1.98 / 1.84 ns | 2.32 / 2.44 ns | 2.36 / 2.44 ns |
-| ss_cold | 5.35 ns | 5.36 ns | 0.011 ns | 2.85 / 2.73 ns | 2.19 / 2.30 ns | 2.73 / 2.83 ns |
-| ss_hot | 5.90 ns | 5.92 ns | 0.017 ns | 3.25 / 3.19 ns | 2.59 / 2.71 ns | 2.99 / 3.10 ns |
-| ff_cold | 4.24 ns | 4.27 ns | 0.031 ns | 1.37 / 1.20 ns | 2.09 / 2.20 ns | 1.93 / 2.00 ns |
-| ff_hot | 4.67 ns | 4.71 ns | 0.041 ns | 1.65 / 1.52 ns | 2.41 / 2.54 ns | 2.16 / 2.24 ns |
+| tt | 4.84 ns | 4.88 ns | 0.033 ns | 1.55 / 1.44 ns | 2.34 / 2.46 ns | 2.09 / 2.21 ns |
+| ss_cold | 5.18 ns | 5.20 ns | 0.020 ns | 1.99 / 1.86 ns | 2.19 / 2.30 ns | 2.19 / 2.30 ns |
+| ss_hot | 5.74 ns | 5.76 ns | 0.022 ns | 2.45 / 2.39 ns | 2.58 / 2.70 ns | 2.52 / 2.66 ns |
+| ff_cold | 4.25 ns | 4.29 ns | 0.035 ns | 1.23 / 1.09 ns | 2.12 / 2.24 ns | 1.85 / 1.97 ns |
+| ff_hot | 4.70 ns | 4.74 ns | 0.038 ns | 1.61 / 1.51 ns | 2.46 / 2.59 ns | 2.16 / 2.30 ns |
 
-The model's delay spread from 10 mismatch samples of each rising-path block at tt is 0.026 ns, against 0.035 ns from 30 samples of the whole macro (row delay_sigma).
+The model's delay spread from 10 mismatch samples of each rising-path block at tt is 0.029 ns, against 0.038 ns from 30 samples of the whole macro (row delay_sigma).
 
 ## Use
 
-The layout of the drawn core, then the pulse bench at the typical corner, the whole macro into its load:
+The pulse bench at the typical corner, the whole macro into its load, after drawing every block that has a layout (every simulating target draws them first):
 
-    make gds
     make pulse
 
 The tests, exactly as CI runs them (the unit tests of the measurement scripts and the model, the layout, then every sign-off configuration):
 
     make test
 
-`make bench BENCH=stress CORNER=ss_hot` runs any other bench at one corner. `make plots` runs the pulse, burst and model benches at the corners that the datasheet shows and draws its plots into `doc/`. Three sweeps are too long for CI and keep their tables in `doc/`: `make powerup` (all six supply orders at every corner, `doc/powerup.md`), `make burst` (the 64-pulse burst at every corner, `doc/burst.md`) and `make crossings` (each block's shortest bench at the crossings of the specification's ranges, `doc/crossings.md`). `tools/sweep_table.py` turns their logs into those tables.
+`make bench BENCH=stress CORNER=ss_hot` runs any other bench at one corner. `make plots` runs the pulse, burst and model benches at the corners that the datasheet shows and draws its plots into `doc/`. Three sweeps are too long for CI and keep their tables in `doc/`: `make powerup` (all six supply orders at every corner, `doc/powerup.md`), `make burst` (the 64-pulse burst at every corner, `doc/burst.md`) and `make crossings` (each block's shortest bench at the crossings of the specification's ranges, `doc/crossings.md`). `tools/sweep_table.py` turns their logs into those tables. Those three tables come from commit 052f79f, with the six drawn blocks extracted for the power-up and burst sweeps and on the schematic for the crossings.
 
 ## Tools
 

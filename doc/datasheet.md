@@ -4,7 +4,7 @@ shrill-pulser is a single-channel transmit pulser hard macro for a wearable ultr
 
 ![Output pulse](pulse.png)
 
-The pulse above is a 33 ns trigger into the specified load at three corners, with the floating shifter and both predrivers simulated from their extracted layouts. It was drawn by `make plots` on commit c6d8b78, whose circuits are those of the run below, and its delay, width and edges equal that run's.
+The pulse above is a 33 ns trigger into the specified load at three corners, with the floating shifter and both predrivers simulated from their extracted layouts. It was drawn by `make plots` on commit c6d8b78, before the output stage and the two rails were drawn and redesigned, and was not redrawn for the present circuits. At tt its delay was 4.93 ns against the 4.88 ns of the table below.
 
 ## Pins
 
@@ -14,8 +14,8 @@ The pulse above is a 33 ns trigger into the specified load at three corners, wit
 | en | input | vdd | Enable. High wakes the macro, low powers it down. |
 | out | output | vh | Pulser output to the transducer element. Held low while powered down. |
 | vdd | supply | | 1.8 V logic supply for the two input level shifters. |
-| vdd5 | supply | | 5 V supply. The internal logic rail v5 sits a diode drop below it. |
-| vh | supply | | High-voltage supply, 9 to 10 V. |
+| vdd5 | supply | | 5 V supply. The internal logic rail v5 follows it, a diode drop below it when powered down and closer while enabled. |
+| vh | supply | | High-voltage supply, 9 to 10 V. It also feeds the logic rail's follower while enabled. |
 | vss | ground | | Ground and substrate. |
 
 The internal `ready` signal rises about 1 us after `en` and gates the trigger. It is not brought out to a pin.
@@ -35,66 +35,82 @@ The supplies may come up in any order while `en` and `trig` are low. Every figur
 
 ## Electrical characteristics
 
-Min, typical and max are over the five corners of the sign-off: tt (25 C, nominal supplies), ss_cold and ss_hot (slow process, 0 C and 70 C, vh 9 V, vdd5 4.5 V, vdd 1.62 V), ff_cold and ff_hot (fast process, 0 C and 70 C, vh 10 V, vdd5 5.5 V, vdd 1.98 V). Typical is tt. "Extracted core" means the whole macro on transistors with the floating shifter and both predrivers extracted from their layouts and every other block a schematic with estimated wire loads. "Schematic" is a bench of one block. "Model" is the Python model fitted at that corner. Every figure comes from the `signoff run` of the clean-clone CI run of commit 9fff49c. Figures in the sections below come from the same run and the same kind of netlist as the table row they repeat, unless they name another source.
+Min, typical and max are over the five corners of the sign-off: tt (25 C, nominal supplies), ss_cold and ss_hot (slow process, 0 C and 70 C, vh 9 V, vdd5 4.5 V, vdd 1.62 V), ff_cold and ff_hot (fast process, 0 C and 70 C, vh 10 V, vdd5 5.5 V, vdd 1.98 V). Typical is tt. "Extracted" means the whole macro on transistors with the floating shifter, both predrivers, the output stage, the floating rail and the logic rail extracted from their layouts, and the input shifters, nonoverlap, control and bias as schematics with estimated wire loads. "Block, extracted" is a bench of one drawn block. "Model" is the Python model fitted at that corner. Every figure comes from the `signoff run` of the clean-clone CI run of commit 052f79f. Figures in the sections below come from the same run and the same kind of netlist as the table row they repeat, unless they name another source.
 
 | Parameter | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|
-| Delay, trig rising at 50% to out at 50% | 4.27 | 4.93 | 5.92 | ns | extracted core, pulse bench |
-| Rise time, 10% to 90% of vh | 2.20 | 2.44 | 2.71 | ns | extracted core, pulse bench |
-| Fall time, 90% to 10% of vh | 2.00 | 2.44 | 3.11 | ns | extracted core, pulse bench |
-| Output width at 50% for a 33 ns trigger | 34.20 | 34.84 | 36.19 | ns | extracted core, pulse bench |
-| Output swing | 99.71 | 99.75 | 99.77 | % of vh | extracted core, pulse bench |
-| Delay of the eighth pulse of a 15 MHz burst | 4.31 | 5.01 | 6.13 | ns | extracted core, stress bench |
-| Delay spread from mismatch, 1 sigma (tt, 30 samples) | | 0.035 | | ns | extracted core, pulse bench |
-| Shoot-through charge | | 4e-6 | 1.4e-4 | % of 41 pF x vh | extracted core, pulse bench |
-| Power-down current, all supplies | 16 | 74 | 218 | nA | extracted core, standby bench |
-| Enabled idle current, all supplies (tt only) | | 28.7 | | uA | extracted core, idle bench |
-| Enable to the first full pulse | 0.95 | 1.06 | 1.16 | us | extracted core, wake bench |
-| Output with no trigger, through power-down and wake-up | 0.06 | 0.09 | 0.09 | V | extracted core, stress bench |
-| Output after a 1.5 ns trigger | 0.001 | 0.002 | 0.002 | V | extracted core, stress bench |
-| Rising dead time (minimum trigger width) | 2.20 | 2.57 | 3.13 | ns | schematic, nonoverlap bench |
-| vh less vfl, settled | 4.66 | 4.72 | 4.73 | V | schematic, floating_rail bench |
-| vh less vfl, lowest through 64 pulses at 15 MHz (ss_cold, ss_hot only) | 4.33 | | 4.46 | V | extracted core, burst bench |
-| Largest gate-source voltage, any device, any bench | | 4.82 | 5.19 | V | extracted core, pulse, stress and collapse benches |
-| Largest drain-source voltage, any device, any bench | | 10.07 | 10.10 | V | extracted core, pulse, stress and collapse benches |
-| Delay | 4.24 | 4.90 | 5.90 | ns | model |
-| Model delay less transistor delay, magnitude | 0.011 | 0.026 | 0.041 | ns | model against extracted core, model bench |
-| Delay spread from mismatch, 1 sigma (tt) | | 0.026 | | ns | model, 10 samples of each rising-path block |
+| Delay, trig rising at 50% to out at 50% | 4.29 | 4.88 | 5.76 | ns | extracted, pulse bench |
+| Rise time, 10% to 90% of vh | 2.24 | 2.46 | 2.70 | ns | extracted, pulse bench |
+| Fall time, 90% to 10% of vh | 1.97 | 2.21 | 2.66 | ns | extracted, pulse bench |
+| Output width at 50% for a 33 ns trigger | 34.09 | 34.44 | 35.39 | ns | extracted, pulse bench |
+| Output swing | 99.70 | 99.74 | 99.77 | % of vh | extracted, pulse bench |
+| Delay of the eighth pulse of a 15 MHz burst | 4.29 | 4.91 | 5.90 | ns | extracted, stress bench |
+| Delay spread from mismatch, 1 sigma (tt, 30 samples) | | 0.038 | | ns | extracted, pulse bench |
+| Shoot-through charge, both gates 0.3 V or more into their swing | | 0 | 0 | % of 41 pF x vh | extracted, pulse bench |
+| Power-down current, all supplies | 16 | 75 | 227 | nA | extracted, standby bench |
+| Enabled idle current, all supplies (tt only) | | 28.3 | | uA | extracted, idle bench |
+| Enable to the first full pulse | 0.95 | 1.06 | 1.16 | us | extracted, wake bench |
+| Output with no trigger, through power-down and wake-up | 0.08 | 0.08 | 0.09 | V | extracted, stress bench |
+| Output after a 1.5 ns trigger | 0.002 | 0.002 | 0.003 | V | extracted, stress bench |
+| Rising dead time (minimum trigger width) | 2.20 | 2.57 | 3.12 | ns | schematic, nonoverlap bench |
+| vh less vfl, settled | 4.62 | 4.72 | 4.72 | V | block, extracted, floating_rail bench |
+| vh less vfl, lowest through 64 pulses at 15 MHz | 4.46 | 4.56 | 4.58 | V | extracted, burst bench (`make burst` on 052f79f) |
+| Floating rail's sink current at 0.2 V of error | 4.2 | 6.1 | 9.5 | mA | block, extracted, floating_rail bench |
+| v5, enabled and idle | 4.48 | 4.87 | 5.09 | V | block, extracted, logic_rail bench |
+| v5, lowest through 64 pulses at 15 MHz | 4.06 | 4.41 | 4.68 | V | extracted, burst bench (`make burst` on 052f79f) |
+| Largest gate-source voltage, any device, any bench | | 5.12 | 5.28 | V | extracted, pulse, stress and collapse benches |
+| Largest drain-source voltage, any device, any bench | | 10.08 | 10.10 | V | extracted, pulse, stress and collapse benches |
+| Delay | 4.25 | 4.84 | 5.74 | ns | model |
+| Model delay less transistor delay, magnitude | 0.020 | 0.033 | 0.038 | ns | model against extracted, model bench |
+| Delay spread from mismatch, 1 sigma (tt) | | 0.029 | | ns | model, 10 samples of each rising-path block |
 
 The output's glitch figure is read from where each turn-off has brought the output below 1% of vh, so most of its 0.09 V is the tail of that turn-off rather than a glitch.
+
+The five corners pair slow devices with low supplies and fast devices with high ones. At the other pairings (`make crossings`, schematic, commit 052f79f) every figure above holds, but the internal v5 does not stay inside its design window: slow devices at 0 C with vdd5 at 5.5 V take it to 5.23 V, where the largest gate-source voltage in a pulse is 5.48 V against 5.5 V, and fast devices at 70 C with vdd5 at 4.5 V let a 15 MHz burst take it to 3.80 V.
 
 ## Timing
 
 The output follows the trigger with a delay of about 5 ns, and its width is the trigger's plus 1.2 to 3.2 ns. The rising path is the input shifter, the rising dead time, the floating shifter and the high predriver, then MP's charge of the load to half of vh. The falling path is longer because the low-side switch waits until MP is off: hs_off restores the floating shifter, pg returns to vh, the pg_back sense confirms it, and only then does the low predriver turn MN on.
 
-A trigger shorter than the rising dead time (2.2 ns at ff_cold) is filtered, and a 1.5 ns trigger moves the output by less than 3 mV. In a burst at 15 MHz the eighth pulse is at most 0.21 ns later than a lone pulse (ss_hot, extracted core, stress and pulse benches), and 64 pulses hold vh less vfl above 4.33 V (extracted core, burst bench).
+A trigger shorter than the rising dead time (2.2 ns at ff_cold) is filtered, and a 1.5 ns trigger moves the output by less than 3 mV. In a burst at 15 MHz the eighth pulse is at most 0.14 ns later than a lone pulse (ss_hot, extracted, stress and pulse benches), and 64 pulses hold vh less vfl above 4.46 V and v5 above 4.06 V (extracted, burst bench).
 
 A pulse that is cut short, by the trigger or by `en` falling, still ends with the normal falling sequence, so MP and MN never conduct together.
 
 ![Delay, width distortion and edge rates against supply and temperature](model_curves.png)
 
-The curves above come from the model, each fitted at its own corner, and the dots are the extracted core at that corner (model bench, `make plots` on commit c6d8b78). The fitted parameters of those runs are identical to the ones in the CI run of 9fff49c, and the figures in this paragraph are the model's, fitted at tt. A sweep on transistors would be too long for CI. At tt the delay hardly depends on vh (4.96 ns at 9 V, 4.90 ns at 10 V), because the floating rail sets MP's gate drive whatever vh is. It rises from 4.73 ns at 0 C to 5.20 ns at 70 C. The width distortion depends most on vdd5, from 2.5 ns at 4.5 V to 1.6 ns at 5.5 V, because the falling path runs through more 5 V logic than the rising one. The model's rise and fall are about 0.1 ns shorter than the transistors', because it takes the gates of MP and MN as steps.
+The curves above come from the model, each fitted at its own corner, and the dots are the extracted core at that corner (model bench, `make plots` on commit c6d8b78, before the output stage and the two rails were drawn and redesigned; not redrawn). The figures in this paragraph are the model's, fitted at tt in the CI run of 052f79f. A sweep on transistors would be too long for CI. At tt the delay hardly depends on vh (4.91 ns at 9 V, 4.84 ns at 10 V), because the floating rail sets MP's gate drive whatever vh is. It rises from 4.66 ns at 0 C to 5.16 ns at 70 C. The width distortion depends most on vdd5 and temperature, from 1.75 ns at 4.5 V to 1.39 ns at 5.5 V and from 1.39 ns at 0 C to 1.85 ns at 70 C, because the falling path runs through more 5 V logic than the rising one. It depends less on vdd5 than it did with the old logic rail (2.5 to 1.6 ns), because at tt v5 now moves half as much as vdd5 (4.85 V at 5.0 V and 5.10 V at 5.5 V, rail deck of the same model bench). The model's rise and fall are about 0.12 ns shorter than the transistors', because it takes the gates of MP and MN as steps.
 
 ## Power-down and wake-up
 
-With `en` low, `ready` falls at once, any pulse in progress ends normally, and then the floating rail and its bias turn off. MN holds the output low and the macro draws 16 to 218 nA from all its supplies. The floating rail may drift anywhere from vh less 5.4 V up to vh during a long sleep, and the output stays low throughout.
+With `en` low, `ready` falls at once, any pulse in progress ends normally, and then the floating rail and its bias turn off. MN holds the output low and the macro draws 16 to 227 nA from all its supplies. The floating rail may drift anywhere from vh less 5.4 V up to vh during a long sleep, and the output stays low throughout.
 
-When `en` rises, the floating rail settles within 0.63 us from either end of its power-down range (schematic, floating_rail bench), and the internal `ready` rises 0.91 to 1.11 us after `en` (schematic, control bench). Triggers that arrive before `ready` are ignored, and a trigger that is already high when `ready` rises is ignored until it falls. The first full pulse, meeting the delay and the swing, leaves at most 1.16 us after `en`. Through the whole wake-up the output stays below 3 mV when no pulse is due (extracted core, wake bench).
+When `en` rises, the floating rail settles within 0.72 us from either end of its power-down range (block, extracted, floating_rail bench), and the internal `ready` rises 0.91 to 1.11 us after `en` (schematic, control bench). Triggers that arrive before `ready` are ignored, and a trigger that is already high when `ready` rises is ignored until it falls. The first full pulse, meeting the delay and the swing, leaves at most 1.16 us after `en`. Through the whole wake-up the output stays below 1.1 mV when no pulse is due (extracted, wake bench). The logic rail's follower needs 4 to 8 us after `en` to take over from its diode, so pulses that start at once draw v5 down to 3.55 V at ss_cold and 3.63 V at ss_hot before it recovers. They still meet the delay and swing figures above, but their margin is smaller until the follower is on.
 
 ![Floating rail through a 64-pulse burst](burst_rail.png)
 
+The burst above was drawn by `make plots` on commit c6d8b78, with the old sink, and was not redrawn. The present floors are in the table of electrical characteristics.
+
 ## Power-up
 
-With `en` and `trig` low, the three supplies may ramp up in any of the six orders. The output stays below 21 mV, and once all three are up vh draws at most 5.9 uA (extracted core, powerup bench; all six orders at every corner are in the power-up sweep table of the design notes). That current fades to 0.87 uA after 370 us as the floating rail settles against its clamp, from the powerup deck at ff_hot run by hand to 400 us in an earlier session (Design failures, "MP conducting after power-up with vh first").
+With `en` and `trig` low, the three supplies may ramp up in any of the six orders. The output stays below 22 mV, and once all three are up vh draws at most 6.2 uA (extracted, powerup bench, in the orders that CI runs; all six orders at every corner are in the power-up sweep table of the design notes). That current fades to 0.87 uA after 370 us as the floating rail settles against its clamp, from the powerup deck at ff_hot run by hand to 400 us in an earlier session (Design failures, "MP conducting after power-up with vh first").
 
 ## Layout
 
-The floating shifter and both predrivers are drawn, and their areas and extracted wiring below come from their own configurations in the CI run of 9fff49c. The output pair, the floating rail and the 5 V logic are placed as schematics with the estimated wire loads of the top level.
+Six blocks are drawn: the floating shifter, both predrivers, the output stage, the floating rail and the logic rail. Their areas and extracted wiring below come from their own configurations in the CI run of 052f79f. Together they cover 63,898 um2, which we estimate at 93 to 96% of the blocks' area once the input shifters, nonoverlap, control and bias are drawn. Until then those are placed as schematics with the estimated wire loads of the top level, and the output stage's straps carry their hand-computed resistance (0.04 ohm on vh, 0.19 ohm on out and 0.21 ohm on vss).
 
 | Block | Area | Extracted wiring capacitance |
 |---|---|---|
 | floating_shifter | 250.8 um2 | 42 fF |
 | high_predriver | 517.9 um2 | 113 fF |
 | low_predriver | 419.2 um2 | 72 fF |
+| output_stage | 2,567.6 um2 | 795 fF |
+| floating_rail | 36,472.7 um2 | 9,615 fF |
+| logic_rail | 23,670.2 um2 | 4,172 fF |
 
 ![floating_shifter](layout_floating_shifter.png) ![high_predriver](layout_high_predriver.png) ![low_predriver](layout_low_predriver.png)
+
+![output_stage](layout_output_stage.png)
+
+![floating_rail](layout_floating_rail.png) ![logic_rail](layout_logic_rail.png)
+
+The layout pictures are drawn by `tools/layout_pictures.py` from `make gds`.

@@ -6,30 +6,32 @@ The macro turns a 1.8 V trigger into a 0-to-VH pulse on a capacitive transducer.
 
 | Block | Supply | What it does |
 |---|---|---|
-| logic_rail | vdd5 | v5, a diode drop below vdd5 (4.16 V at ss_hot, 5.15 V at ff_hot), with 120 pF of gate and 22 pF of MIM decoupling and a 150 nA bleed |
+| logic_rail | vdd5, vh | v5 from vdd5: a diode that holds it in power-down, and a 400 um follower whose gate is fed from vh while rail_on is high. 24 tiles of decoupling and a 150 nA bleed |
 | input_shifter | vdd, v5 | 1.8 V inverter, then a cross-coupled shifter with 8 um pull-downs against 1 um loads and a power-up preset, then buffers. Two copies, for trig and en |
 | nonoverlap | v5 | hs_on, hs_off and ls_on from trig5, ready and pg_back, in static CMOS with RC delay cells |
 | control | v5 | rail_on, the wake timer and ready |
 | bias | v5 | 2 uA set by a res_high_po, mirrored to irail (4 uA) and itimer (1 uA), off when rail_on is low |
-| floating_rail | vh | vfl from a reference string biased by irail, a push-pull follower, 158 pF to vh, a six-diode clamp, and a switch that opens the string and the source follower in power-down |
+| floating_rail | vh | vfl from a reference string biased by irail, a push-pull follower with a class-AB excess sink, 36 tiles of reservoir to vh, a six-diode clamp, and a switch that opens the string and the source follower in power-down |
 | floating_shifter | vh, vfl | the floating-rail level shifter: hs_on pulls `a` down, hs_off restores it, and two MIM capacitors preset it at power-up |
 | high_predriver | vh, vfl, v5 | four tapered inverters from `a` to pg, the keeper on `a`, and the pg_back sense |
 | low_predriver | v5 | four tapered inverters from ls_on to ng |
-| output_stage | vh, vfl | MP, its cascode, and MN |
+| output_stage | vh, vfl | MP and its cascode as 45 stacked fingers, and MN |
 
-The top, `cells/pulser.spice`, holds the instances and estimated wire loads (10 to 20 fF on logic nets, 60 fF on pg, 40 fF on ng, 150 fF on out).
+The top, `cells/pulser.spice`, holds the instances, the estimated loads of the wires between blocks (10 to 20 fF on logic nets, 20 fF on pg, 15 fF on ng, 150 fF on out to the pad) and the hand-computed resistance of the output stage's straps (below).
 
 ## Normal operation
 
 A rising trigger drops ls_on within 0.5 ns, so MN turns off first. After the rising dead time (2.6 ns at tt) hs_on rises and pulls `a` down through a PMOS whose gate is at vfl, so `a` stops about one threshold above vfl wherever vfl sits. The high predriver then pulls pg to vfl and MP turns on. When the trigger falls, hs_on falls and hs_off fires for 3 ns, which pulls the other side of the cross-coupled pair down and restores `a` to vh. pg returns to vh, pg_back rises, and ls_on follows after a 1 ns floor, so MN turns on only once MP is off. The output width is therefore the trigger width plus the falling path less the rising path (33.9 ns for a 33 ns trigger at tt).
 
-The floating rail is a reference string from vh (two PMOS diodes, an NMOS diode and a PMOS diode) biased by irail. It drives an NMOS follower that sources into vfl and a 600 um PMOS follower that sinks from it. Every falling pg edge pushes 7 to 9 pC into vfl, which the 158 pF reservoir absorbs with about 50 mV of step.
+The floating rail is a reference string from vh (two PMOS diodes, an NMOS diode and a PMOS diode) biased by irail. It drives an NMOS follower that sources into vfl and a 600 um PMOS follower that sinks from it. Every falling pg edge pushes 7 to 9 pC into vfl, which the reservoir (179 to 205 pF over the corners) absorbs with about 50 mV of step. The sink follower alone runs in weak inversion and gains only a decade of current for every 130 mV of error, so it has a class-AB helper. A PMOS a fifteenth of the sink's width (XSP) copies the sink's current into a node that a 230 kOhm res_high_po takes to ground. At rest the resistor takes all of it and the excess sink, a 150 um NMOS mirrored 300 times from a diode on that node, carries a few hundred nanoamperes at most. Once vfl rises, the copy outgrows the resistor and the excess is mirrored, so the sink carries 4.2 to 9.5 mA at 0.2 V of error. The helper closes a local loop. A 1 mA step into vfl dips the rail by 230 to 360 mV for the 50 ns that the excess sink takes to turn on, and the rail then recovers without passing its settled level (floating_rail_step bench).
+
+The logic rail makes v5 for every 5 V block. In power-down a diode-connected NMOS from vdd5 holds it, with a 150 nA bleed, at 4.0 V (ss_cold) to 5.15 V (ff_hot). While the macro is enabled, a 400 um follower beside the diode takes over. Its gate g is fed from vh through a 1:2 PMOS mirror, whose reference is a stack of long diodes from vdd5, and a stack of four diodes sets g about 5.3 V at ss_hot and 5.6 V at ff_cold. At the slow corners g sits above vdd5, so the follower almost drops out and v5 rides near vdd5 (4.48 V at ss_hot), while at the fast corners g sets v5 at 5.09 V (ff_cold). A lone diode could not do both, because a 15 MHz burst draws about 250 uA from v5 and the diode's drop would have to stay between 0.3 V at rest at ff_hot and 0.7 V in a burst at ss_cold. Through a 64-pulse burst v5 now stays above 4.06 V at ss_hot. The follower costs about 2 uA while enabled and nothing in power-down, where rail_on switches off its reference and mirror.
 
 Two rules keep the pair from conducting together when a pulse is cut short. Once hs_on has risen it is held until pg_back has fallen, so a complete turn-on always precedes the turn-off. ls_on is gated directly by hs_on's inverse as well as by the delayed release, so a trigger that ends in the first nanoseconds cannot release MN early.
 
 ## Power-down and wake-up
 
-en low makes ready fall at once. Any pulse in progress ends with the normal falling sequence, and rail_on falls only after ls_on is back high. With rail_on low, bias stops, irail is zero, and a 1 MOhm res_high_po holds the sink follower's gate at vfl, so that no follower device is over its limit wherever vfl drifts. A PMOS switch opens the supply of the reference string and the source follower, so nothing pulls vfl up and it settles against the six-diode clamp, 5 V or so below vh. That keeps the cascode's and the sink's gates low, where they do not leak. The keeper holds `a` at vh, so pg stays at vh and MN holds the output low. Two long PMOS loads, gated by vfl, also pull `a` and `b` up whenever nothing pulls them down. Without them the latch could also rest with `a` a threshold below vh, which the first predriver stage reads as low. One operating point at ff_hot settled that way, with MP on against MN and 63 mA from vh. The whole macro then draws 74 nA at tt and 218 nA at ff_hot, mostly the logic rail's bleed.
+en low makes ready fall at once. Any pulse in progress ends with the normal falling sequence, and rail_on falls only after ls_on is back high. With rail_on low, bias stops, irail is zero, and a 1 MOhm res_high_po holds the sink follower's gate at vfl, so that no follower device is over its limit wherever vfl drifts. A PMOS switch opens the supply of the reference string and the source follower, so nothing pulls vfl up and it settles against the six-diode clamp, 5 V or so below vh. That keeps the cascode's and the sink's gates low, where they do not leak. The logic rail's follower is off too, and v5 falls back onto its diode. The keeper holds `a` at vh, so pg stays at vh and MN holds the output low. Two long PMOS loads, gated by vfl, also pull `a` and `b` up whenever nothing pulls them down. Without them the latch could also rest with `a` a threshold below vh, which the first predriver stage reads as low. One operating point at ff_hot settled that way, with MP on against MN and 63 mA from vh. The whole macro then draws 75 nA at tt and 227 nA at ff_hot (clean-clone CI run of commit 052f79f), mostly the logic rail's bleed.
 
 When en rises, bias and the follower start at once and the rail settles within 0.7 us from either end of its power-down range. Until ready rises, hs_off is held high. After a long sleep vfl may have drifted up to vh, and the shifter's latch then rests with both sides a threshold below vh. Without the held hs_off the first predriver stage would read `a` as low once vfl fell, and pg would turn MP on against MN. The hold works through a long NMOS that pulls `b` straight to vss, because the normal reset path keeps `b` a threshold above vfl and cannot act until vfl has fallen a few volts. The wake timer (a res_high_po and itimer into a MOS capacitor, then a Schmitt trigger) raises ready about 1 us after en. A trigger that is already high when ready rises is ignored until it falls.
 
@@ -41,15 +43,22 @@ The floating shifter's latch has no supply while vfl rides up beside vh on the r
 
 ## Layout
 
-The floating shifter and both predrivers are drawn by `layout/core.py` (`make gds`). The floating shifter's set and reset halves are mirror images except for the two preset capacitors, which sit on met3 and capm above the devices. The high predriver's NMOS sit in a p-well at vfl inside a deep n-well tied to vh, and its sense cascode in a second isolated p-well. Each block has its own analog configuration with one row on the block alone, and the pulser's configuration simulates their extracted netlists in every bench.
+Six blocks are drawn by klayout.db scripts in `layout/` (`make gds`): the floating shifter and both predrivers in `layout/core.py`, and the output stage, the floating rail and the logic rail in a file each. The device shapes they share (a MOS with its strips, taps, rings, isolated wells, vias and the capacitor bank) are in `layout/shapes.py`. The floating shifter's set and reset halves are mirror images except for the two preset capacitors, which sit on met3 and capm above the devices. The high predriver's NMOS sit in a p-well at vfl inside a deep n-well tied to vh, and its sense cascode in a second isolated p-well.
+
+The floating rail's reservoir and the logic rail's decoupling are capacitor banks. Each tile (28.6 um square) holds two 14 um gate fingers of a MOS capacitor, a PMOS in the vh well for the reservoir or an NMOS in the substrate for the decoupling, under a cap_mim_m3_1 with a cap_mim_m3_2 stacked on it. Met3 and met5 carry the body net and met4 the gate net, so both MIMs sit between the same two nets and a tile gives about 5.3 pF, or 6.5 fF/um2. KLayout's deck grows each capm by 0.14 um and wants 1.2 um between the grown plates even on one bottom plate, so the MIMs are 1.5 um apart. The gate net leaves on a met2 spine at the bank's left edge and the body net on one at its right. The floating rail's other devices sit in a strip below its bank: XMNF and XDN each in an isolated p-well, each PMOS whose body is not vh in an n-well of its own, and its three res_high_po as serpentines whose schematic lengths are the ones that LVS reports. The logic rail's XMD and follower share one isolated p-well at v5, ringed at vdd5, and its mirror sits in its own n-well at vh.
+
+Each block has its own analog configuration with rows on the block alone, and the pulser's configuration simulates their extracted netlists in every bench.
 
 | Block | Area | Extracted wiring |
 |---|---|---|
 | floating_shifter | 250.8 um2 | 42 fF |
 | high_predriver | 517.9 um2 | 113 fF |
 | low_predriver | 419.2 um2 | 72 fF |
+| output_stage | 2,567.6 um2 | 795 fF |
+| floating_rail | 36,472.7 um2 | 9,615 fF |
+| logic_rail | 23,670.2 um2 | 4,172 fF |
 
-These come from the clean-clone CI run that the README names. Extraction adds 0.1 ns to the delay at tt and 0.65 ns to the width, most of it in pg_back's sense node, which swings nearly to vh and is sensitive to the wire between the two deep n-wells. The output pair, the floating rail and the 5 V logic stay schematics with the estimated wire loads above.
+These come from the clean-clone CI run that the README names. Most of the rails' wiring lies between their own plates (5.8 pF from vfl to vh, 3.8 pF from v5 to vss), so it adds to their capacitance. Extraction of the rails slows the floating rail's wake-up from vh by about 0.13 us at ss_hot (0.64 us against 0.51 us on the schematic, row at 0.8 us), through the few femtofarads on its inner bias nets. The two input shifters, nonoverlap, control and bias stay schematics with the estimated wire loads above.
 
 ## Output stage straps
 
@@ -93,6 +102,10 @@ Every bench uses gear integration. The trapezoidal default rings on the regenera
 
 ## Known limits
 
-The floating rail's sink carries less current at 0.2 V of error than planned (see `doc/failures.md`). The burst still holds vh less vfl inside its window, and the plan's number stays an open row in `signoff/pending`.
+The logic rail's follower turns on slowly. Its gate current is a few hundred nanoamperes, so it needs 4 to 8 us after rail_on to take over from the diode. A burst that starts as soon as ready rises (about 1 us after en) runs on the diode at first, and at ss_cold v5 falls to 3.55 V (wake bench, whole macro). Each of those pulses still meets the delay and swing rows. A faster mirror fixed this but let v5 reach vdd5 at a wake-up at ff_cold, because the mirror's reference node floats up in power-down (`doc/failures.md`). The item stays open in `signoff/pending`.
 
-The figures in the sections on normal operation and power-down are schematic figures from the clean-clone CI run of commit d9beee2, before the core was drawn, unless a sentence names another run.
+The crossings of the specification's ranges find two small misses of the logic rail, listed in `signoff/pending`: at ss_cold_high (vdd5 at 5.5 V) the enabled v5 reaches 5.228 V against 5.2 V, and at ff_hot_low (vdd5 at 4.5 V) a burst takes v5 to 3.799 V against 3.8 V (`doc/crossings.md`). The follower's gate follows the process, so v5 rides near vdd5 at the slow corners even when vdd5 is high.
+
+The margins on gate-source voltage have shrunk with the logic rail's higher enabled level: 5.28 V at ff_cold in the stress bench against 5.5 V, where the old diode gave 5.13 V at worst.
+
+The figures in the sections on normal operation and power-down are schematic figures from the clean-clone CI run of commit d9beee2, before the core was drawn, unless a sentence names another run. Those on the floating rail's sink, the logic rail and the layout are from the clean-clone CI run of commit 052f79f, with the six blocks extracted.

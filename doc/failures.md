@@ -130,3 +130,6 @@ Three faults of the first drawing, each found by `signoff extract` or the DRC ch
 1. XSP's gates formed a net of their own. The poly and met1 from its gate bar to the contact beside it started 0.15 um past the bar's end. The extension now starts at the middle strip.
 2. KLayout's deck reported nsdm and psdm spacing faults (one and three) that Magic passed: same-type diffusions 0.5 to 0.6 um apart carried their own implants, which left 0.25 to 0.35 um between them against 0.38 um. One implant now covers each pair.
 3. Magic extracted the serpentines 3% short (971.3, 52.8 and 242.1 um for 1000, 55 and 250 um), because it counts about 0.13 um for each bend against the centreline. XRG has 44 segments now, and the schematic gives the lengths that LVS reports.
+
+## Logic rail at the crossings (open)
+`make crossings` on commit 052f79f found two misses of the redesigned logic rail, at the crossings that pair its process with the other end of vdd5 (logic_rail bench, schematic). At ss_cold_high (vdd5 at 5.5 V) the enabled v5 is 5.228 V against 5.2 V, and the pulse bench reads 5.478 V gate-source against 5.5 V. At ff_hot_low (vdd5 at 4.5 V) v5 falls to 3.799 V through the burst against 3.8 V. The follower's gate is set by a stack of diodes, which sits higher at the slow corners, so v5 rides close to vdd5 there whatever vdd5 is, and at the fast corner with a low vdd5 the follower drops out. Lowering the gate helps the first case and hurts the second. No attempt has been made yet. The gate needs a level that holds v5 near 4.9 V whatever the process, for example a stack referenced to a replica of the follower itself, and both cases stay in `signoff/pending`.
