@@ -7,8 +7,8 @@ shrill-pulser is a single-channel transmit pulser hard macro for a wearable ultr
                                      |    ^                          (vh, vfl)                (vh, vfl)  |              +-- out
                                      |    +----------------------- pg_back <-----------------------------+              |
                                      +--> ls_on -> low_predriver -> ng ----------------------------------------> MN ---+
- en   -> input_shifter -> en5 -> control -> ready (to nonoverlap), rail_on (to bias and floating_rail)
- bias -> currents for floating_rail and control      floating_rail -> vfl      logic_rail: vdd5 -> v5 for every 5 V block
+ en   -> input_shifter -> en5 -> control -> ready (to nonoverlap), rail_on (to bias, floating_rail and logic_rail)
+ bias -> currents for floating_rail and control      floating_rail -> vfl      logic_rail: vdd5, vh -> v5 for every 5 V block
 ```
 
 Every block is a hand-written SPICE subcircuit in `cells/`, and `cells/pulser.spice` holds the instances, the estimated wire loads between blocks and the hand-computed resistance of the output straps. Six blocks are drawn by klayout.db scripts in `layout/`: the floating shifter and both predrivers (`layout/core.py`), the output stage, the floating rail and the logic rail (one file each), with the device shapes that they share in `layout/shapes.py`. Every bench of the macro simulates their extracted layouts. The two input shifters, nonoverlap, control and bias are still schematics. The design is described in `doc/design.md`, and `doc/datasheet.md` is the integrator's datasheet.
@@ -39,7 +39,7 @@ The figures below are from the `signoff run` of `.ci/run` in a clean clone of co
 
 The glitch figure starts where each turn-off has brought the output below 1% of VH, so about 0.08 V of it is the tail of that turn-off. Shoot-through is read from the output stage's vh and vss straps, each counted only while its device's gate is at least 0.3 V into its swing, because an extracted output stage has no device currents to probe. MP's and MN's gates never overlap by that much, so it reads 0 where the device currents of the schematic gave 4e-6% at tt. The model's edges are about 0.12 ns faster than the transistors', because it takes the gates of MP and MN as steps at their middle.
 
-The same run meets every row of the project's own (power-up in every order, the 64-pulse burst, the wake-up from a collapsed rail, device limits through collapse, the floating rail's sink and its load step, the logic rail's floor). The floating rail's sink carries 4.2 to 9.5 mA at 0.2 V of error (at least 1 mA), and the rail's recovery from a 1 mA load step never passes its settled level by more than 0.19% of its first excursion (at most 10%). Through a 64-pulse burst at 15 MHz, v5 stays above 4.06 V (ss_hot) and vh less vfl above 4.46 V. Three items stay open in `signoff/pending`, all of the logic rail. Pulses that start right after a wake-up take v5 down to 3.55 V at ss_cold, because the rail's follower needs 4 to 8 us to turn on, although each of those pulses still meets the delay and swing rows. At two crossings of the specification's ranges outside CI (`make crossings`), v5 reaches 5.228 V against its 5.2 V ceiling (ss_cold_high, with 5.478 V gate-source in the pulse bench) and falls to 3.799 V against its 3.8 V floor in a burst (ff_hot_low), because the follower's gate level follows the process. The whole `.ci/run` took 1,143 s on 8 cores and 8,043 s of CPU, of which the pulser configuration took about 7,360 s and the six block configurations 677 s (floating rail 507 s).
+The same run meets every row of the project's own (power-up in every order, the 64-pulse burst, the wake-up from a collapsed rail, device limits through collapse, the floating rail's sink and its load step, the logic rail's floor). The floating rail's sink carries 4.2 to 9.5 mA at 0.2 V of error (at least 1 mA), and the rail's recovery from a 1 mA load step never passes its settled level by more than 0.19% of its first excursion (at most 10%). Through a 64-pulse burst at 15 MHz, v5 stays above 4.06 V (ss_hot) and vh less vfl above 4.46 V. Three items stay open in `signoff/pending`, all of the logic rail. Pulses that start right after a wake-up take v5 down to 3.55 V at ss_cold, because the rail's follower needs 4 to 8 us to turn on, although each of those pulses still meets the delay and swing rows. At two crossings of the specification's ranges outside CI (`make crossings`), v5 reaches 5.228 V against its 5.2 V ceiling (ss_cold_high, with 5.478 V gate-source in the pulse bench) and falls to 3.799 V against its 3.8 V floor in a burst (ff_hot_low), because the follower's gate level follows the process. The whole `.ci/run` took 1,143 s on 8 cores and 8,043 s of CPU (a second clean-clone run of the same circuits, on commit 37a394c, took 1,508 s and 10,930 s of CPU with identical figures), of which the pulser configuration took about 7,360 s and the six block configurations 677 s (floating rail 507 s).
 
 The drawn blocks, each signed off by its own configuration (DRC in KLayout and Magic's full rules, LVS, and rows on the block alone at every corner on its extraction), with figures from the same run:
 
