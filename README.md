@@ -63,7 +63,7 @@ Four faults are planted, each a patch that signoff applies to a copy of the proj
 | vfl_pwell_without_deep_nwell | the high predriver's vfl p-well drawn without its deep n-well | LVS of the high predriver |
 | vfl_band_onto_vh_spine | the floating rail's vfl band drawn out over the reservoir's vh spine | LVS of the floating rail |
 
-A patch that changed only the schematic of a drawn block would no longer reach the simulation, which uses the extraction, so both circuit faults change the drawing too. On copies of the project they read 2.7 to 10.4 uA of standby current and 18.4 to 22.7 ns of fall (`signoff sim` of the standby and pulse benches at the corners named in `doc/failures.md`).
+A patch that changed only the schematic of a drawn block would no longer reach the simulation, which uses the extraction, so both circuit faults change the drawing too. On patched copies of the project they read 2.7 to 10.4 uA of standby current at the five corners (standby bench, extracted floating rail, `signoff sim` on a copy of the working tree that became commit 3160307) and 18.4 ns (ff_cold) and 22.7 ns (tt) of fall (pulse bench, extracted output stage, `signoff sim` on a copy of commit bfb348f's working tree).
 
 ## Model
 

@@ -23,9 +23,9 @@ The top, `cells/pulser.spice`, holds the instances, the estimated loads of the w
 
 A rising trigger drops ls_on within 0.5 ns, so MN turns off first. After the rising dead time (2.6 ns at tt) hs_on rises and pulls `a` down through a PMOS whose gate is at vfl, so `a` stops about one threshold above vfl wherever vfl sits. The high predriver then pulls pg to vfl and MP turns on. When the trigger falls, hs_on falls and hs_off fires for 3 ns, which pulls the other side of the cross-coupled pair down and restores `a` to vh. pg returns to vh, pg_back rises, and ls_on follows after a 1 ns floor, so MN turns on only once MP is off. The output width is therefore the trigger width plus the falling path less the rising path (33.9 ns for a 33 ns trigger at tt).
 
-The floating rail is a reference string from vh (two PMOS diodes, an NMOS diode and a PMOS diode) biased by irail. It drives an NMOS follower that sources into vfl and a 600 um PMOS follower that sinks from it. Every falling pg edge pushes 7 to 9 pC into vfl, which the reservoir (179 to 205 pF over the corners) absorbs with about 50 mV of step. The sink follower alone runs in weak inversion and gains only a decade of current for every 130 mV of error, so it has a class-AB helper. A PMOS a fifteenth of the sink's width (XSP) copies the sink's current into a node that a 230 kOhm res_high_po takes to ground. At rest the resistor takes all of it and the excess sink, a 150 um NMOS mirrored 300 times from a diode on that node, carries a few hundred nanoamperes at most. Once vfl rises, the copy outgrows the resistor and the excess is mirrored, so the sink carries 4.2 to 9.5 mA at 0.2 V of error. The helper closes a local loop. A 1 mA step into vfl dips the rail by 230 to 360 mV for the 50 ns that the excess sink takes to turn on, and the rail then recovers without passing its settled level (floating_rail_step bench).
+The floating rail is a reference string from vh (two PMOS diodes, an NMOS diode and a PMOS diode) biased by irail. It drives an NMOS follower that sources into vfl and a 600 um PMOS follower that sinks from it. Every falling pg edge pushes 7 to 9 pC into vfl, which the reservoir (179 to 205 pF over the corners) absorbs with about 50 mV of step. The sink follower alone runs in weak inversion and gains only a decade of current for every 130 mV of error, so it has a class-AB helper. A PMOS a fifteenth of the sink's width (XSP) copies the sink's current into a node that a 230 kOhm res_high_po takes to ground. At rest the resistor takes all of it and the excess sink, a 150 um NMOS mirrored 300 times from a diode on that node, carries a few hundred nanoamperes at most. Once vfl rises, the copy outgrows the resistor and the excess is mirrored, so the sink carries 4.2 to 9.5 mA at 0.2 V of error. The helper closes a local loop. A 1 mA step into vfl dips the rail by 218 to 329 mV for the 50 ns that the excess sink takes to turn on, and the rail then recovers without passing its settled level (floating_rail_step bench, extracted rail).
 
-The logic rail makes v5 for every 5 V block. In power-down a diode-connected NMOS from vdd5 holds it, with a 150 nA bleed, at 4.0 V (ss_cold) to 5.15 V (ff_hot). While the macro is enabled, a 400 um follower beside the diode takes over. Its gate g is fed from vh through a 1:2 PMOS mirror, whose reference is a stack of long diodes from vdd5, and a stack of four diodes sets g about 5.3 V at ss_hot and 5.6 V at ff_cold. At the slow corners g sits above vdd5, so the follower almost drops out and v5 rides near vdd5 (4.48 V at ss_hot), while at the fast corners g sets v5 at 5.09 V (ff_cold). A lone diode could not do both, because a 15 MHz burst draws about 250 uA from v5 and the diode's drop would have to stay between 0.3 V at rest at ff_hot and 0.7 V in a burst at ss_cold. Through a 64-pulse burst v5 now stays above 4.06 V at ss_hot. The follower costs about 2 uA while enabled and nothing in power-down, where rail_on switches off its reference and mirror.
+The logic rail makes v5 for every 5 V block. In power-down a diode-connected NMOS from vdd5 holds it, with a 150 nA bleed, at 4.0 V (ss_cold) to 5.15 V (ff_hot). While the macro is enabled, a 400 um follower beside the diode takes over. Its gate g is fed from vh through a 1:2 PMOS mirror, whose reference is a stack of long diodes from vdd5, and a stack of four diodes sets g about 5.3 V at ss_hot and 5.6 V at ff_cold (logic_rail bench, schematic, `signoff sim` while the rail was designed). At the slow corners g sits above vdd5, so the follower almost drops out and v5 rides near vdd5 (4.48 V at ss_hot), while at the fast corners g sets v5 at 5.09 V (ff_cold). A lone diode could not do both, because a 15 MHz burst draws about 250 uA from v5 and the diode's drop would have to stay between 0.3 V at rest at ff_hot and 0.7 V in a burst at ss_cold. Through a 64-pulse burst v5 now stays above 4.06 V at ss_hot. The follower costs about 2 uA while enabled and nothing in power-down, where rail_on switches off its reference and mirror.
 
 Two rules keep the pair from conducting together when a pulse is cut short. Once hs_on has risen it is held until pg_back has fallen, so a complete turn-on always precedes the turn-off. ls_on is gated directly by hs_on's inverse as well as by the delayed release, so a trigger that ends in the first nanoseconds cannot release MN early.
 
@@ -58,7 +58,7 @@ Each block has its own analog configuration with rows on the block alone, and th
 | floating_rail | 36,472.7 um2 | 9,615 fF |
 | logic_rail | 23,670.2 um2 | 4,172 fF |
 
-These come from the clean-clone CI run that the README names. Most of the rails' wiring lies between their own plates (5.8 pF from vfl to vh, 3.8 pF from v5 to vss), so it adds to their capacitance. Extraction of the rails slows the floating rail's wake-up from vh by about 0.13 us at ss_hot (0.64 us against 0.51 us on the schematic, row at 0.8 us), through the few femtofarads on its inner bias nets. The two input shifters, nonoverlap, control and bias stay schematics with the estimated wire loads above.
+These come from the clean-clone CI run that the README names. Most of the rails' wiring lies between their own plates (5.8 pF from vfl to vh, 3.8 pF from v5 to vss), so it adds to their capacitance. Extraction of the rails slows the floating rail's wake-up from vh by about 0.13 us at ss_hot (0.64 us in the CI run against 0.51 us from `signoff sim --schematic` of the same bench on the working tree that became commit 3160307, row at 0.8 us), through the few femtofarads on its inner bias nets, which probes of the extracted deck showed. The two input shifters, nonoverlap, control and bias stay schematics with the estimated wire loads above.
 
 ## Output stage straps
 
@@ -94,7 +94,7 @@ We assume every finger carries the same current, so N strips in parallel give th
 | vss plate along the edge, over the collector and over the p-tap ring | 34.4 mohm | 43.9 mohm |
 | out to vss | 250 mohm | 399 mohm |
 
-Both paths are within 0.5 ohm. Until the top is drawn, `cells/pulser.spice` carries the high-corner figures as series resistors on the output stage's nets: 0.040 ohm on vh, 0.187 ohm on out (MN's side of the out plate, the larger share) and 0.212 ohm on vss. The edge current peaks above the 140 mA mean of a 10% to 90% edge: the output stage's own bench reads 139 to 226 mA on the rise and 228 to 476 mA on the fall over the five corners. The largest drop across the out-to-vss straps is therefore about 90 mV at ss_hot and at most 120 mV at ff_cold.
+Both paths are within 0.5 ohm. Until the top is drawn, `cells/pulser.spice` carries the high-corner figures as series resistors on the output stage's nets: 0.040 ohm on vh, 0.187 ohm on out (MN's side of the out plate, the larger share) and 0.212 ohm on vss. The edge current peaks above the 140 mA mean of a 10% to 90% edge: the output stage's own bench reads 139 to 226 mA on the rise and 228 to 476 mA on the fall over the five corners (extracted, `signoff run signoff/output_stage.toml` on the working tree that became commit bfb348f). The largest drop across the out-to-vss straps is therefore about 90 mV at ss_hot and at most 120 mV at ff_cold.
 
 ## Simulation
 

@@ -95,7 +95,7 @@ The new sink closes a loop, so a bench steps 1 mA into vfl and back. Its first o
 The reservoir bench held irail at 0 V to turn the followers off. With the excess sink that turns the sense and the excess sink fully on, and the bench read 1,673 pF at ff_cold. It now powers the block down with irail tied to vfl.
 
 ## Slow wake-up from low with the larger reservoir
-With the reservoir at 36 tiles (199 pF at ss_hot), rail_wake_low read 0.95 us at ss_hot against 0.8 us. The source follower and its reference diode went from 8/1 and 32/1 to 12/1 and 48/1, which gives 0.65 us.
+With the reservoir at 36 tiles (199 pF at ss_hot), rail_wake_low read 0.95 us at ss_hot against 0.8 us. The source follower and its reference diode went from 8/1 and 32/1 to 12/1 and 48/1, which gives 0.65 us (floating_rail bench, schematic, `signoff sim`).
 
 ## Output stage LVS with the end gates unconnected
 The first extraction of the drawn output stage had two nets more than the schematic: one MP gate was off pg and one MC gate off vfl. The end strips have a gate on one side only, and their gate contact, centred between the gates that it joins, sat on that gate instead of under the pg or vfl riser. The contact is now centred on the strip.
