@@ -12,7 +12,7 @@ Rvdd5 vdd5s vdd5 1
 * the logic rail on its own vh, enabled with copy a
 Vvh_l vhs_l 0 {vh_bench}
 Rvh_l vhs_l vh_l 1
-Xlrail vdd5 v5 vh_l rail_on_a 0 logic_rail
+Xlrail vdd5 v5 vh_l rail_on_a ilogic_a 0 logic_rail
 Vvh_a vhs_a 0 {vh_bench}
 Rvh_a vhs_a vh_a 1
 Vvh_b vhs_b 0 {vh_bench}
@@ -37,7 +37,7 @@ Cron_a rail_on_a 0 15f
 Cron_b rail_on_b 0 15f
 
 * copy a
-Xbias_a rail_on_a irail_bias_a itimer_a v5_a 0 bias
+Xbias_a rail_on_a irail_bias_a itimer_a ilogic_a v5_a 0 bias
 Virail_a irail_rail_a irail_bias_a 0
 Xrail_a vh_a vfl_a irail_rail_a rail_on_a v5_a 0 floating_rail
 * the timer capacitor sits near mid-range
@@ -57,18 +57,21 @@ Vramp ramp 0 pwl(0 0 7u 0 13u 1 15u 2 17u 4 19u 8 21u 16)
 Bramp_a 0 vfl_a i = v(ramp) * 1m
 
 * copy b
-Xbias_b rail_on_b irail_bias_b itimer_b v5_b 0 bias
+Xbias_b rail_on_b irail_bias_b itimer_b ilogic_b v5_b 0 bias
 Virail_b irail_rail_b irail_bias_b 0
 Xrail_b vh_b vfl_b irail_rail_b rail_on_b v5_b 0 floating_rail
 Vtim_b itimer_b 0 1.5
+* the logic rail's share of bias, at its cascode's level
+Vil_b ilogic_b 0 4
 Cvfl_b vfl_b 0 50f
 
 * copy c
 Vron_c rail_on_c 0 0
-Xbias_c rail_on_c irail_bias_c itimer_c v5_c 0 bias
+Xbias_c rail_on_c irail_bias_c itimer_c ilogic_c v5_c 0 bias
 Virail_c irail_rail_c irail_bias_c 0
 Xrail_c vh_c vfl_c irail_rail_c rail_on_c v5_c 0 floating_rail
 Vtim_c itimer_c 0 1.5
+Vil_c ilogic_c 0 4
 Cvfl_c vfl_c 0 50f
 
 .ic v(vfl_a)={vh_bench} v(vfl_b)={vh_bench-5.4} v(vfl_c)={vh_bench}

@@ -6,14 +6,14 @@ Vvdd5 vdd5s 0 {vdd5}
 Rvdd5 vdd5s vdd5 1
 Vvh vhs 0 {vh_bench}
 Rvh vhs vh 1
-Xlrail vdd5 v5 vh rail_on 0 logic_rail
+Xlrail vdd5 v5 vh rail_on ilogic 0 logic_rail
 
 * rail_on high from the start, through 50 ohm
 Vamr v5 ron 0
 Rron ron rail_on 50
 Cron rail_on 0 15f
 
-Xbias rail_on irail itimer v5 0 bias
+Xbias rail_on irail itimer ilogic v5 0 bias
 Xrail vh vfl irail rail_on v5 0 floating_rail
 * the timer capacitor sits near mid-range
 Vtim itimer 0 1.5

@@ -1,29 +1,55 @@
-* Internal 5 V logic rail from vdd5: a diode for power-down and a follower with a gate fed from vh while enabled
-.subckt logic_rail vdd5 v5 vh rail_on vss
-* 100 um: holds v5 up in power-down and while vh or rail_on is absent
-XMD vdd5 vdd5 v5 v5 sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=29 as=29 pd=205.8 ps=205.8
-* 400 um: passes 250 uA of a 15 MHz burst about 0.9 V below its gate, and nearly drops out at ss where the gate sits above vdd5
+* Internal 5 V logic rail from vdd5: a diode for power-down, and while enabled a follower whose gate sits
+* a replica's gate-source voltage above a ground-referenced diode string
+.subckt logic_rail vdd5 v5 vh rail_on ibias vss
+
+* pass devices
+* 2/4: drops 0.6 V or more at the bleed's current at ff_hot, so the power-down level stays under 5.0 V
+XMD vdd5 vdd5 v5 v5 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 400 um: about 10 nA/um at the macro's idle load, and passes a 15 MHz burst's 250 uA a few tenths lower
 XMF vdd5 g v5 v5 sky130_fd_pr__nfet_g5v0d10v5 w=400 l=0.5 nf=40 ad=60 as=63 pd=412 ps=432.6
 
-* follower gate
-* reference: two diode pairs and a diode of 20 um halves from vdd5, 60 to 360 nA. vdd5 rather than v5 feeds it, because a reference that falls with v5 let the rail latch at its diode level
-XR1 vdd5 vdd5 r1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.13 as=0.06 pd=1.44 ps=0.72
-XR2 r1 vdd5 r2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.06 as=0.13 pd=0.72 ps=1.44
-XR3 r2 r2 r3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.13 as=0.06 pd=1.44 ps=0.72
-XR4 r3 r2 rg vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.06 as=0.13 pd=0.72 ps=1.44
-XR5 rg rg rs vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.13 as=0.13 pd=1.44 ps=1.44
-* the switches keep vdd5's and vh's currents at leakage while rail_on is low
-XRS rs rail_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.3 as=0.3 pd=2.6 ps=2.6
-XSW h rail_on hm vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.3 as=0.3 pd=2.6 ps=2.6
-XMH hm rg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.13 as=0.13 pd=1.44 ps=1.44
-* 1:2 mirror from vh, so the gate stack gets twice the reference current and g recovers within a few pulses
-XPH1 h h vh vh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.3 as=0.3 pd=2.6 ps=2.6
-XPH2 g h vh vh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=2 ad=0.3 as=0.6 pd=2.6 ps=5.2
-* four 0.42/1.8 diodes, g about 5.3 V at ss_hot and 5.6 V at ff_cold: a dense stack keeps ss_hot close to ff_cold
-XS1 g g s1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.8 nf=1 ad=0.13 as=0.13 pd=1.44 ps=1.44
-XS2 s1 s1 s2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.8 nf=1 ad=0.13 as=0.13 pd=1.44 ps=1.44
-XS3 s2 s2 s3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.8 nf=1 ad=0.13 as=0.13 pd=1.44 ps=1.44
-XS4 s3 s3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.8 nf=1 ad=0.13 as=0.13 pd=1.44 ps=1.44
+* gate current
+* mirror from vh of the bias block's 0.2 uA: about 1 uA into the string and 0.25 uA for the buffer's load
+XPH1 h h vh vh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=12 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPH2 gs h vh vh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=12 nf=4 ad=0.58 as=1.16 pd=5.16 ps=10.32
+XPH3 nd h vh vh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=12 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The cascode keeps the bias block's output near 4 V, where its current holds still, and opens the mirror
+* while rail_on is low. With its drain near vh the bias output gave twice the current.
+XCS h rail_on ibias vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* gate buffer
+* The follower's gate is driven by a second follower, so it charges at wake-up and holds through a
+* burst with the string's 1 uA alone. Its load current is mirrored from the string's.
+* 4 um: about 60 nA/um, the density of its replica
+XBF vh gs g vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XND nd nd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNS g nd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* replicas
+* the buffer's, with its body at vss as the buffer's, and the follower's in its own well at the follower's
+* idle density, 10 nA/um
+XRB gs gs m vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=5 ad=3.5 as=4.6 pd=24 ps=30
+XMR m m t t sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=12 as=14 pd=82.4 ps=96.1
+
+* reference string
+* the floating rail's string turned over: two long PMOS diodes and an NMOS diode, which together move
+* about 0.3 V over the corners at 1 uA
+* The switch opens the string at its top while rail_on is low, so that the string rests empty and draws
+* nothing from the gates, and it sits in XPT1's well.
+XSW ts rail_off t t sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPT1 r1 r1 ts t sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPT2 r2 r2 r1 r1 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDN r2 r2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* rail_on inverted
+XIP rail_off rail_on v5 v5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.13 as=0.13 pd=1.44 ps=1.44
+XIN rail_off rail_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.13 as=0.13 pd=1.44 ps=1.44
+
+* power-down rest
+* both gates to vss while rail_on is low, so the follower and the buffer are off and the mirror's leakage
+* has a path; at wake-up the buffer lifts g as fast as the string lifts gs
+XGR g rail_off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.13 as=0.13 pd=1.44 ps=1.44
+XGS gs rail_off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.13 as=0.13 pd=1.44 ps=1.44
 
 * bleed stack
 * three diodes of 40 um length (two 20 um halves each, the kit's longest bin) hold the bleed near 150 nA at ff_hot
@@ -35,11 +61,9 @@ XMB5 b2 b2 m3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 
 XMB6 m3 b2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * decoupling
-* 24 tiles of the capacitor bank, 6 columns by 4 rows: per row one gate capacitor of 12 fingers, per tile two MIMs
+* 12 tiles of the capacitor bank, 6 columns by 2 rows: per row one gate capacitor of 12 fingers, per tile two MIMs
 XMC1 vss v5 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=324.66 l=14 nf=12 ad=48.7 as=56.82 pd=328.26 ps=382.97
 XMC2 vss v5 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=324.66 l=14 nf=12 ad=48.7 as=56.82 pd=328.26 ps=382.97
-XMC3 vss v5 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=324.66 l=14 nf=12 ad=48.7 as=56.82 pd=328.26 ps=382.97
-XMC4 vss v5 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=324.66 l=14 nf=12 ad=48.7 as=56.82 pd=328.26 ps=382.97
 XCA1 v5 vss sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1
 XCB1 vss v5 sky130_fd_pr__cap_mim_m3_2 w=27.1 l=27.1
 XCA2 v5 vss sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1
@@ -64,28 +88,4 @@ XCA11 v5 vss sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1
 XCB11 vss v5 sky130_fd_pr__cap_mim_m3_2 w=27.1 l=27.1
 XCA12 v5 vss sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1
 XCB12 vss v5 sky130_fd_pr__cap_mim_m3_2 w=27.1 l=27.1
-XCA13 v5 vss sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1
-XCB13 vss v5 sky130_fd_pr__cap_mim_m3_2 w=27.1 l=27.1
-XCA14 v5 vss sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1
-XCB14 vss v5 sky130_fd_pr__cap_mim_m3_2 w=27.1 l=27.1
-XCA15 v5 vss sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1
-XCB15 vss v5 sky130_fd_pr__cap_mim_m3_2 w=27.1 l=27.1
-XCA16 v5 vss sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1
-XCB16 vss v5 sky130_fd_pr__cap_mim_m3_2 w=27.1 l=27.1
-XCA17 v5 vss sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1
-XCB17 vss v5 sky130_fd_pr__cap_mim_m3_2 w=27.1 l=27.1
-XCA18 v5 vss sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1
-XCB18 vss v5 sky130_fd_pr__cap_mim_m3_2 w=27.1 l=27.1
-XCA19 v5 vss sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1
-XCB19 vss v5 sky130_fd_pr__cap_mim_m3_2 w=27.1 l=27.1
-XCA20 v5 vss sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1
-XCB20 vss v5 sky130_fd_pr__cap_mim_m3_2 w=27.1 l=27.1
-XCA21 v5 vss sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1
-XCB21 vss v5 sky130_fd_pr__cap_mim_m3_2 w=27.1 l=27.1
-XCA22 v5 vss sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1
-XCB22 vss v5 sky130_fd_pr__cap_mim_m3_2 w=27.1 l=27.1
-XCA23 v5 vss sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1
-XCB23 vss v5 sky130_fd_pr__cap_mim_m3_2 w=27.1 l=27.1
-XCA24 v5 vss sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1
-XCB24 vss v5 sky130_fd_pr__cap_mim_m3_2 w=27.1 l=27.1
 .ends

@@ -1,10 +1,10 @@
 * shrill-pulser top: instances and estimated wire loads
 .subckt pulser trig en out vdd vdd5 vh vss
-Xrail vdd5 v5 vh rail_on vss logic_rail
+Xrail vdd5 v5 vh rail_on ilogic vss logic_rail
 Xtrig trig trig5 trig5b vdd v5 vss input_shifter
 Xen en en5 en5b vdd v5 vss input_shifter
 Xcontrol en5 ls_on itimer ready rail_on v5 vss control
-Xbias rail_on irail itimer v5 vss bias
+Xbias rail_on irail itimer ilogic v5 vss bias
 Xfrail vh vfl irail rail_on v5 vss floating_rail
 Xnov trig5 ready rail_on pg_back hs_on hs_off ls_on v5 vss nonoverlap
 Xfs hs_on hs_off a vh vfl vss floating_shifter
@@ -36,6 +36,7 @@ Cw_hs_off hs_off vss 20f
 * bias lines
 Cw_irail irail vss 10f
 Cw_itimer itimer vss 10f
+Cw_ilogic ilogic vss 10f
 * a sits inside the floating area
 Cw_a a vss 5f
 * pg and ng from the predrivers to the output stage, whose extraction holds the wires along the gates

@@ -3,8 +3,8 @@ Vvdd5 vdd5s 0 {vdd5}
 Rvdd5 vdd5s vdd5 1
 Vvh vhs 0 {vh}
 Rvh vhs vh 1
-Xlogic vdd5 v5 vh v5 0 logic_rail
-Xbias v5 irail itimer v5 0 bias
+Xlogic vdd5 v5 vh v5 ilogic 0 logic_rail
+Xbias v5 irail itimer ilogic v5 0 bias
 Xrail vh vfl irail v5 v5 0 floating_rail
 * the wake timer's capacitor sits near mid-range
 Vtimer itimer 0 1.5
