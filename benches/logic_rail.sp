@@ -29,7 +29,7 @@ Bwake v5 0 i = 3.033m * v(wake) * pow(max(v(v5), 0)/4.5, 1.9)
 
 .control
 set num_threads=1
-save v(v5) v(en) v(xrail.g) v(xrail.t) v(xrail.gs) v(xrail.m) v(xrail.r2) v(xrail.nd) i(Vvdd5) i(Vvh) i(Vib)
+save v(v5) v(en) v(xrail.g) v(xrail.t) v(xrail.gs) v(xrail.m) v(xrail.r2) i(Vvdd5) i(Vvh) i(Vib)
 tran 1n 35u 0 2n
 
 meas tran v5_down_v avg v(v5) from=0.5u to=2u
@@ -52,7 +52,6 @@ meas tran t_idle avg v(xrail.t) from=28u to=30u
 meas tran gs_idle avg v(xrail.gs) from=28u to=30u
 meas tran m_idle avg v(xrail.m) from=28u to=30u
 meas tran r2_idle avg v(xrail.r2) from=28u to=30u
-meas tran nd_idle avg v(xrail.nd) from=28u to=30u
 meas tran g_burst_min min v(xrail.g) from=30u to=35u
 meas tran g_burst_mean avg v(xrail.g) from=33.2u to=34.27u
 meas tran ib_idle avg i(Vib) from=28u to=30u

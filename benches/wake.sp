@@ -11,7 +11,9 @@ wake: enable rises after a power-down, with a trigger every 100 ns
 .param a_start={vfl_drop > 0 ? vh : vh-1}
 .ic v(xdut.vfl)={vh-vfl_drop} v(xdut.a)={a_start} v(xdut.xfs.b)={vh}
 
-Ven ens 0 pwl(0 0 99.5n 0 100.5n {vdd})
+* en falls at t_off and rises again at t_on in the last case, a short power-down after running
+.param t_off=10u t_on=11u
+Ven ens 0 pwl(0 0 99.5n 0 100.5n {vdd} {t_off} {vdd} {t_off+1n} 0 {t_on} 0 {t_on+1n} {vdd})
 Vtrig trigs 0 pulse(0 {vdd} 150n 1n 1n 32n 100n)
 
 .control
@@ -22,6 +24,7 @@ let t_en = 100n
 let wake_worst = 0
 let early_worst = 0
 let v5_worst = 10
+let v5_top = 0
 let cases = 0
 let found = 0
 
@@ -70,9 +73,29 @@ foreach drop 0 5.4
 
 * logic rail through the wake-up and the pulses that follow
   meas tran v5_low min v(xdut.v5) from=$&t_en to=3.2u
+  meas tran v5_high max v(xdut.v5) from=$&t_en to=3.2u
   if v5_low < v5_worst
     let v5_worst = v5_low
   end
+  if v5_high > v5_top
+    let v5_top = v5_high
+  end
+end
+
+* Short power-down while pulsing, then a wake-up with the logic rail's reference wherever the power-down
+* left it. A 1:16 mirror from a floating reference node once lifted v5 to vdd5 here at ff_cold.
+alterparam vfl_drop = 0
+alterparam t_off = 1.6u
+alterparam t_on = 2.1u
+reset
+tran 0.1n 4u 0 0.5n
+meas tran v5_low min v(xdut.v5) from=100n to=4u
+meas tran v5_high max v(xdut.v5) from=2.1u to=4u
+if v5_low < v5_worst
+  let v5_worst = v5_low
+end
+if v5_high > v5_top
+  let v5_top = v5_high
 end
 
 * a case with no good pulse leaves wake_us unprinted, so the row fails
@@ -82,5 +105,6 @@ if found = cases
 end
 echo "early_max_v = $&early_worst"
 echo "v5_min_v = $&v5_worst"
+echo "v5_max_v = $&v5_top"
 .endc
 .end

@@ -9,21 +9,20 @@ XMD vdd5 vdd5 v5 v5 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd
 XMF vdd5 g v5 v5 sky130_fd_pr__nfet_g5v0d10v5 w=400 l=0.5 nf=40 ad=60 as=63 pd=412 ps=432.6
 
 * gate current
-* mirror from vh of the bias block's 0.2 uA: about 1 uA into the string and 0.25 uA for the buffer's load
+* 1:4 mirror from vh of the bias block's 0.2 uA into the string
 XPH1 h h vh vh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=12 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPH2 gs h vh vh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=12 nf=4 ad=0.58 as=1.16 pd=5.16 ps=10.32
-XPH3 nd h vh vh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=12 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * The cascode keeps the bias block's output near 4 V, where its current holds still, and opens the mirror
 * while rail_on is low. With its drain near vh the bias output gave twice the current.
 XCS h rail_on ibias vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * gate buffer
 * The follower's gate is driven by a second follower, so it charges at wake-up and holds through a
-* burst with the string's 1 uA alone. Its load current is mirrored from the string's.
-* 4 um: about 60 nA/um, the density of its replica
+* burst although the string carries only 1 uA.
+* 4 um: about 50 nA/um, the density of its replica
 XBF vh gs g vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XND nd nd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNS g nd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.42/8 on the string's bottom diode: the buffer's load, about a fifth of the string's current
+XNS g r2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.13 as=0.13 pd=1.44 ps=1.44
 
 * replicas
 * the buffer's, with its body at vss as the buffer's, and the follower's in its own well at the follower's
