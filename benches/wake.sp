@@ -71,8 +71,10 @@ foreach drop 0 5.4
     let early_worst = early
   end
 
-* logic rail through the wake-up and the pulses that follow
-  meas tran v5_low min v(xdut.v5) from=$&t_en to=3.2u
+* Logic rail through the pulses that follow ready. Before ready v5 rests on the power-down diode, which
+* sits below 3.8 V at ss with vdd5 at 4.5 V, and nothing switches.
+  meas tran t_ready when v(xdut.ready)=2 rise=1 from=$&t_en to=3.2u
+  meas tran v5_low min v(xdut.v5) from=$&t_ready to=3.2u
   meas tran v5_high max v(xdut.v5) from=$&t_en to=3.2u
   if v5_low < v5_worst
     let v5_worst = v5_low
@@ -89,7 +91,8 @@ alterparam t_off = 1.6u
 alterparam t_on = 2.1u
 reset
 tran 0.1n 4u 0 0.5n
-meas tran v5_low min v(xdut.v5) from=100n to=4u
+meas tran t_ready when v(xdut.ready)=2 rise=2 from=100n to=4u
+meas tran v5_low min v(xdut.v5) from=$&t_ready to=4u
 meas tran v5_high max v(xdut.v5) from=2.1u to=4u
 if v5_low < v5_worst
   let v5_worst = v5_low
