@@ -10,8 +10,10 @@ XMF vdd5 g v5 v5 sky130_fd_pr__nfet_g5v0d10v5 w=400 l=0.5 nf=40 ad=60 as=63 pd=4
 
 * gate current
 * 1:4 mirror from vh of the bias block's 0.2 uA into the string
-XPH1 h h vh vh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=12 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPH2 gs h vh vh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=12 nf=4 ad=0.58 as=1.16 pd=5.16 ps=10.32
+* 6 um long: short enough that h charges within a few hundred nanoseconds at wake-up, long enough that
+* the ratio holds over vh
+XPH1 h h vh vh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPH2 gs h vh vh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=6 nf=4 ad=0.58 as=1.16 pd=5.16 ps=10.32
 * The cascode keeps the bias block's output near 4 V, where its current holds still, and opens the mirror
 * while rail_on is low. With its drain near vh the bias output gave twice the current.
 XCS h rail_on ibias vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -41,14 +43,16 @@ XPT2 r2 r2 r1 r1 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2
 XDN r2 r2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * rail_on inverted
+* 4 um long pull-down: a slow fall of rail_off injects less of the switches' channel charge into gs,
+* which went 0.55 V below ground at a wake-up at ff_hot and put 10.55 V across XPH2
 XIP rail_off rail_on v5 v5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.13 as=0.13 pd=1.44 ps=1.44
-XIN rail_off rail_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.13 as=0.13 pd=1.44 ps=1.44
+XIN rail_off rail_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.13 as=0.13 pd=1.44 ps=1.44
 
 * power-down rest
 * both gates to vss while rail_on is low, so the follower and the buffer are off and the mirror's leakage
 * has a path; at wake-up the buffer lifts g as fast as the string lifts gs
-XGR g rail_off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.13 as=0.13 pd=1.44 ps=1.44
-XGS gs rail_off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.13 as=0.13 pd=1.44 ps=1.44
+XGR g rail_off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.13 as=0.13 pd=1.44 ps=1.44
+XGS gs rail_off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.13 as=0.13 pd=1.44 ps=1.44
 
 * bleed stack
 * three diodes of 40 um length (two 20 um halves each, the kit's longest bin) hold the bleed near 150 nA at ff_hot

@@ -6,11 +6,11 @@ The macro turns a 1.8 V trigger into a 0-to-VH pulse on a capacitive transducer.
 
 | Block | Supply | What it does |
 |---|---|---|
-| logic_rail | vdd5, vh | v5 from vdd5: a diode that holds it in power-down, and a 400 um follower whose gate is fed from vh while rail_on is high. 24 tiles of decoupling and a 150 nA bleed |
+| logic_rail | vdd5, vh | v5 from vdd5: a diode that holds it in power-down, and a 400 um follower whose gate is set by a replica string on a ground-referenced reference while rail_on is high. 12 tiles of decoupling and a 150 nA bleed |
 | input_shifter | vdd, v5 | 1.8 V inverter, then a cross-coupled shifter with 8 um pull-downs against 1 um loads and a power-up preset, then buffers. Two copies, for trig and en |
 | nonoverlap | v5 | hs_on, hs_off and ls_on from trig5, ready and pg_back, in static CMOS with RC delay cells |
 | control | v5 | rail_on, the wake timer and ready |
-| bias | v5 | 2 uA set by a res_high_po, mirrored to irail (4 uA) and itimer (1 uA), off when rail_on is low |
+| bias | v5 | 2 uA set by a res_high_po, mirrored to irail (4 uA), itimer (1 uA) and ilogic (0.2 uA, the logic rail's string), off when rail_on is low |
 | floating_rail | vh | vfl from a reference string biased by irail, a push-pull follower with a class-AB excess sink, 36 tiles of reservoir to vh, a six-diode clamp, and a switch that opens the string and the source follower in power-down |
 | floating_shifter | vh, vfl | the floating-rail level shifter: hs_on pulls `a` down, hs_off restores it, and two MIM capacitors preset it at power-up |
 | high_predriver | vh, vfl, v5 | four tapered inverters from `a` to pg, the keeper on `a`, and the pg_back sense |
@@ -25,7 +25,17 @@ A rising trigger drops ls_on within 0.5 ns, so MN turns off first. After the ris
 
 The floating rail is a reference string from vh (two PMOS diodes, an NMOS diode and a PMOS diode) biased by irail. It drives an NMOS follower that sources into vfl and a 600 um PMOS follower that sinks from it. Every falling pg edge pushes 7 to 9 pC into vfl, which the reservoir (179 to 205 pF over the corners) absorbs with about 50 mV of step. The sink follower alone runs in weak inversion and gains only a decade of current for every 130 mV of error, so it has a class-AB helper. A PMOS a fifteenth of the sink's width (XSP) copies the sink's current into a node that a 230 kOhm res_high_po takes to ground. At rest the resistor takes all of it and the excess sink, a 150 um NMOS mirrored 300 times from a diode on that node, carries a few hundred nanoamperes at most. Once vfl rises, the copy outgrows the resistor and the excess is mirrored, so the sink carries 4.2 to 9.5 mA at 0.2 V of error. The helper closes a local loop. A 1 mA step into vfl dips the rail by 218 to 329 mV for the 50 ns that the excess sink takes to turn on, and the rail then recovers without passing its settled level (floating_rail_step bench, extracted rail).
 
-The logic rail makes v5 for every 5 V block. In power-down a diode-connected NMOS from vdd5 holds it, with a 150 nA bleed, at 4.0 V (ss_cold) to 5.15 V (ff_hot). While the macro is enabled, a 400 um follower beside the diode takes over. Its gate g is fed from vh through a 1:2 PMOS mirror, whose reference is a stack of long diodes from vdd5, and a stack of four diodes sets g about 5.3 V at ss_hot and 5.6 V at ff_cold (logic_rail bench, schematic, `signoff sim` while the rail was designed). At the slow corners g sits above vdd5, so the follower almost drops out and v5 rides near vdd5 (4.48 V at ss_hot), while at the fast corners g sets v5 at 5.09 V (ff_cold). A lone diode could not do both, because a 15 MHz burst draws about 250 uA from v5 and the diode's drop would have to stay between 0.3 V at rest at ff_hot and 0.7 V in a burst at ss_cold. Through a 64-pulse burst v5 now stays above 4.06 V at ss_hot. The follower costs about 2 uA while enabled and nothing in power-down, where rail_on switches off its reference and mirror.
+The logic rail makes v5 for every 5 V block, and every worst gate-source voltage of the macro is a 5 V gate at v5 plus a kick, so v5 must not follow the process. In power-down a small diode-connected NMOS from vdd5 (XMD, 2/4) holds v5 with a 150 nA bleed. It drops at least 0.6 V at ff_hot, so v5 rests at or under 4.8 V with vdd5 at 5.5 V, and at 3.8 V with vdd5 at 4.5 V. While the macro is enabled a 400 um follower (XMF) from vdd5 carries the load. Its gate g sits at a reference plus one replica of its own gate-source voltage, so that its threshold cancels:
+
+| Part | Devices | Role |
+|---|---|---|
+| reference string | two 1/10 PMOS diodes on a 1/4 NMOS diode, from a switch at its top down to vss | the floating rail's string turned over, about 4.5 V at 1 uA; long PMOS diodes in strong inversion hold it within about 0.3 V over process and temperature |
+| replica | 80 um NMOS in its own isolated p-well, fingers of XMF's 10 um | XMF's gate-source voltage at XMF's idle density of 10 nA/um |
+| gate buffer | XBF, a 4 um NMOS follower from vh, and its 20 um replica in the string | drives g, so that g charges within a few hundred nanoseconds of wake-up and holds through a burst |
+| string current | 1:4 PMOS mirror from vh of a 0.2 uA branch of bias, through a cascode gated by rail_on | about 1 uA, a fixed multiple of bias's resistor-defined current |
+| buffer load | 0.42/8 NMOS on the string's bottom diode | about 0.2 uA, XBF's density matched to its replica |
+
+So v5 settles at the string's level, 4.4 to 4.75 V over the five corners and the crossings, and where vdd5 is at 4.5 V the follower runs in triode and v5 rides about 50 mV under vdd5. The string and the replicas carry only the mirror's current, and nothing else flows through them, so no load moves the reference. In power-down rail_on opens the mirror and the string's top switch, and two NMOS switches pull g and gs to vss, so no node of the reference floats or sits at vh and nothing surges at wake-up (the wake bench's last case, a wake-up after a short power-down). There is no feedback amplifier: XBF and XMF are followers, and the loop that a start-up boost would have closed is not needed (`doc/failures.md`). The decoupling is half of what a diode needed, 12 tiles, because the follower with a stiff gate carries each pulse's charge itself. The rail costs about 1.5 uA from vh at tt while enabled.
 
 Two rules keep the pair from conducting together when a pulse is cut short. Once hs_on has risen it is held until pg_back has fallen, so a complete turn-on always precedes the turn-off. ls_on is gated directly by hs_on's inverse as well as by the delayed release, so a trigger that ends in the first nanoseconds cannot release MN early.
 

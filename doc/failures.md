@@ -118,7 +118,7 @@ The whole macro draws 4.1 to 6.3 uA from vdd5 while enabled and at rest, and eac
 
 A measure of the bench that waited for v5 to move 50 mV found nothing at the corners where it does not move, which voided the run, and was removed.
 
-## Logic rail slow to wake up (open)
+## Logic rail slow to wake up (closed by the regulated rail)
 The follower's gate g is charged by about 0.3 uA at ss_cold, so it reaches its level about 8 us after rail_on (4 us at tt). Until then v5 rests on the diode, and in the wake bench, which triggers every 100 ns from the moment en rises, v5 falls to 3.55 V at ss_cold and 3.63 V at ss_hot (whole macro with the logic rail and the output stage extracted). Every pulse still meets the delay row and full swing. One attempt is recorded. A 1:16 mirror with stack diodes of 5.6/1.8 settled g within 0.5 us at every corner and kept the rail's levels (logic_rail bench, schematic: 5.05 V enabled at ff_cold, 4.02 V burst floor at ss_hot), after two stack sizes that missed one end (3.36/1.8 gave 5.28 V at ff_cold, 6.72/1.8 a floor of 3.96 V at ss_hot, and a first try scaled the stack the wrong way, so that g ran up to 8.9 V). But in the clean-clone CI run the stress bench then read 5.4985 V gate-source at ff_cold, on the wake timer's inverter, 53 ns after en rose. With rail_on low, the reference switch XRS at the bottom of the reference stack lets the mirror's gate rg float up to 2.0 V against its 1.30 V level, so at wake-up XMH pulls a surge through the mirror, which at 1:16 drove g to 6.49 V and v5 up to vdd5 (5.50 V). The bench that starts the rail from a long power-down never showed it, because there rg had settled elsewhere. The rail is back at the 1:2 mirror, where the same bench reads 5.28 V on another device. A fix needs rg held at or below its level in power-down, by a switch above XR5 instead of below it or a pull-down gated by the floating node, before the mirror is made faster.
 
 ## Model deck with the high-side latch balanced
@@ -131,5 +131,32 @@ Three faults of the first drawing, each found by `signoff extract` or the DRC ch
 2. KLayout's deck reported nsdm and psdm spacing faults (one and three) that Magic passed: same-type diffusions 0.5 to 0.6 um apart carried their own implants, which left 0.25 to 0.35 um between them against 0.38 um. One implant now covers each pair.
 3. Magic extracted the serpentines 3% short (971.3, 52.8 and 242.1 um for 1000, 55 and 250 um), because it counts about 0.13 um for each bend against the centreline. XRG has 44 segments now, and the schematic gives the lengths that LVS reports.
 
-## Logic rail at the crossings (open)
+## Logic rail at the crossings (closed by the regulated rail)
 `make crossings` on commit 052f79f found two misses of the redesigned logic rail, at the crossings that pair its process with the other end of vdd5 (logic_rail bench, schematic). At ss_cold_high (vdd5 at 5.5 V) the enabled v5 is 5.228 V against 5.2 V, and the pulse bench reads 5.478 V gate-source against 5.5 V. At ff_hot_low (vdd5 at 4.5 V) v5 falls to 3.799 V through the burst against 3.8 V. The follower's gate is set by a stack of diodes, which sits higher at the slow corners, so v5 rides close to vdd5 there whatever vdd5 is, and at the fast corner with a low vdd5 the follower drops out. Lowering the gate helps the first case and hurts the second. No attempt has been made yet. The gate needs a level that holds v5 near 4.9 V whatever the process, for example a stack referenced to a replica of the follower itself, and both cases stay in `signoff/pending`.
+
+## Regulated logic rail: reference string drawn upside down
+The first netlist of the ground-referenced string connected each PMOS diode with its source and well on the lower node. The drain junction then conducted into the well, the string drew 6 uA from vh at ff_cold and v5 rose to vdd5 (logic_rail bench). A PMOS diode in a string that is fed from above has its source and well on the upper node, as in the floating rail's string.
+
+## Regulated logic rail: the bias output doubled near vh
+The string's 1 uA is mirrored from a 0.2 uA branch of bias. With the mirror's diode on that branch's drain, the drain sat near vh less 1.3 V and the branch carried 0.45 uA at tt against 0.20 uA with its drain at 4 V (a probe of bias alone). The string then sat near 5.8 V. A cascode gated by rail_on now holds the drain near 4 V and opens the branch in power-down.
+
+## Regulated logic rail: the string's level and spread
+Two strings were compared on a copy of bias's current at tt, ss and ff, 0 and 70 C: the floating rail's own devices at 4 uA spread 4.60 to 4.91 V, and long PMOS diodes spread less than short ones. At 0.8 uA, two 1/16 PMOS diodes on a 1/4 NMOS diode gave 4.70 to 4.96 V, and 1/10 ones (the choice) about 0.3 V lower (probe decks of the strings alone). The devices run in strong inversion, so the level moves about 0.1 V for 10% of current, and the string's current must stay a fixed multiple of bias's.
+
+## Regulated logic rail: start-up boosts that overshot
+With a class-A gate current of 1 uA the follower's gate needed 1 to 2 us after rail_on at ss, and v5 fell to 3.41 V at ss_hot under pulses from 0.8 us (logic_rail bench with a wake-up burst). Three boosts were tried before the gate buffer:
+
+1. An ideal 4 uA, then 1.5 uA, into g for the first 0.6 us. The string is steep at its working current, so g overshot by 0.9 V and v5 reached 5.37 V at ff_cold and 5.46 V at ss_cold_high.
+2. g resting at vdd5 in power-down. The follower then acted as a 400 um diode and v5 rested at 5.23 V at ff_hot.
+3. A boost mirror enabled while the string carried less than about 60% of its current, sensed by a copy of its bottom diode. It settled g in time but ran as a relaxation oscillator at ss_cold_high, g swinging between 5.4 and 5.9 V, and at a threshold of 30% it never engaged at ss_hot.
+
+The follower's gate is now driven by a second NMOS follower (XBF) from vh, whose gate gs is the top of the string, so g moves as fast as the small string nodes charge and has a low impedance in a burst. A second replica in the string cancels XBF's threshold.
+
+## Regulated logic rail: gates left to leakage in power-down
+A PMOS switch from v5, gated by rail_on, first held gs in power-down. Enabled, gs sits two gate drops above v5 and the switch conducted, so v5 settled at 3.68 V at tt. With gs left to itself in power-down, the mirror's leakage lifted it and XBF fed v5 up to 5.70 V at ff_cold. Both gates are now pulled to vss by NMOS switches while rail_on is low, and XBF lifts g within about 0.3 us of the string's current starting.
+
+## Regulated logic rail: half the mirror current, slow wake-up
+A 0.1 uA bias branch with a 1:8 mirror would have saved 0.7 uA of idle current, but the mirror's eight long gates then charged so slowly that v5 fell to 3.35 V at ss_hot under pulses from 0.8 us. The rail keeps 0.2 uA and a 1:4 mirror.
+
+## Power-down diode below the wake row at ss
+XMD must drop at least 0.6 V at the bleed's current at ff_hot to keep the power-down level at or under 5.0 V with vdd5 at 5.5 V. A diode drops more at ss_cold, so with vdd5 at 4.5 V v5 rests at 3.77 V in power-down (logic_rail bench), and the wake bench's v5_min_v, read from en's rise, read 3.70 V at ss_cold while no pulse ran. The figure is now read from ready's rise, when the first pulse can start.
