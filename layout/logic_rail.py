@@ -2,11 +2,15 @@
 # Draws the logic rail into build/gds/logic_rail.gds
 from shapes import *  # noqa: F403
 
-COLUMNS, ROWS = 6, 4         # capacitor bank tiles
-FINGER = 10                  # XMD and XMF
+COLUMNS, ROWS = 6, 2         # capacitor bank tiles
+FINGER = 10                  # XMF and XMR
 PASS_GAP = 1.5               # XMD's diffusion to XMF's
-ROW_PITCH = 3.0              # substrate rows
-SHEET = 1.0                  # met2 bus width
+ROW_PITCH = 3.0              # bleed rows
+DEVICE_GAP = 0.5             # substrate devices side by side
+# Channel levels of met2 from the bottom, between the device row and the mirror. Nets that share a level
+# do not overlap. The pitch is wide to keep coupling off gs, whose few fF slow the wake-up as h's and t's do.
+TRACK_PITCH = 1.4
+LEVELS = {"m": 0, "rail_on": 0, "g": 1, "rail_off": 2, "gs": 3, "vh": 3, "nd": 3}
 
 
 def pass_device(cell, x, y, fingers):
@@ -31,16 +35,16 @@ def pass_device(cell, x, y, fingers):
     return strips, span, bar_y
 
 
-def row_device(cell, x, y, width, length, fingers, contacts):
-    """A substrate NMOS of one row, its gates reaching up to the gate contacts at contacts' x.
+def row_device(cell, x, y, width, length, fingers, contacts, implant=NSDM):
+    """A MOS of one row, its gates reaching up to the gate contacts at contacts' x.
 
     contacts lists, per finger, the x of its own gate contact, or is a single x
-    for gates joined by a poly bar. Returns the strip centres and the contact line.
+    for gates joined by a poly bar. Returns the strip centres, their met1 span and the contact line.
     """
     finger = width / fingers
     contact_y = y + finger + GATE_OFFSET
     strips, span = mos(cell, x, y, width, length, fingers, above=GATE_OFFSET + PAD_Y / 2)
-    rect(cell, NSDM, x - IMPLANT, y - IMPLANT, strips[-1] + SD / 2 + IMPLANT, y + finger + IMPLANT)
+    rect(cell, implant, x - IMPLANT, y - IMPLANT, strips[-1] + SD / 2 + IMPLANT, y + finger + IMPLANT)
     if isinstance(contacts, list):
         for contact_x in contacts:
             gate_contact(cell, contact_x, contact_y)
@@ -50,16 +54,23 @@ def row_device(cell, x, y, width, length, fingers, contacts):
     return strips, span, contact_y
 
 
+def diode(cell, strip, span, contact_x, contact_y):
+    """met1 from a strip up to its gate contact."""
+    rect(cell, MET1, strip - STRAP / 2, span[0], strip + STRAP / 2, contact_y + 0.16)
+    rect(cell, MET1, min(strip, contact_x) - STRAP / 2, contact_y - 0.16, max(strip, contact_x) + STRAP / 2,
+         contact_y + 0.16)
+
+
 def draw_logic_rail(layout):
     cell = layout.create_cell("logic_rail")
 
     # decoupling: v5 on the gate spine at the left, vss on the body spine at the right
     bank = capacitor_bank(cell, 0, 0, COLUMNS, ROWS, "substrate")
     gate_spine, body_spine, bank_box = bank["gate"], bank["body"], bank["box"]
-    base = bank_box[3] + 4
+    base = bank_box[3] + 2
 
     # isolated p-well at v5 holding XMD and XMF, ringed at vdd5
-    xmd_along = along(LENGTH, 10)
+    xmd_along = along(4, 1)
     xmf_along = along(LENGTH, 40)
     well_x = 1.0
     hole_x = well_x + DNWELL_HOLE
@@ -75,29 +86,29 @@ def draw_logic_rail(layout):
     isolated_well(cell, well_x, base, well_right, well_top)
     rect(cell, NSDM, xmd_x - IMPLANT, diff_y - IMPLANT, xmf_x + xmf_along + IMPLANT, diff_y + FINGER + IMPLANT)
 
-    xmd, xmd_span, bar_y = pass_device(cell, xmd_x, diff_y, 10)
-    xmf, xmf_span, _ = pass_device(cell, xmf_x, diff_y, 40)
+    xmd, xmd_span, xmd_contact_y = row_device(cell, xmd_x, diff_y, 2, 4, 1, [xmd_x + SD + 2])
+    xmf, xmf_span, bar_y = pass_device(cell, xmf_x, diff_y, 40)
 
     # v5: the well's own p-tap, every source strip down to it
     tap(cell, hole_x + PTAP_TO_NWELL, ptap_y, hole_right - PTAP_TO_NWELL, ptap_y + TAP_WIDTH, PSDM)
-    for centre in xmd[0::2] + xmf[0::2]:
-        rect(cell, MET1, centre - STRAP / 2, ptap_y + 0.1, centre + STRAP / 2, xmd_span[0])
+    rect(cell, MET1, xmd[0] - STRAP / 2, ptap_y + 0.1, xmd[0] + STRAP / 2, xmd_span[0])
+    for centre in xmf[0::2]:
+        rect(cell, MET1, centre - STRAP / 2, ptap_y + 0.1, centre + STRAP / 2, xmf_span[0])
 
-    # vdd5: the ring's n-tap along the top, XMD's gate bar and drains, every drain on a met2 sheet
+    # vdd5: the ring's n-tap along the top, XMD's gate and drain up to it, XMF's drains on a met2 sheet
     ring_tap_y = well_top - DNWELL_HOLE + (DNWELL_HOLE + DNWELL_RING - TAP_WIDTH) / 2
     tap(cell, well_x + 0.5, ring_tap_y, well_right - 0.5, ring_tap_y + TAP_WIDTH, NSDM)
-    rect(cell, MET1, xmd_x + SD, bar_y, xmd[-1] - SD / 2, ring_tap_y + 0.1)
-    for centre in xmd[1::2]:
-        rect(cell, MET1, centre - STRAP / 2, xmd_span[1] - 0.1, centre + STRAP / 2, bar_y)
+    diode(cell, xmd[1], xmd_span, xmd_x + SD + 2, xmd_contact_y)
+    rect(cell, MET1, xmd[1] - STRAP / 2, xmd_contact_y, xmd[1] + STRAP / 2, ring_tap_y + 0.1)
     sheet_low, sheet_high = diff_y + 1, diff_y + FINGER - 1
-    rect(cell, MET2, xmd_x, sheet_low, xmf[-1], sheet_high)
-    for centre in xmd[1::2] + xmf[1::2]:
+    rect(cell, MET2, xmd[1] - VIA_PAD / 2, sheet_low, xmf[-1], sheet_high)
+    for centre in xmd[1:] + xmf[1::2]:
         for cut_y in cut_positions(sheet_low + 0.2, sheet_high - 0.2, VIA_PAD, 1.0):
             via(cell, centre, cut_y)
     label(cell, MET2_LABEL, "vdd5", xmf[20], (sheet_low + sheet_high) / 2)
     label(cell, MET1_LABEL, "vdd5", xmd[1], ring_tap_y + TAP_WIDTH / 2)
 
-    # v5 on met2: the well's tap to the bank's gate spine at the left
+    # v5 on met2 along the bottom: the well's tap to the bank's gate spine, on to the bleed
     spine_x = (gate_spine[0] + gate_spine[2]) / 2
     v5_y = ptap_y + TAP_WIDTH / 2
     via(cell, hole_x + 0.6, v5_y)
@@ -105,141 +116,213 @@ def draw_logic_rail(layout):
     wire(cell, MET2, spine_x, gate_spine[3] - 0.5, spine_x, v5_y, 0.5)
     label(cell, MET1_LABEL, "v5", hole_x + 2, v5_y)
 
-    # g on met2 from XMF's gate bar, level with the gate stack's top strip
-    g_via = (xmf[-1] - 0.5, bar_y)
-    via(cell, *g_via)
+    # replica XMR in an isolated p-well at t beside XMF, fingers alike, ring at vdd5
+    replica_x = well_right + DNWELL_SPACE + 0.1
+    replica_hole = replica_x + DNWELL_HOLE
+    xmr_x = replica_hole + NDIFF_TO_NWELL + 0.2
+    replica_hole_right = xmr_x + along(LENGTH, 8) + NDIFF_TO_NWELL + 0.2
+    replica_right = replica_hole_right + DNWELL_HOLE
+    isolated_well(cell, replica_x, base, replica_right, well_top)
+    rect(cell, NSDM, xmr_x - IMPLANT, diff_y - IMPLANT, xmr_x + along(LENGTH, 8) + IMPLANT,
+         diff_y + FINGER + IMPLANT)
+    xmr, xmr_span, _ = pass_device(cell, xmr_x, diff_y, 8)
+    tap(cell, replica_hole + PTAP_TO_NWELL, ptap_y, replica_hole_right - PTAP_TO_NWELL, ptap_y + TAP_WIDTH, PSDM)
+    for centre in xmr[0::2]:
+        rect(cell, MET1, centre - STRAP / 2, ptap_y + 0.1, centre + STRAP / 2, xmr_span[0])
+    for centre in xmr[1::2]:
+        rect(cell, MET1, centre - STRAP / 2, xmr_span[1] - 0.1, centre + STRAP / 2, bar_y)
+    tap(cell, replica_x + 0.5, ring_tap_y, replica_right - 0.5, ring_tap_y + TAP_WIDTH, NSDM)
+    rect(cell, MET1, well_right - 0.5, ring_tap_y, replica_x + 0.5, ring_tap_y + TAP_WIDTH)
 
-    # PMOS mirror in its own n-well at vh, clear of the deep n-well: strips h, vh, g, vh, gates below, tap above
-    mirror_x = well_right + NWELL_TO_DNWELL + 0.1 + NWELL_OVER_PDIFF
-    mirror_y = bar_y + 1.5
+    # channel tracks, with the mirror's row above them
+    rows_y = diff_y
+    track = {net: rows_y + 4.65 + level * TRACK_PITCH for net, level in LEVELS.items()}
+    channel_x = replica_right + DNWELL_RING + 0.8
+
+    def stub(x, y, net):
+        """met1 from y to the net's track, via1 there."""
+        rect(cell, MET1, x - STRAP / 2, min(y, track[net]), x + STRAP / 2, max(y, track[net]))
+        via(cell, x, track[net])
+
+    def run(net, *xs):
+        wire(cell, MET2, min(xs), track[net], max(xs), track[net])
+
+    # g and m from the bars over the p-well rings, down into the channel left of the n-wells
+    g_x, m_x = channel_x + 1.5, channel_x
+    g_over = bar_y + 0.62
+    via(cell, xmf[-1] - 0.5, bar_y)
+    wire(cell, MET2, xmf[-1] - 0.5, bar_y, xmf[-1] - 0.5, g_over)
+    wire(cell, MET2, xmf[-1] - 0.5, g_over, g_x, g_over)
+    wire(cell, MET2, g_x, g_over, g_x, track["g"])
+    via(cell, xmr[-1] - 0.5, bar_y)
+    wire(cell, MET2, xmr[-1] - 0.5, bar_y, m_x, bar_y)
+    wire(cell, MET2, m_x, bar_y, m_x, track["m"])
+
+    # mirror in a well at vh above the channel: XPH2, then XPH1 and XPH3 on one diffusion, gates on one bar at h
+    t_well = replica_right + NWELL_TO_DNWELL + 0.1
+    mirror_y = track["gs"] + 1.1
     mirror_gate_y = mirror_y - GATE_OFFSET
-    mirror, mirror_span = mos(cell, mirror_x, mirror_y, 3, 2, 3, below=GATE_OFFSET + PAD_Y / 2)
-    mirror_right = mirror[-1] + SD / 2
-    mirror_top = mirror_y + 1
+    mirror_x = t_well + NWELL_OVER_PDIFF
+    xph2, xph2_span = mos(cell, mirror_x, mirror_y, 4, 12, 4, below=GATE_REACH)
+    xph1_x = xph2[-1] + SD / 2 + 0.6
+    xph1, xph1_span = mos(cell, xph1_x, mirror_y, 2, 12, 2, below=GATE_REACH)
+    mirror_right = xph1[-1] + SD / 2
     rect(cell, POLY, mirror_x + SD, mirror_gate_y - PAD_Y / 2, mirror_right - SD, mirror_gate_y + PAD_Y / 2)
-    gate_contact(cell, mirror[0], mirror_gate_y)
-    rect(cell, PSDM, mirror_x - IMPLANT, mirror_y - IMPLANT, mirror_right + IMPLANT, mirror_top + IMPLANT)
-    vh_tap_y = mirror_top + DIFF_TO_TAP
+    rect(cell, PSDM, mirror_x - IMPLANT, mirror_y - IMPLANT, mirror_right + IMPLANT, mirror_y + 1 + IMPLANT)
+    vh_tap_y = mirror_y + 1 + DIFF_TO_TAP
     tap(cell, mirror_x, vh_tap_y, mirror_right, vh_tap_y + TAP_WIDTH, NSDM)
-    rect(cell, NWELL, mirror_x - NWELL_OVER_PDIFF, mirror_gate_y - PAD_Y / 2 - 0.2, mirror_right + NWELL_OVER_PDIFF,
-         vh_tap_y + TAP_WIDTH + NWELL_OVER_PDIFF)
-    for centre in (mirror[1], mirror[3]):
-        rect(cell, MET1, centre - STRAP / 2, mirror_span[0], centre + STRAP / 2, vh_tap_y + 0.1)
-    label(cell, MET1_LABEL, "vh", mirror[1], vh_tap_y + TAP_WIDTH / 2)
-    rect(cell, MET1, mirror[2] - STRAP / 2, bar_y, mirror[2] + STRAP / 2, mirror_span[1])
-    via(cell, mirror[2], bar_y)
+    rect(cell, NWELL, mirror_x - NWELL_OVER_PDIFF, mirror_gate_y - PAD_Y / 2 - 0.2,
+         mirror_right + NWELL_OVER_PDIFF, vh_tap_y + TAP_WIDTH + NWELL_OVER_PDIFF)
+    for centre in xph2[0::2] + xph1[1:2]:
+        rect(cell, MET1, centre - STRAP / 2, xph2_span[0], centre + STRAP / 2, vh_tap_y + 0.1)
+    label(cell, MET1_LABEL, "vh", xph1[1], vh_tap_y + TAP_WIDTH / 2)
+    gate_contact(cell, xph1[0], mirror_gate_y)
+    stub(xph2[1], xph2_span[1], "gs")
+    stub(xph2[-1], xph2_span[1], "vh")
+    stub(xph1[2], xph1_span[1], "nd")
 
-    # substrate rows, right-justified on a vss p-tap column beside the bank's body spine
+    # device row: high-voltage wells, then substrate NMOS whose sources go down to vss p-taps
+    vss_tap = (rows_y - 0.75 - TAP_WIDTH, rows_y - 0.75)
+
+    def to_vss(x):
+        rect(cell, MET1, x - STRAP / 2, vss_tap[0] + 0.1, x + STRAP / 2, rows_y + 0.3)
+
+    def vss_strip(x1, x2, drop):
+        """A vss p-tap under the row from x1 to x2, down to the bank's top tap at drop."""
+        tap(cell, x1, vss_tap[0], x2, vss_tap[1], PSDM)
+        rect(cell, MET1, drop - STRAP / 2, bank_box[3] - 0.2, drop + STRAP / 2, vss_tap[1])
+
+    def join(x1, x2, y):
+        rect(cell, MET1, min(x1, x2) - STRAP / 2, y - 0.15, max(x1, x2) + STRAP / 2, y + 0.15)
+
+    # XSW and XPT1 on one diffusion in a well at t, its n-tap down to the t link from XMR's p-well
+    t_tap = t_well + NWELL_OVER_PDIFF
+    switch_x = t_tap + TAP_WIDTH + DIFF_TO_TAP
+    xsw, _, row_contact_y = row_device(cell, switch_x, rows_y, 1, LENGTH, 1, [switch_x + SD + LENGTH / 2], PSDM)
+    xpt1_x = switch_x + along(LENGTH, 1) - SD
+    xpt1, xpt1_span, _ = row_device(cell, xpt1_x, rows_y, 1, 10, 1, xpt1_x + along(10, 1) - 0.8, PSDM)
+    diode(cell, xpt1[1], xpt1_span, xpt1_x + along(10, 1) - 0.8, row_contact_y)
+    tap(cell, t_tap, ptap_y, t_tap + TAP_WIDTH, rows_y + 1, NSDM)
+    join(t_tap + TAP_WIDTH / 2, xsw[0], rows_y + 0.5)
+    rect(cell, MET1, replica_hole_right - PTAP_TO_NWELL - 0.1, ptap_y, t_tap + TAP_WIDTH, ptap_y + TAP_WIDTH)
+    t_right = xpt1[1] + SD / 2 + NWELL_OVER_PDIFF
+    rect(cell, NWELL, t_well, ptap_y - NWELL_OVER_PDIFF, t_right, rows_y + 1 + NWELL_OVER_PDIFF)
+    stub(switch_x + SD + LENGTH / 2, row_contact_y, "rail_off")
+
+    # XPT2 in a well at r1
+    r1_well = t_right + HV_NWELL_SPACE + 0.05
+    r1_tap = r1_well + NWELL_OVER_PDIFF
+    xpt2_x = r1_tap + TAP_WIDTH + DIFF_TO_TAP
+    xpt2, xpt2_span, _ = row_device(cell, xpt2_x, rows_y, 1, 10, 1, xpt2_x + along(10, 1) - 0.8, PSDM)
+    diode(cell, xpt2[1], xpt2_span, xpt2_x + along(10, 1) - 0.8, row_contact_y)
+    tap(cell, r1_tap, rows_y, r1_tap + TAP_WIDTH, rows_y + 1, NSDM)
+    join(xpt1[1], xpt2[0], rows_y + 0.5)
+    r1_right = xpt2[1] + SD / 2 + NWELL_OVER_PDIFF
+    rect(cell, NWELL, r1_well, rows_y - NWELL_OVER_PDIFF, r1_right, rows_y + 1 + NWELL_OVER_PDIFF)
+
+    # XDN
+    substrate_x = r1_right + NDIFF_TO_NWELL + 0.2
+    xdn, xdn_span, _ = row_device(cell, substrate_x, rows_y, 1, 4, 1, substrate_x + 0.8)
+    diode(cell, xdn[0], xdn_span, substrate_x + 0.8, row_contact_y)
+    join(xpt2[1], xdn[0], rows_y + 0.5)
+    to_vss(xdn[1])
+
+    # XGR and XGS on one bar at rail_off
+    rest_x = xdn[-1] + SD / 2 + DEVICE_GAP
+    rest, _, rest_contact_y = row_device(cell, rest_x, rows_y, 0.84, 1, 2, rest_x + along(1, 1) - SD / 2)
+    stub(rest[0], rows_y + 0.2, "g")
+    stub(rest[1], rest_contact_y, "rail_off")
+    stub(rest[2], rows_y + 0.2, "gs")
+    to_vss(rest[1])
+
+    # XRB and XBF side by side on one poly bar at gs, XRB's first drain straight under XPH2's second
+    xrb_x = xph2[3] - SD / 2
+    xrb, xrb_span, bar_gs_y = row_device(cell, xrb_x, rows_y, 20, LENGTH, 5, xrb_x + SD / 2)
+    xbf_x = xrb[-1] + SD / 2 + DEVICE_GAP
+    xbf, _, _ = row_device(cell, xbf_x, rows_y, 4, LENGTH, 1, [])
+    rect(cell, POLY, xrb[-1] - SD / 2, bar_gs_y - PAD_Y / 2, xbf_x + SD + LENGTH, bar_gs_y + PAD_Y / 2)
+    for centre in xrb[0::2]:
+        rect(cell, MET1, centre - STRAP / 2, rows_y - 0.45, centre + STRAP / 2, xrb_span[0])
+    join(xrb[0], xrb[4], rows_y - 0.3)
+    stub(xrb[0], xrb_span[1], "gs")
+    rect(cell, MET1, xrb[0] - STRAP / 2, track["gs"], xrb[0] + STRAP / 2, xph2_span[1])
+    for centre in xrb[1::2]:
+        stub(centre, xrb_span[1], "m")
+    stub(xbf[0], rows_y + 3, "vh")
+    stub(xbf[1], rows_y + 3, "g")
+
+    # XIN, and XIP in a well at v5 with its n-tap down to the v5 wire
+    xin_x = xbf[-1] + SD / 2 + DEVICE_GAP
+    # the inverter's gate contacts sit 0.1 left of centre, clear of the drains beside them
+    xin, _, xin_contact_y = row_device(cell, xin_x, rows_y, 0.42, LENGTH, 1, [xin_x + SD + LENGTH / 2 - 0.1])
+    stub(xin_x + SD + LENGTH / 2 - 0.1, xin_contact_y, "rail_on")
+    stub(xin[1], rows_y + 0.2, "rail_off")
+    to_vss(xin[0])
+    rect(cell, NSDM, substrate_x - IMPLANT, rows_y - IMPLANT, xin[-1] + SD / 2 + IMPLANT, rows_y + 4 + IMPLANT)
+    vss_strip(r1_right + NWELL_TO_PTAP + 0.05, xin[0] + 0.3, xdn[1])
+
+    v5_well = xin[-1] + SD / 2 + NDIFF_TO_NWELL + 0.1
+    v5_tap = v5_well + NWELL_OVER_PDIFF
+    xip_x = v5_tap + TAP_WIDTH + DIFF_TO_TAP
+    xip, _, _ = row_device(cell, xip_x, rows_y, 0.42, LENGTH, 1, [xip_x + SD + LENGTH / 2 - 0.1], PSDM)
+    stub(xip_x + SD + LENGTH / 2 - 0.1, xin_contact_y, "rail_on")
+    stub(xip[1], rows_y + 0.2, "rail_off")
+    tap(cell, v5_tap, ptap_y, v5_tap + TAP_WIDTH, rows_y + 0.42, NSDM)
+    join(v5_tap + TAP_WIDTH / 2, xip[0], rows_y + 0.21)
+    via(cell, v5_tap + TAP_WIDTH / 2, v5_y)
+    v5_right = xip[1] + SD / 2 + NWELL_OVER_PDIFF
+    rect(cell, NWELL, v5_well, ptap_y - NWELL_OVER_PDIFF, v5_right, rows_y + 0.42 + NWELL_OVER_PDIFF)
+    label(cell, MET2_LABEL, "rail_on", xip_x, track["rail_on"])
+
+    # XCS from ibias to h, its drain straight under XPH1's
+    xcs_x = xph1[0] - SD / 2
+    xcs, _, _ = row_device(cell, xcs_x, rows_y, 1, 1, 1, [xcs_x + SD + 0.5])
+    stub(xcs_x + SD + 0.5, row_contact_y, "rail_on")
+    rect(cell, MET1, xcs[0] - STRAP / 2, rows_y + 0.2, xcs[0] + STRAP / 2, xph1_span[1])
+    label(cell, MET1_LABEL, "ibias", xcs[1], rows_y + 0.5)
+
+    # XND and XNS, a matched pair on one bar at nd
+    pair_x = xcs[-1] + SD / 2 + DEVICE_GAP
+    pair, pair_span, _ = row_device(cell, pair_x, rows_y, 2, 4, 2, pair_x + 0.8)
+    diode(cell, pair[0], pair_span, pair_x + 0.8, row_contact_y)
+    stub(pair_x + 0.8, row_contact_y, "nd")
+    to_vss(pair[1])
+    stub(pair[2], rows_y + 0.5, "g")
+    rect(cell, NSDM, xcs_x - IMPLANT, rows_y - IMPLANT, pair[-1] + SD / 2 + IMPLANT, rows_y + 1 + IMPLANT)
+    vss_strip(v5_right + NWELL_TO_PTAP + 0.05, pair[1] + 0.3, pair[1])
+
+    # channel runs
+    run("m", m_x, *xrb[1::2])
+    run("rail_on", xin_x + SD + LENGTH / 2 - 0.1, xcs_x + SD + 0.5)
+    run("g", g_x, rest[0], xbf[1], pair[2])
+    run("rail_off", switch_x + SD + LENGTH / 2, rest[1], xin[1], xip[1])
+    run("gs", xph2[1], rest[2], xrb[0])
+    run("vh", xbf[0], xph2[-1])
+    run("nd", pair_x + 0.8, xph1[2])
+
+    # bleed: two rows of diode pairs, then the last pair in the third row, its gate on b2
     column_x = body_spine[0] - 2.5
     rows_right = column_x - 0.6
-    rows_y = bar_y - 4 * ROW_PITCH - 0.21
-    top_row = rows_y + 4 * ROW_PITCH
-    tap(cell, column_x, rows_y - 0.4, column_x + TAP_WIDTH, top_row + 1.4, PSDM)
+    tap(cell, column_x, rows_y - 0.4, column_x + TAP_WIDTH, rows_y + 2 * ROW_PITCH + 1.4, PSDM)
+    rect(cell, MET1, column_x, bank_box[3] - 0.2, column_x + TAP_WIDTH, rows_y - 0.4)
     label(cell, MET1_LABEL, "vss", column_x + TAP_WIDTH / 2, rows_y + 2)
-
-    def to_column(x, y):
-        rect(cell, MET1, x - STRAP / 2, y - 0.15, column_x + 0.1, y + 0.15)
-
-    def pairs(x):
-        """Two rows of diode pairs from x; the link between them runs up the right end."""
-        drawn = []
-        for index in range(2):
-            y = rows_y + index * ROW_PITCH
-            contact_x = x + along(20, 2) - 0.8 if index == 1 else x + 0.8
-            strips, span, contact_y = row_device(cell, x, y, 0.84, 20, 2, contact_x)
-            tied = strips[2] if index == 1 else strips[0]
-            rect(cell, MET1, tied - STRAP / 2, span[0], tied + STRAP / 2, contact_y + 0.16)
-            rect(cell, MET1, min(tied, contact_x) - STRAP / 2, contact_y - 0.16,
-                 max(tied, contact_x) + STRAP / 2, contact_y + 0.16)
-            drawn.append((strips, span, contact_y))
-        rect(cell, MET1, drawn[0][0][2] - STRAP / 2, drawn[0][1][0], drawn[0][0][2] + STRAP / 2, drawn[1][1][1])
-        return drawn
-
-    # bleed: two pairs, then the last pair in the third row, its gate on b2
     bleed_x = rows_right - along(20, 2)
-    bleed = pairs(bleed_x)
-    last, last_span, last_contact_y = row_device(cell, bleed_x, rows_y + 2 * ROW_PITCH, 0.84, 20, 2, bleed_x + 0.8)
-    rect(cell, MET1, last[0] - STRAP / 2, bleed[1][1][0], last[0] + STRAP / 2, last_contact_y + 0.16)
-    rect(cell, MET1, last[0] - STRAP / 2, last_contact_y - 0.16, bleed_x + 0.8, last_contact_y + 0.16)
-    to_column(last[2], rows_y + 2 * ROW_PITCH + 0.21)
+    # each row's gate on the strip shared with the row below
+    for index, tied in enumerate((0, 2, 0)):
+        y = rows_y + index * ROW_PITCH
+        contact_x = bleed_x + 0.8 if tied == 0 else bleed_x + along(20, 2) - 0.8
+        strips, span, contact_y = row_device(cell, bleed_x, y, 0.84, 20, 2, contact_x)
+        diode(cell, strips[tied], span, contact_x, contact_y)
+        if index:
+            rect(cell, MET1, strips[tied] - STRAP / 2, below[0], strips[tied] + STRAP / 2, span[1])
+        below = span
+    rect(cell, MET1, strips[2] - STRAP / 2, rows_y + 2 * ROW_PITCH + 0.06, column_x + 0.1,
+         rows_y + 2 * ROW_PITCH + 0.36)
 
     # v5 on met2 from the well's tap to the top of the bleed
-    wire(cell, MET2, hole_x + 0.6, v5_y, bleed[0][0][0], v5_y, 0.5)
-    wire(cell, MET2, bleed[0][0][0], rows_y + 0.21, bleed[0][0][0], v5_y, 0.5)
-    via(cell, bleed[0][0][0], rows_y + 0.21)
-
-    # reference: two pairs from vdd5, then XR5 and its switch XRS in the third row
-    reference_x = bleed_x - along(20, 2) - 3
-    reference = pairs(reference_x)
-    vdd5_y = rows_y + 5
-    wire(cell, MET2, xmf[-1], vdd5_y, reference_x - 1.5, vdd5_y)
-    rect(cell, MET2, xmf[-1] - 0.5, vdd5_y - 0.15, xmf[-1], sheet_high)
-    # down the left of the block, because the pairs' left strips line up
-    drop_x = reference_x - 1.5
-    via(cell, drop_x, vdd5_y)
-    rect(cell, MET1, drop_x - 0.15, rows_y + 0.06, drop_x + 0.15, vdd5_y)
-    rect(cell, MET1, drop_x - 0.15, rows_y + 0.06, reference[0][0][0], rows_y + 0.36)
-    diode_y = rows_y + 2 * ROW_PITCH
-    diode_contact = reference_x + 0.8
-    diode, diode_span, diode_contact_y = row_device(cell, reference_x, diode_y, 0.42, 20, 1, diode_contact)
-    rect(cell, MET1, diode[0] - STRAP / 2, reference[1][1][0], diode[0] + STRAP / 2, diode_contact_y + 0.16)
-    rect(cell, MET1, diode[0] - STRAP / 2, diode_contact_y - 0.16, diode_contact, diode_contact_y + 0.16)
-    switch_x = diode[1] + SD / 2 + 1.0
-    # the switches' gate contacts sit 0.1 right of centre, clear of the strip beside them
-    gate_x = switch_x + SD + LENGTH / 2 + 0.1
-    rs, rs_span, switch_contact_y = row_device(cell, switch_x, diode_y, 1, LENGTH, 1, gate_x)
-    rect(cell, MET1, diode[1], diode_y + 0.06, rs[0], diode_y + 0.36)
-    via(cell, rs[1], diode_y + 0.5)
-    wire(cell, MET2, rs[1], diode_y + 0.5, column_x + TAP_WIDTH / 2, diode_y + 0.5)
-    via(cell, column_x + TAP_WIDTH / 2, diode_y + 0.5)
-
-    # XSW above XRS: h, hm, the gates joined on rail_on
-    sw_y = rows_y + 3 * ROW_PITCH
-    sw, sw_span, sw_contact_y = row_device(cell, switch_x, sw_y, 1, LENGTH, 1, gate_x)
-    via(cell, gate_x, switch_contact_y)
-    via(cell, gate_x, sw_contact_y)
-    wire(cell, MET2, gate_x, switch_contact_y, gate_x, sw_contact_y)
-    label(cell, MET1_LABEL, "rail_on", gate_x, sw_contact_y)
-
-    # XMH: hm, vss, its gate on rg over met2
-    sink_x = rows_right - along(20, 1)
-    sink_contact = rows_right - 19.5
-    sink, sink_span, sink_contact_y = row_device(cell, sink_x, sw_y, 0.42, 20, 1, sink_contact)
-    to_column(sink[1], sw_y + 0.21)
-    rect(cell, MET1, sw[1], sw_y + 0.06, sink[0], sw_y + 0.36)
-    rg_y = diode_y - 1.0
-    rect(cell, MET1, diode_contact - 0.15, diode_contact_y, diode_contact + 0.15, rg_y)
-    via(cell, diode_contact, rg_y)
-    wire(cell, MET2, diode_contact, rg_y, sink_contact, rg_y)
-    via(cell, sink_contact, rg_y)
-    rect(cell, MET1, sink_contact - 0.15, rg_y, sink_contact + 0.15, sink_contact_y)
-
-    # h: XSW up to met2, across to the mirror, up its drain strip
-    h_y = bar_y - 1.0
-    rect(cell, MET1, sw[0] - STRAP / 2, sw_span[0], sw[0] + STRAP / 2, h_y)
-    via(cell, sw[0], h_y)
-    wire(cell, MET2, mirror[0], h_y, sw[0], h_y)
-    via(cell, mirror[0], h_y)
-    rect(cell, MET1, mirror[0] - STRAP / 2, h_y, mirror[0] + STRAP / 2, mirror_span[1])
-
-    # gate stack XS1 to XS4: g, s1, s2, s3, vss, each gate tied to the strip on its left
-    stack_x = rows_right - along(1.8, 4)
-    stack_y = top_row
-    contacts = [stack_x + SD + index * (SD + 1.8) + 0.9 for index in range(4)]
-    stack, stack_span, stack_contact_y = row_device(cell, stack_x, stack_y, 1.68, 1.8, 4, contacts)
-    for index in range(4):
-        strip = stack[index]
-        rect(cell, MET1, strip - STRAP / 2, stack_span[0], strip + STRAP / 2, stack_contact_y + 0.16)
-        rect(cell, MET1, strip - STRAP / 2, stack_contact_y - 0.16, contacts[index], stack_contact_y + 0.16)
-    to_column(stack[4], stack_y + 0.21)
-    via(cell, stack[0], bar_y)
-    wire(cell, MET2, g_via[0], bar_y, stack[0], bar_y)
-
-    # vss: the column down to the bank's body spine
-    body_x = (body_spine[0] + body_spine[2]) / 2
-    via(cell, column_x + TAP_WIDTH / 2, rows_y)
-    wire(cell, MET2, column_x + TAP_WIDTH / 2, rows_y, body_x, rows_y, 0.5)
-    wire(cell, MET2, body_x, body_spine[3] - 0.5, body_x, rows_y, 0.5)
+    wire(cell, MET2, hole_x + 0.6, v5_y, bleed_x + SD / 2, v5_y, 0.5)
+    wire(cell, MET2, bleed_x + SD / 2, rows_y + 0.21, bleed_x + SD / 2, v5_y, 0.5)
+    via(cell, bleed_x + SD / 2, rows_y + 0.21)
 
     # every device and well in the thick-oxide marker
     thick_oxide(cell)
