@@ -10,7 +10,7 @@ DEVICE_GAP = 0.5             # substrate devices side by side
 # Channel levels of met2 from the bottom, between the device row and the mirror. Nets that share a level
 # do not overlap. The pitch is wide to keep coupling off gs, whose few fF slow the wake-up as h's and t's do.
 TRACK_PITCH = 1.4
-LEVELS = {"m": 0, "rail_on": 0, "g": 1, "rail_off": 2, "gs": 3, "vh": 3, "nd": 3}
+LEVELS = {"m": 0, "rail_on": 0, "g": 1, "rail_off": 2, "gs": 3, "vh": 3}
 
 
 def pass_device(cell, x, y, fingers):
@@ -108,12 +108,15 @@ def draw_logic_rail(layout):
     label(cell, MET2_LABEL, "vdd5", xmf[20], (sheet_low + sheet_high) / 2)
     label(cell, MET1_LABEL, "vdd5", xmd[1], ring_tap_y + TAP_WIDTH / 2)
 
-    # v5 on met2 along the bottom: the well's tap to the bank's gate spine, on to the bleed
+    # v5 on met2 in the gap above the bank: the bank's gate spine to the well's tap, on to the bleed
+    # The wire runs below the wells rather than under their taps, so that none of it lies under t's.
     spine_x = (gate_spine[0] + gate_spine[2]) / 2
     v5_y = ptap_y + TAP_WIDTH / 2
+    bus_y = base - 1
     via(cell, hole_x + 0.6, v5_y)
-    wire(cell, MET2, spine_x, v5_y, hole_x + 0.6, v5_y, 0.5)
-    wire(cell, MET2, spine_x, gate_spine[3] - 0.5, spine_x, v5_y, 0.5)
+    wire(cell, MET2, hole_x + 0.6, bus_y, hole_x + 0.6, v5_y, 0.5)
+    wire(cell, MET2, spine_x, bus_y, hole_x + 0.6, bus_y, 0.5)
+    wire(cell, MET2, spine_x, gate_spine[3] - 0.5, spine_x, bus_y, 0.5)
     label(cell, MET1_LABEL, "v5", hole_x + 2, v5_y)
 
     # replica XMR in an isolated p-well at t beside XMF, fingers alike, ring at vdd5
@@ -134,7 +137,7 @@ def draw_logic_rail(layout):
     tap(cell, replica_x + 0.5, ring_tap_y, replica_right - 0.5, ring_tap_y + TAP_WIDTH, NSDM)
     rect(cell, MET1, well_right - 0.5, ring_tap_y, replica_x + 0.5, ring_tap_y + TAP_WIDTH)
 
-    # channel tracks, with the mirror's row above them
+    # channel tracks, with the mirror above them
     rows_y = diff_y
     track = {net: rows_y + 4.65 + level * TRACK_PITCH for net, level in LEVELS.items()}
     channel_x = replica_right + DNWELL_RING + 0.8
@@ -158,29 +161,6 @@ def draw_logic_rail(layout):
     wire(cell, MET2, xmr[-1] - 0.5, bar_y, m_x, bar_y)
     wire(cell, MET2, m_x, bar_y, m_x, track["m"])
 
-    # mirror in a well at vh above the channel: XPH2, then XPH1 and XPH3 on one diffusion, gates on one bar at h
-    t_well = replica_right + NWELL_TO_DNWELL + 0.1
-    mirror_y = track["gs"] + 1.1
-    mirror_gate_y = mirror_y - GATE_OFFSET
-    mirror_x = t_well + NWELL_OVER_PDIFF
-    xph2, xph2_span = mos(cell, mirror_x, mirror_y, 4, 12, 4, below=GATE_REACH)
-    xph1_x = xph2[-1] + SD / 2 + 0.6
-    xph1, xph1_span = mos(cell, xph1_x, mirror_y, 2, 12, 2, below=GATE_REACH)
-    mirror_right = xph1[-1] + SD / 2
-    rect(cell, POLY, mirror_x + SD, mirror_gate_y - PAD_Y / 2, mirror_right - SD, mirror_gate_y + PAD_Y / 2)
-    rect(cell, PSDM, mirror_x - IMPLANT, mirror_y - IMPLANT, mirror_right + IMPLANT, mirror_y + 1 + IMPLANT)
-    vh_tap_y = mirror_y + 1 + DIFF_TO_TAP
-    tap(cell, mirror_x, vh_tap_y, mirror_right, vh_tap_y + TAP_WIDTH, NSDM)
-    rect(cell, NWELL, mirror_x - NWELL_OVER_PDIFF, mirror_gate_y - PAD_Y / 2 - 0.2,
-         mirror_right + NWELL_OVER_PDIFF, vh_tap_y + TAP_WIDTH + NWELL_OVER_PDIFF)
-    for centre in xph2[0::2] + xph1[1:2]:
-        rect(cell, MET1, centre - STRAP / 2, xph2_span[0], centre + STRAP / 2, vh_tap_y + 0.1)
-    label(cell, MET1_LABEL, "vh", xph1[1], vh_tap_y + TAP_WIDTH / 2)
-    gate_contact(cell, xph1[0], mirror_gate_y)
-    stub(xph2[1], xph2_span[1], "gs")
-    stub(xph2[-1], xph2_span[1], "vh")
-    stub(xph1[2], xph1_span[1], "nd")
-
     # device row: high-voltage wells, then substrate NMOS whose sources go down to vss p-taps
     vss_tap = (rows_y - 0.75 - TAP_WIDTH, rows_y - 0.75)
 
@@ -196,6 +176,7 @@ def draw_logic_rail(layout):
         rect(cell, MET1, min(x1, x2) - STRAP / 2, y - 0.15, max(x1, x2) + STRAP / 2, y + 0.15)
 
     # XSW and XPT1 on one diffusion in a well at t, its n-tap down to the t link from XMR's p-well
+    t_well = replica_right + NWELL_TO_DNWELL + 0.1
     t_tap = t_well + NWELL_OVER_PDIFF
     switch_x = t_tap + TAP_WIDTH + DIFF_TO_TAP
     xsw, _, row_contact_y = row_device(cell, switch_x, rows_y, 1, LENGTH, 1, [switch_x + SD + LENGTH / 2], PSDM)
@@ -206,7 +187,8 @@ def draw_logic_rail(layout):
     join(t_tap + TAP_WIDTH / 2, xsw[0], rows_y + 0.5)
     rect(cell, MET1, replica_hole_right - PTAP_TO_NWELL - 0.1, ptap_y, t_tap + TAP_WIDTH, ptap_y + TAP_WIDTH)
     t_right = xpt1[1] + SD / 2 + NWELL_OVER_PDIFF
-    rect(cell, NWELL, t_well, ptap_y - NWELL_OVER_PDIFF, t_right, rows_y + 1 + NWELL_OVER_PDIFF)
+    rect(cell, NWELL, t_well, ptap_y - NWELL_OVER_PDIFF, t_tap + TAP_WIDTH + NWELL_OVER_PDIFF, rows_y)
+    rect(cell, NWELL, t_well, rows_y - NWELL_OVER_PDIFF, t_right, rows_y + 1 + NWELL_OVER_PDIFF)
     stub(switch_x + SD + LENGTH / 2, row_contact_y, "rail_off")
 
     # XPT2 in a well at r1
@@ -220,23 +202,29 @@ def draw_logic_rail(layout):
     r1_right = xpt2[1] + SD / 2 + NWELL_OVER_PDIFF
     rect(cell, NWELL, r1_well, rows_y - NWELL_OVER_PDIFF, r1_right, rows_y + 1 + NWELL_OVER_PDIFF)
 
-    # XDN
+    # XDN, and XNS beside it on a poly bar at r2
     substrate_x = r1_right + NDIFF_TO_NWELL + 0.2
     xdn, xdn_span, _ = row_device(cell, substrate_x, rows_y, 1, 4, 1, substrate_x + 0.8)
     diode(cell, xdn[0], xdn_span, substrate_x + 0.8, row_contact_y)
     join(xpt2[1], xdn[0], rows_y + 0.5)
     to_vss(xdn[1])
+    xns_x = xdn[-1] + SD / 2 + DEVICE_GAP
+    xns, _ = mos(cell, xns_x, rows_y, 0.42, 8, 1)
+    rect(cell, POLY, substrate_x + SD, row_contact_y - PAD_Y / 2, xns_x + SD + 1, row_contact_y + PAD_Y / 2)
+    rect(cell, POLY, xns_x + SD, rows_y + 0.42, xns_x + SD + 1, row_contact_y)
+    to_vss(xns[0])
+    stub(xns[1], rows_y + 0.2, "g")
 
     # XGR and XGS on one bar at rail_off
-    rest_x = xdn[-1] + SD / 2 + DEVICE_GAP
-    rest, _, rest_contact_y = row_device(cell, rest_x, rows_y, 0.84, 1, 2, rest_x + along(1, 1) - SD / 2)
+    rest_x = xns[-1] + SD / 2 + DEVICE_GAP
+    rest, _, rest_contact_y = row_device(cell, rest_x, rows_y, 0.84, LENGTH, 2, rest_x + along(LENGTH, 1) - SD / 2)
     stub(rest[0], rows_y + 0.2, "g")
     stub(rest[1], rest_contact_y, "rail_off")
     stub(rest[2], rows_y + 0.2, "gs")
     to_vss(rest[1])
 
-    # XRB and XBF side by side on one poly bar at gs, XRB's first drain straight under XPH2's second
-    xrb_x = xph2[3] - SD / 2
+    # XRB and XBF side by side on one poly bar at gs
+    xrb_x = rest[-1] + SD / 2 + DEVICE_GAP
     xrb, xrb_span, bar_gs_y = row_device(cell, xrb_x, rows_y, 20, LENGTH, 5, xrb_x + SD / 2)
     xbf_x = xrb[-1] + SD / 2 + DEVICE_GAP
     xbf, _, _ = row_device(cell, xbf_x, rows_y, 4, LENGTH, 1, [])
@@ -245,60 +233,77 @@ def draw_logic_rail(layout):
         rect(cell, MET1, centre - STRAP / 2, rows_y - 0.45, centre + STRAP / 2, xrb_span[0])
     join(xrb[0], xrb[4], rows_y - 0.3)
     stub(xrb[0], xrb_span[1], "gs")
-    rect(cell, MET1, xrb[0] - STRAP / 2, track["gs"], xrb[0] + STRAP / 2, xph2_span[1])
     for centre in xrb[1::2]:
         stub(centre, xrb_span[1], "m")
     stub(xbf[0], rows_y + 3, "vh")
     stub(xbf[1], rows_y + 3, "g")
 
-    # XIN, and XIP in a well at v5 with its n-tap down to the v5 wire
+    # XIN
     xin_x = xbf[-1] + SD / 2 + DEVICE_GAP
-    # the inverter's gate contacts sit 0.1 left of centre, clear of the drains beside them
-    xin, _, xin_contact_y = row_device(cell, xin_x, rows_y, 0.42, LENGTH, 1, [xin_x + SD + LENGTH / 2 - 0.1])
-    stub(xin_x + SD + LENGTH / 2 - 0.1, xin_contact_y, "rail_on")
+    xin, _, xin_contact_y = row_device(cell, xin_x, rows_y, 0.42, 4, 1, [xin_x + SD + 2])
+    stub(xin_x + SD + 2, xin_contact_y, "rail_on")
     stub(xin[1], rows_y + 0.2, "rail_off")
     to_vss(xin[0])
     rect(cell, NSDM, substrate_x - IMPLANT, rows_y - IMPLANT, xin[-1] + SD / 2 + IMPLANT, rows_y + 4 + IMPLANT)
     vss_strip(r1_right + NWELL_TO_PTAP + 0.05, xin[0] + 0.3, xdn[1])
 
+    # mirror in a well at vh above the channel, one diffusion: XPH2's four fingers, then XPH1's at the
+    # right end, gates on one bar at h. XPH2's second drain sits straight over XRB's first.
+    mirror_length = 6
+    pitch = SD + mirror_length
+    mirror_y = track["gs"] + 1.1
+    mirror_gate_y = mirror_y - GATE_OFFSET
+    mirror_x = xrb[0] - SD / 2 - 3 * pitch
+    mirror, mirror_span = mos(cell, mirror_x, mirror_y, 5, mirror_length, 5, below=GATE_REACH)
+    mirror_right = mirror[-1] + SD / 2
+    rect(cell, POLY, mirror_x + SD, mirror_gate_y - PAD_Y / 2, mirror_right - SD, mirror_gate_y + PAD_Y / 2)
+    rect(cell, PSDM, mirror_x - IMPLANT, mirror_y - IMPLANT, mirror_right + IMPLANT, mirror_y + 1 + IMPLANT)
+    vh_tap_y = mirror_y + 1 + DIFF_TO_TAP
+    tap(cell, mirror_x, vh_tap_y, mirror_right, vh_tap_y + TAP_WIDTH, NSDM)
+    rect(cell, NWELL, mirror_x - NWELL_OVER_PDIFF, mirror_gate_y - PAD_Y / 2 - 0.2,
+         mirror_right + NWELL_OVER_PDIFF, vh_tap_y + TAP_WIDTH + NWELL_OVER_PDIFF)
+    for centre in mirror[0:5:2]:
+        rect(cell, MET1, centre - STRAP / 2, mirror_span[0], centre + STRAP / 2, vh_tap_y + 0.1)
+    label(cell, MET1_LABEL, "vh", mirror[2], vh_tap_y + TAP_WIDTH / 2)
+    gate_contact(cell, mirror[5], mirror_gate_y)
+    stub(mirror[1], mirror_span[1], "gs")
+    rect(cell, MET1, xrb[0] - STRAP / 2, track["gs"], xrb[0] + STRAP / 2, mirror_span[1])
+    stub(mirror[4], mirror_span[1], "vh")
+
+    # XCS from ibias to h just right of the well, strapped to XPH1's drain so that h needs no riser
+    # through the channel
+    xcs_x = mirror_right + NWELL_OVER_PDIFF + NDIFF_TO_NWELL + 0.2
+    xcs, _ = mos(cell, xcs_x, mirror_y, 1, 1, 1, below=GATE_REACH)
+    rect(cell, NSDM, xcs_x - IMPLANT, mirror_y - IMPLANT, xcs[-1] + SD / 2 + IMPLANT, mirror_y + 1 + IMPLANT)
+    gate_contact(cell, xcs_x + SD + 0.5, mirror_gate_y)
+    stub(xcs_x + SD + 0.5, mirror_gate_y, "rail_on")
+    rect(cell, MET1, mirror[5] - STRAP / 2, mirror_gate_y, mirror[5] + STRAP / 2, mirror_span[1])
+    join(mirror[5], xcs[0], mirror_y + 0.5)
+    label(cell, MET1_LABEL, "ibias", xcs[1], mirror_y + 0.5)
+
+    # XIP in a well at v5 with its n-tap down to the v5 wire
     v5_well = xin[-1] + SD / 2 + NDIFF_TO_NWELL + 0.1
     v5_tap = v5_well + NWELL_OVER_PDIFF
     xip_x = v5_tap + TAP_WIDTH + DIFF_TO_TAP
+    # the gate contact sits 0.1 left of centre, clear of the drain beside it
     xip, _, _ = row_device(cell, xip_x, rows_y, 0.42, LENGTH, 1, [xip_x + SD + LENGTH / 2 - 0.1], PSDM)
     stub(xip_x + SD + LENGTH / 2 - 0.1, xin_contact_y, "rail_on")
     stub(xip[1], rows_y + 0.2, "rail_off")
     tap(cell, v5_tap, ptap_y, v5_tap + TAP_WIDTH, rows_y + 0.42, NSDM)
     join(v5_tap + TAP_WIDTH / 2, xip[0], rows_y + 0.21)
     via(cell, v5_tap + TAP_WIDTH / 2, v5_y)
+    wire(cell, MET2, v5_tap + TAP_WIDTH / 2, bus_y, v5_tap + TAP_WIDTH / 2, v5_y, 0.5)
     v5_right = xip[1] + SD / 2 + NWELL_OVER_PDIFF
     rect(cell, NWELL, v5_well, ptap_y - NWELL_OVER_PDIFF, v5_right, rows_y + 0.42 + NWELL_OVER_PDIFF)
     label(cell, MET2_LABEL, "rail_on", xip_x, track["rail_on"])
 
-    # XCS from ibias to h, its drain straight under XPH1's
-    xcs_x = xph1[0] - SD / 2
-    xcs, _, _ = row_device(cell, xcs_x, rows_y, 1, 1, 1, [xcs_x + SD + 0.5])
-    stub(xcs_x + SD + 0.5, row_contact_y, "rail_on")
-    rect(cell, MET1, xcs[0] - STRAP / 2, rows_y + 0.2, xcs[0] + STRAP / 2, xph1_span[1])
-    label(cell, MET1_LABEL, "ibias", xcs[1], rows_y + 0.5)
-
-    # XND and XNS, a matched pair on one bar at nd
-    pair_x = xcs[-1] + SD / 2 + DEVICE_GAP
-    pair, pair_span, _ = row_device(cell, pair_x, rows_y, 2, 4, 2, pair_x + 0.8)
-    diode(cell, pair[0], pair_span, pair_x + 0.8, row_contact_y)
-    stub(pair_x + 0.8, row_contact_y, "nd")
-    to_vss(pair[1])
-    stub(pair[2], rows_y + 0.5, "g")
-    rect(cell, NSDM, xcs_x - IMPLANT, rows_y - IMPLANT, pair[-1] + SD / 2 + IMPLANT, rows_y + 1 + IMPLANT)
-    vss_strip(v5_right + NWELL_TO_PTAP + 0.05, pair[1] + 0.3, pair[1])
-
     # channel runs
     run("m", m_x, *xrb[1::2])
-    run("rail_on", xin_x + SD + LENGTH / 2 - 0.1, xcs_x + SD + 0.5)
-    run("g", g_x, rest[0], xbf[1], pair[2])
+    run("rail_on", xin_x + SD + 2, xcs_x + SD + 0.5, xip_x + SD + LENGTH / 2 - 0.1)
+    run("g", g_x, xns[1], rest[0], xbf[1])
     run("rail_off", switch_x + SD + LENGTH / 2, rest[1], xin[1], xip[1])
-    run("gs", xph2[1], rest[2], xrb[0])
-    run("vh", xbf[0], xph2[-1])
-    run("nd", pair_x + 0.8, xph1[2])
+    run("gs", mirror[1], rest[2], xrb[0])
+    run("vh", xbf[0], mirror[4])
 
     # bleed: two rows of diode pairs, then the last pair in the third row, its gate on b2
     column_x = body_spine[0] - 2.5
@@ -319,9 +324,9 @@ def draw_logic_rail(layout):
     rect(cell, MET1, strips[2] - STRAP / 2, rows_y + 2 * ROW_PITCH + 0.06, column_x + 0.1,
          rows_y + 2 * ROW_PITCH + 0.36)
 
-    # v5 on met2 from the well's tap to the top of the bleed
-    wire(cell, MET2, hole_x + 0.6, v5_y, bleed_x + SD / 2, v5_y, 0.5)
-    wire(cell, MET2, bleed_x + SD / 2, rows_y + 0.21, bleed_x + SD / 2, v5_y, 0.5)
+    # v5 on to the top of the bleed
+    wire(cell, MET2, hole_x + 0.6, bus_y, bleed_x + SD / 2, bus_y, 0.5)
+    wire(cell, MET2, bleed_x + SD / 2, rows_y + 0.21, bleed_x + SD / 2, bus_y, 0.5)
     via(cell, bleed_x + SD / 2, rows_y + 0.21)
 
     # every device and well in the thick-oxide marker
