@@ -14,9 +14,11 @@ XMF vdd5 g v5 v5 sky130_fd_pr__nfet_g5v0d10v5 w=400 l=0.5 nf=40 ad=60 as=63 pd=4
 * the ratio holds over vh
 XPH1 h h vh vh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPH2 gs h vh vh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=6 nf=4 ad=0.58 as=1.16 pd=5.16 ps=10.32
-* The cascode keeps the bias block's output near 4 V, where its current holds still, and opens the mirror
-* while rail_on is low. With its drain near vh the bias output gave twice the current.
-XCS h rail_on ibias vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The cascode keeps the bias block's output near 4 V, where its current holds still. With its drain near
+* vh the bias output gave twice the current. Its gate is on v5, not rail_on, so that ibias rests near its
+* working level in power-down: switched, ibias rested at ground, took a share of h's charge at wake-up, and
+* the mirror's surge lifted v5 to vdd5 (collapse bench, ff_cold).
+XCS h v5 ibias vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * gate buffer
 * The follower's gate is driven by a second follower, so it charges at wake-up and holds through a
@@ -49,8 +51,9 @@ XIP rail_off rail_on v5 v5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1
 XIN rail_off rail_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.13 as=0.13 pd=1.44 ps=1.44
 
 * power-down rest
-* both gates to vss while rail_on is low, so the follower and the buffer are off and the mirror's leakage
-* has a path; at wake-up the buffer lifts g as fast as the string lifts gs
+* Both gates to vss while rail_on is low, so the follower and the buffer are off and the mirror's leakage
+* has a path. m and t then sit within a junction drop of gs. At wake-up the buffer lifts g as fast as the
+* string lifts gs.
 XGR g rail_off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.13 as=0.13 pd=1.44 ps=1.44
 XGS gs rail_off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.13 as=0.13 pd=1.44 ps=1.44
 

@@ -10,7 +10,7 @@ DEVICE_GAP = 0.5             # substrate devices side by side
 # Channel levels of met2 from the bottom, between the device row and the mirror. Nets that share a level
 # do not overlap. The pitch is wide to keep coupling off gs, whose few fF slow the wake-up as h's and t's do.
 TRACK_PITCH = 1.4
-LEVELS = {"m": 0, "rail_on": 0, "g": 1, "rail_off": 2, "gs": 3, "vh": 3}
+LEVELS = {"m": 0, "rail_on": 0, "g": 1, "v5": 1, "rail_off": 2, "gs": 3, "vh": 3}
 
 
 def pass_device(cell, x, y, fingers):
@@ -271,12 +271,12 @@ def draw_logic_rail(layout):
     stub(mirror[4], mirror_span[1], "vh")
 
     # XCS from ibias to h just right of the well, strapped to XPH1's drain so that h needs no riser
-    # through the channel
+    # through the channel, its gate on v5
     xcs_x = mirror_right + NWELL_OVER_PDIFF + NDIFF_TO_NWELL + 0.2
     xcs, _ = mos(cell, xcs_x, mirror_y, 1, 1, 1, below=GATE_REACH)
     rect(cell, NSDM, xcs_x - IMPLANT, mirror_y - IMPLANT, xcs[-1] + SD / 2 + IMPLANT, mirror_y + 1 + IMPLANT)
     gate_contact(cell, xcs_x + SD + 0.5, mirror_gate_y)
-    stub(xcs_x + SD + 0.5, mirror_gate_y, "rail_on")
+    stub(xcs_x + SD + 0.5, mirror_gate_y, "v5")
     rect(cell, MET1, mirror[5] - STRAP / 2, mirror_gate_y, mirror[5] + STRAP / 2, mirror_span[1])
     join(mirror[5], xcs[0], mirror_y + 0.5)
     label(cell, MET1_LABEL, "ibias", xcs[1], mirror_y + 0.5)
@@ -291,6 +291,7 @@ def draw_logic_rail(layout):
     stub(xip[1], rows_y + 0.2, "rail_off")
     tap(cell, v5_tap, ptap_y, v5_tap + TAP_WIDTH, rows_y + 0.42, NSDM)
     join(v5_tap + TAP_WIDTH / 2, xip[0], rows_y + 0.21)
+    stub(v5_tap + TAP_WIDTH / 2, rows_y + 0.21, "v5")
     via(cell, v5_tap + TAP_WIDTH / 2, v5_y)
     wire(cell, MET2, v5_tap + TAP_WIDTH / 2, bus_y, v5_tap + TAP_WIDTH / 2, v5_y, 0.5)
     v5_right = xip[1] + SD / 2 + NWELL_OVER_PDIFF
@@ -299,7 +300,8 @@ def draw_logic_rail(layout):
 
     # channel runs
     run("m", m_x, *xrb[1::2])
-    run("rail_on", xin_x + SD + 2, xcs_x + SD + 0.5, xip_x + SD + LENGTH / 2 - 0.1)
+    run("rail_on", xin_x + SD + 2, xip_x + SD + LENGTH / 2 - 0.1)
+    run("v5", v5_tap + TAP_WIDTH / 2, xcs_x + SD + 0.5)
     run("g", g_x, xns[1], rest[0], xbf[1])
     run("rail_off", switch_x + SD + LENGTH / 2, rest[1], xin[1], xip[1])
     run("gs", mirror[1], rest[2], xrb[0])
