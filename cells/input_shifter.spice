@@ -20,6 +20,12 @@ XMNP x xb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd
 * 3/3 um gate, about 25 fF: lags x further at power-up and softens the same kick
 XCX vss x vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
+* xb hold while in falls
+* 2 um: in falling kicked xb 0.25 V below ground through XMN1's gate-drain capacitance at ff_cold,
+* after XMN1 was off and before XMP1 was on. This holds xb until x has fallen; x lags xb at power-up,
+* so the preset is untouched.
+XMNQ xb x vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * cross-coupled loads
 * 1 um: loses to the pull-down at ss_cold yet finishes the rising edge in under 0.5 ns
 XMP1 xb x v5 v5 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
