@@ -208,8 +208,8 @@ The review of the landed core and model found one fault in the power path (P1), 
    * - L1
      - The follower's gate takes 4 to 8 us after rail_on to settle, so a burst that starts as soon as ready rises runs on the diode: v5 falls to 3.55 V at ss_cold in the wake bench. A 1:16 mirror that settled it in 0.5 us let v5 reach vdd5 (5.50 V) at a wake-up at ff_cold, because the mirror's reference node floats up in power-down.
      - medium
-     - Open, in ``signoff/pending``. The pulses still meet the delay and swing rows. The fix needs the reference node held down in power-down before the mirror is made faster (``doc/failures.md``).
-     - wake bench, ``v5_min_v`` (printed); stress bench, row vgs_stress (5.28 V at ff_cold)
+     - Fixed by the regulated rail (V2 below).
+     - wake bench, row wake_v5
    * - L2
      - The first overshoot figure of the floating rail's load step divided the first dip by the settled change and read 134 to 161%. That ratio grows with the loop's gain and says nothing about its damping.
      - low
@@ -228,5 +228,65 @@ The review of the landed core and model found one fault in the power path (P1), 
    * - L5
      - At the crossings, the logic rail's follower gate, set by a diode stack that follows the process, lets v5 reach 5.228 V at ss_cold_high (vdd5 5.5 V, 5.478 V gate-source in the pulse bench) and drop out to 3.799 V at ff_hot_low (vdd5 4.5 V) in a burst.
      - medium
-     - Open, in ``signoff/pending``. The gate needs a level that does not follow the process (``doc/failures.md``).
-     - ``make crossings`` (``doc/crossings.md``), rows logic_rail_max and logic_rail_burst
+     - Fixed by the regulated rail (V1 and W2 below).
+     - ``make crossings`` (``doc/crossings.md``), rows logic_rail_max, logic_rail_burst and vgs_pulse_ceiling
+
+Regulated logic rail
+--------------------
+
+The review of the drawn power path (V1 to V4) found that the logic rail limited the macro, and a review of the plan for its repair, with probe benches, set five conditions on it (W1 to W5). The rail now sets its follower's gate from a ground-referenced copy of the floating rail's string plus replicas of the follower and of a gate buffer (``doc/design.md``). Unless a line names another run, figures are from the clean-clone CI run of commit @CI@, with the six drawn blocks extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Every worst gate-source voltage is a 5 V gate at v5 plus a kick, and v5 followed the process: 5.28 V in stress at ff_cold and 5.478 V at the crossing ss_cold_high.
+     - high
+     - Fixed. v5 sits at the string's level, which holds within about 0.3 V over the corners, and the two kicks that set the worst figures are softened: a one-sided pull-down holds the trigger shifter's xb while its input falls, and the timers' output inverters are twice as wide.
+     - rows vgs_pulse_ceiling, vgs_stress_ceiling and vgs_collapse_ceiling (at most 5.2 V): @V1@; ``make crossings``, ss_cold_high: @V1X@
+   * - V2
+     - Pulses from ready ran on the diode, because the follower's gate settled 4 to 8 us after rail_on: v5 at 3.55 V at ss_cold, and no row read it.
+     - medium
+     - Fixed. A follower from vh drives the gate, so the gate is up within a few hundred nanoseconds of the string's current, and the mirror's cascode keeps ibias near its level in power-down so that nothing surges at wake-up.
+     - rows wake_v5 (at least 3.8 V) and wake_v5_max (at most 5.0 V, including a wake-up after a short power-down): @V2@; logic_rail bench, row logic_rail_wake: @V2B@
+   * - V3
+     - The whole macro would land at 0.070 to 0.076 mm2 with the logic rail's 24 tiles of decoupling.
+     - medium
+     - Fixed. The decoupling is 12 tiles, sized on the burst floor at vh 9 V (6 tiles left 0.06 V of margin at ff_hot_low), and the reference adds no resistor.
+     - signoff/logic_rail.toml: area @V3@ against 23,670 um2; row rail_floor @V3B@
+   * - V4
+     - v5 spread with mismatch as far as with the process at a corner (sigma 69 mV at tt from a stack of 0.42 um diodes).
+     - medium
+     - Fixed. The string's devices are long (10 um PMOS, 4 um NMOS) and the replicas wide (80 and 20 um).
+     - rows logic_rail_max_mismatch (ff_hot) and logic_rail_burst_mismatch (ss_hot), 30 samples each: @V4@
+   * - W1
+     - The power-down diode held v5 at 5.15 V at ff_hot, and enabled at idle it carried the load at 5.02 V.
+     - high
+     - Fixed. XMD is a 2/4 diode that drops 0.73 V at ff_hot. The power-down level is then 3.77 V at ss_cold with vdd5 at 4.5 V, so the wake row reads v5 from ready's rise (``doc/failures.md``).
+     - row logic_rail_max (power-down and idle, at most 5.0 V): @W1@; standby_current @W1B@
+   * - W2
+     - Half of vh as the target spends 0.5 V of the window on vh's range.
+     - high
+     - Fixed. The target is a ground-referenced string, which follows neither the process nor vh.
+     - logic_rail bench, ``v5_idle_v`` over the corners and crossings: @W2@
+   * - W3
+     - A divider's tap would carry the replica's current, and would sit at vh in power-down.
+     - high
+     - Fixed. The string and the replicas carry one current from the mirror and nothing else; in power-down the mirror is off and the string's top switch open, gs and g are at vss, and no node of the reference sits at vh.
+     - row logic_rail_max; rows vgs_collapse and vds_collapse
+   * - W4
+     - The follower's gate holds 3.2 pC, which a class-A replica current moves in 80 us.
+     - medium
+     - Fixed with a gate buffer rather than a boost. Three boosts were tried and overshot or oscillated (``doc/failures.md``).
+     - rows logic_rail_wake and wake_v5 at every corner
+   * - W5
+     - A resistor divider would take the area that halving the decoupling gives back.
+     - medium
+     - Fixed. The reference is five small devices and the replicas, with no resistor.
+     - signoff/logic_rail.toml, area

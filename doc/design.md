@@ -7,7 +7,7 @@ The macro turns a 1.8 V trigger into a 0-to-VH pulse on a capacitive transducer.
 | Block | Supply | What it does |
 |---|---|---|
 | logic_rail | vdd5, vh | v5 from vdd5: a diode that holds it in power-down, and a 400 um follower whose gate is set by a replica string on a ground-referenced reference while rail_on is high. 12 tiles of decoupling and a 150 nA bleed |
-| input_shifter | vdd, v5 | 1.8 V inverter, then a cross-coupled shifter with 8 um pull-downs against 1 um loads and a power-up preset, then buffers. Two copies, for trig and en |
+| input_shifter | vdd, v5 | 1.8 V inverter, then a cross-coupled shifter with 8 um pull-downs against 1 um loads, a power-up preset and a hold on each side against coupling from the input, then buffers. Two copies, for trig and en |
 | nonoverlap | v5 | hs_on, hs_off and ls_on from trig5, ready and pg_back, in static CMOS with RC delay cells |
 | control | v5 | rail_on, the wake timer and ready |
 | bias | v5 | 2 uA set by a res_high_po, mirrored to irail (4 uA), itimer (1 uA) and ilogic (0.2 uA, the logic rail's string), off when rail_on is low |

@@ -66,6 +66,12 @@ The first clean-clone CI run with the drawn core read 0.81 V on the output at tt
 ## x kicked below ground in the input shifter
 After the power-up preset, the collapse bench at ff_hot reported 5.26 V gate-source on XMP1 of the enable shifter as en rose. inb fell fast through XMN2's gate-drain capacitance and kicked x 0.11 V below ground. XMNP is now 4 um and x carries a 25 fF gate capacitor, which gives 5.19 V (collapse bench, schematic, ff_hot).
 
+## xb kicked below ground in the input shifter
+The stress bench at ff_cold reported 5.28 V gate-source on XMP2 of the trigger shifter as a 3 ns trigger fell. XMN1 turned off while `in` was still falling and before x had fallen far enough to turn XMP1 on, so the rest of the input's swing reached xb through XMN1's gate-drain capacitance: 0.25 V below ground at ff_cold and 0.35 V at ss_cold (input_shifter bench). Slowing XMN1's gate alone removed the kick, and slowing the input inverter alone made it 0.35 V at ff_cold. A 25 fF gate capacitor on xb only brought it to 0.18 V and added 0.1 to 0.2 ns to both edges. A 2 um one-sided pull-down on xb, gated by x, now holds xb until x has fallen: at most 0.07 V below ground at every corner, with 0.02 ns more on the falling edge and the rising edge within 0.01 ns. x lags xb at power-up, so the pull-down stays off there, and the preset still brings the latch up with out low at every corner, with v5 ramped over 0.1 to 10 us and vdd absent. The stress bench at ff_cold then reads 5.24 V, on a NAND of nonoverlap whose input armed dips 0.19 V below ground as armed_b falls.
+
+## Timer outputs kicked past the rails by the gate they drive
+The pulse bench at ff_cold reported 5.26 V on XPO of the release timer as the trigger rose, and the collapse bench 5.26 V at the same edge. As idle fell, ls_on_b of the OAI21 that the timer drives rose 5 V in 0.3 ns and its NMOS stack followed to 3.8 V. The gate charge of the stack's input devices then kicked released 0.19 V and floor 0.15 V above v5 against their 2 um pull-ups. On the opposite edge, as floor rose, released went 0.27 V below ground, and hold_expired went 0.21 V below ground in the OAI31 that it drives. A 20 fF gate capacitor on the timer's output brought released to 0.13 V above v5, and a 3.2 um square MIM to 0.16 V. The output inverters of logic_delay_timeout and logic_delay_floor are now twice as wide (4 um and 2 um): released stays within 0.10 V above v5 and 0.15 V below ground, hold_expired within 0.11 V below ground (stress deck, ff_cold). The timeouts grow by 0.1 to 0.3 ns and the ls_on floor by 0.03 to 0.04 ns (nonoverlap bench). The pulse bench at ff_cold then reads 5.22 V, on the OAI21's input idle, which its inverter lifts 0.15 V above v5 as idle_b rises, and the collapse bench 5.20 V, on wake_b.
+
 ## Floating rail sink current
 The follower's sink carries 0.12 mA (ss_hot) to 0.28 mA at 0.2 V of error against the 1 mA in the plan (floating_rail bench, slow ramp, in the CI run that the README names). The 5 V PMOS gains only 120 to 140 mV a decade below threshold, so 1 mA at 0.2 V needs 22 to 35 uA of quiescent current, against a rail budget of 15 uA. The burst itself stays inside its window (vh less vfl at least 4.33 V against 4.0 V, stress and burst benches), so the plan's number is kept as an open row. Three attempts were run on scratch copies with the floating_rail bench (`signoff sim`, schematic):
 
@@ -160,3 +166,9 @@ A 0.1 uA bias branch with a 1:8 mirror would have saved 0.7 uA of idle current, 
 
 ## Power-down diode below the wake row at ss
 XMD must drop at least 0.6 V at the bleed's current at ff_hot to keep the power-down level at or under 5.0 V with vdd5 at 5.5 V. A diode drops more at ss_cold, so with vdd5 at 4.5 V v5 rests at 3.77 V in power-down (logic_rail bench), and the wake bench's v5_min_v, read from en's rise, read 3.70 V at ss_cold while no pulse ran. The figure is now read from ready's rise, when the first pulse can start.
+
+## Regulated logic rail: charge kicks at wake-up
+Two kicks of the wake-up showed in the collapse bench on the whole macro (schematic), neither in the logic_rail bench, whose ibias node carries no wire:
+
+1. The NMOS switch that holds gs at vss in power-down injected its channel charge into gs as it turned off, and gs went 0.55 V below ground at ff_hot, which put 10.55 V across the mirror's XPH2. The gate switches are now 0.5 um long and rail_off's pull-down 4 um long, and gs stays above -0.2 V.
+2. With the cascode XCS gated by rail_on, ibias rested at ground in power-down. At wake-up XCS shared h's charge with the 10 fF of the ibias wire, h fell 1.2 V at once, and the mirror's surge drove gs to 8.2 V and v5 up to vdd5 (5.50 V) at ff_cold, with 6.15 V across the string's switch. The wake bench's short power-down case did not show it, because no row there reads device limits. XCS's gate is now on v5, so ibias rests near its working level, and the same wake-up reaches 4.71 V on v5 (a probe of the collapse bench at ff_cold, schematic).
