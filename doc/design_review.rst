@@ -234,7 +234,7 @@ The review of the landed core and model found one fault in the power path (P1), 
 Regulated logic rail
 --------------------
 
-The review of the drawn power path (V1 to V4) found that the logic rail limited the macro, and a review of the plan for its repair, with probe benches, set five conditions on it (W1 to W5). The rail now sets its follower's gate from a ground-referenced copy of the floating rail's string plus replicas of the follower and of a gate buffer (``doc/design.md``). Unless a line names another run, figures are from the clean-clone CI run of commit @CI@, with the six drawn blocks extracted.
+The review of the drawn power path (V1 to V4) found that the logic rail limited the macro, and a review of the plan for its repair, with probe benches, set five conditions on it (W1 to W5). The rail now sets its follower's gate from a ground-referenced copy of the floating rail's string plus replicas of the follower and of a gate buffer (``doc/design.md``). Unless a line names another run, figures are from the clean-clone CI run of commit 2301b39, with the six drawn blocks extracted.
 
 .. list-table::
    :header-rows: 1
@@ -249,32 +249,32 @@ The review of the drawn power path (V1 to V4) found that the logic rail limited 
      - Every worst gate-source voltage is a 5 V gate at v5 plus a kick, and v5 followed the process: 5.28 V in stress at ff_cold and 5.478 V at the crossing ss_cold_high.
      - high
      - Fixed. v5 sits at the string's level, which holds within about 0.3 V over the corners, and the two kicks that set the worst figures are softened: a one-sided pull-down holds the trigger shifter's xb while its input falls, and the timers' output inverters are twice as wide.
-     - rows vgs_pulse_ceiling, vgs_stress_ceiling and vgs_collapse_ceiling (at most 5.2 V): @V1@; ``make crossings``, ss_cold_high: @V1X@
+     - rows vgs_pulse_ceiling, vgs_stress_ceiling and vgs_collapse_ceiling (at most 5.2 V): 4.89 V (pulse, tt), 5.06 V (stress, tt), 4.94 V (collapse, tt) at worst; ``make crossings``, ss_cold_high: 4.96 V (vgs_pulse_ceiling), at most 5.16 V over every crossing (ss_passive_low)
    * - V2
      - Pulses from ready ran on the diode, because the follower's gate settled 4 to 8 us after rail_on: v5 at 3.55 V at ss_cold, and no row read it.
      - medium
      - Fixed. A follower from vh drives the gate, so the gate is up within a few hundred nanoseconds of the string's current, and the mirror's cascode keeps ibias near its level in power-down so that nothing surges at wake-up.
-     - rows wake_v5 (at least 3.8 V) and wake_v5_max (at most 5.0 V, including a wake-up after a short power-down): @V2@; logic_rail bench, row logic_rail_wake: @V2B@
+     - rows wake_v5 (at least 3.8 V) and wake_v5_max (at most 5.0 V, including a wake-up after a short power-down): v5 at least 4.22 V after ready (ss_hot), at most 4.85 V (tt); logic_rail bench, row logic_rail_wake: at least 4.15 V (ss_hot)
    * - V3
      - The whole macro would land at 0.070 to 0.076 mm2 with the logic rail's 24 tiles of decoupling.
      - medium
      - Fixed. The decoupling is 12 tiles, sized on the burst floor at vh 9 V (6 tiles left 0.06 V of margin at ff_hot_low), and the reference adds no resistor.
-     - signoff/logic_rail.toml: area @V3@ against 23,670 um2; row rail_floor @V3B@
+     - signoff/logic_rail.toml: area 13,022 um2 against 23,670 um2; row rail_floor 4.12 V (ss_hot)
    * - V4
      - v5 spread with mismatch as far as with the process at a corner (sigma 69 mV at tt from a stack of 0.42 um diodes).
      - medium
      - Fixed. The string's devices are long (10 um PMOS, 4 um NMOS) and the replicas wide (80 and 20 um).
-     - rows logic_rail_max_mismatch (ff_hot) and logic_rail_burst_mismatch (ss_hot), 30 samples each: @V4@
+     - rows logic_rail_max_mismatch (ff_hot) and logic_rail_burst_mismatch (ss_hot), 30 samples each: at most 4.83 V and at least 3.96 V
    * - W1
      - The power-down diode held v5 at 5.15 V at ff_hot, and enabled at idle it carried the load at 5.02 V.
      - high
      - Fixed. XMD is a 2/4 diode that drops 0.73 V at ff_hot. The power-down level is then 3.77 V at ss_cold with vdd5 at 4.5 V, so the wake row reads v5 from ready's rise (``doc/failures.md``).
-     - row logic_rail_max (power-down and idle, at most 5.0 V): @W1@; standby_current @W1B@
+     - row logic_rail_max (power-down and idle, at most 5.0 V): at most 4.77 V (ff_hot, power-down); standby_current 184 nA at ff_hot against 227 nA before
    * - W2
      - Half of vh as the target spends 0.5 V of the window on vh's range.
      - high
      - Fixed. The target is a ground-referenced string, which follows neither the process nor vh.
-     - logic_rail bench, ``v5_idle_v`` over the corners and crossings: @W2@
+     - logic_rail bench, ``v5_idle_v`` over the corners and crossings: 4.47 to 4.77 V over the five corners, 4.42 to 4.79 V over the crossings (``make crossings``, commit 2301b39)
    * - W3
      - A divider's tap would carry the replica's current, and would sit at vh in power-down.
      - high
@@ -290,3 +290,13 @@ The review of the drawn power path (V1 to V4) found that the logic rail limited 
      - medium
      - Fixed. The reference is five small devices and the replicas, with no resistor.
      - signoff/logic_rail.toml, area
+   * - G1
+     - Found while the rail was built: at a wake-up the gate switches' channel charge took gs 0.55 V below ground (10.55 V across XPH2 at ff_hot), and a cascode gated by rail_on shared h's charge with the ibias wire, so the mirror's surge lifted v5 to vdd5 at ff_cold.
+     - high
+     - Fixed. Shorter gate switches and a slower rail_off, and the cascode's gate on v5 so that ibias rests near its level.
+     - rows vds_collapse (at most 10.09 V) and vgs_collapse_ceiling; row wake_v5_max
+   * - G2
+     - Found by the crossings: with v5 lower, bias gives the floating rail less current, and vh less vfl settles at 4.378 V against 4.4 V at ff_passive_high (4.416 V before).
+     - low
+     - Open, in ``signoff/pending``. No attempt yet.
+     - ``make crossings`` (``doc/crossings.md``), row rail_static

@@ -8,7 +8,7 @@ shrill-pulser is a single-channel transmit pulser hard macro for a wearable ultr
                                      |    +----------------------- pg_back <-----------------------------+              |
                                      +--> ls_on -> low_predriver -> ng ----------------------------------------> MN ---+
  en   -> input_shifter -> en5 -> control -> ready (to nonoverlap), rail_on (to bias, floating_rail and logic_rail)
- bias -> currents for floating_rail and control      floating_rail -> vfl      logic_rail: vdd5, vh -> v5 for every 5 V block
+ bias -> currents for floating_rail, control and logic_rail      floating_rail -> vfl      logic_rail: vdd5, vh -> v5 for every 5 V block
 ```
 
 Every block is a hand-written SPICE subcircuit in `cells/`, and `cells/pulser.spice` holds the instances, the estimated wire loads between blocks and the hand-computed resistance of the output straps. Six blocks are drawn by klayout.db scripts in `layout/`: the floating shifter and both predrivers (`layout/core.py`), the output stage, the floating rail and the logic rail (one file each), with the device shapes that they share in `layout/shapes.py`. Every bench of the macro simulates their extracted layouts. The two input shifters, nonoverlap, control and bias are still schematics. The design is described in `doc/design.md`, and `doc/datasheet.md` is the integrator's datasheet.
@@ -17,29 +17,29 @@ The macro has no synthesised logic. It has no clock, and its sequencing runs on 
 
 ## Results
 
-The figures below are from the `signoff run` of `.ci/run` in a clean clone of commit 052f79f at the five corners of `signoff/corners.limits.toml`. In those runs the six drawn blocks are simulated from their extracted layouts and the rest of the macro as schematics with estimated wire loads. signoff's table labels every row "met on the schematic", because part of the macro stays a schematic, while its netlist folder shows the drawn blocks as extractions. Worst is the worst of the five corners. The model column is the Python model fitted at tt by the model bench of the same run.
+The figures below are from the `signoff run` of `.ci/run` in a clean clone of commit 2301b39 at the five corners of `signoff/corners.limits.toml`. In those runs the six drawn blocks are simulated from their extracted layouts and the rest of the macro as schematics with estimated wire loads. signoff's table labels every row "met on the schematic", because part of the macro stays a schematic, while its netlist folder shows the drawn blocks as extractions. Worst is the worst of the five corners. The model column is the Python model fitted at tt by the model bench of the same run.
 
 | Row | Limit | tt | Worst (corner) | Model, tt |
 |---|---|---|---|---|
-| delay, trigger to output at 50% | at most 20 ns | 4.88 ns | 5.76 ns (ss_hot) | 4.84 ns |
-| rise, 10% to 90% | at most 10 ns | 2.46 ns | 2.70 ns (ss_hot) | 2.34 ns |
-| fall, 90% to 10% | at most 10 ns | 2.21 ns | 2.66 ns (ss_hot) | 2.09 ns |
-| width of a 33 ns trigger | 28 to 38 ns | 34.44 ns | 35.39 ns (ss_hot) | 34.55 ns |
+| delay, trigger to output at 50% | at most 20 ns | 4.90 ns | 5.77 ns (ss_hot) | 4.87 ns |
+| rise, 10% to 90% | at most 10 ns | 2.47 ns | 2.70 ns (ss_hot) | 2.35 ns |
+| fall, 90% to 10% | at most 10 ns | 2.34 ns | 2.72 ns (ss_hot) | 2.15 ns |
+| width of a 33 ns trigger | 28 to 38 ns | 34.65 ns | 35.55 ns (ss_hot) | 34.69 ns |
 | swing | at least 95% of VH | 99.74% | 99.70% (ss_hot) | |
-| power-down current, all rails | at most 500 nA | 75 nA | 227 nA (ff_hot) | |
-| enable to the first good pulse | at most 2 us | 1.06 us | 1.16 us (ss_hot) | |
-| enabled idle current, all rails | at most 50 uA at tt | 28.3 uA | | |
-| largest gate-source voltage, pulse | at most 5.5 V | 5.10 V | 5.26 V (ff_cold) | |
-| largest gate-source voltage, stress | at most 5.5 V | 5.12 V | 5.28 V (ff_cold) | |
-| largest drain-source voltage, pulse and stress | at most 10.5 V | 10.06 V | 10.06 V (ff_cold) | |
-| output through power-down and wake-up, no trigger | at most 0.5 V | 0.083 V | 0.093 V (ff_cold) | |
+| power-down current, all rails | at most 500 nA | 61 nA | 184 nA (ff_hot) | |
+| enable to the first good pulse | at most 2 us | 1.16 us | 1.26 us (ss_hot) | |
+| enabled idle current, all rails | at most 50 uA at tt | 28.9 uA | | |
+| largest gate-source voltage, pulse | at most 5.5 V | 4.89 V | 4.89 V (tt) | |
+| largest gate-source voltage, stress | at most 5.5 V | 5.06 V | 5.06 V (tt) | |
+| largest drain-source voltage, pulse and stress | at most 10.5 V | 10.07 V | 10.08 V (ff_cold) | |
+| output through power-down and wake-up, no trigger | at most 0.5 V | 0.097 V | 0.097 V (tt) | |
 | shoot-through charge (stretch) | at most 10% of C x VH | 0 | 0 | |
-| delay sigma from mismatch, 30 samples (stretch) | at most 0.5 ns | 0.038 ns | | 0.029 ns |
-| model delay less transistor delay, magnitude | at most 2 ns | 0.033 ns | 0.038 ns (ff_hot) | |
+| delay sigma from mismatch, 30 samples (stretch) | at most 0.5 ns | 0.034 ns | | 0.026 ns |
+| model delay less transistor delay, magnitude | at most 2 ns | 0.032 ns | 0.036 ns (ff_hot) | |
 
 The glitch figure starts where each turn-off has brought the output below 1% of VH, so about 0.08 V of it is the tail of that turn-off. Shoot-through is read from the output stage's vh and vss straps, each counted only while its device's gate is at least 0.3 V into its swing, because an extracted output stage has no device currents to probe. MP's and MN's gates never overlap by that much, so it reads 0 where the device currents of the schematic gave 4e-6% at tt. The model's edges are about 0.12 ns faster than the transistors', because it takes the gates of MP and MN as steps at their middle.
 
-The same run meets every row of the project's own (power-up in every order, the 64-pulse burst, the wake-up from a collapsed rail, device limits through collapse, the floating rail's sink and its load step, the logic rail's floor). The floating rail's sink carries 4.2 to 9.5 mA at 0.2 V of error (at least 1 mA), and the rail's recovery from a 1 mA load step never passes its settled level by more than 0.19% of its first excursion (at most 10%). Through a 64-pulse burst at 15 MHz, v5 stays above 4.06 V (ss_hot) and vh less vfl above 4.46 V. Three items stay open in `signoff/pending`, all of the logic rail. Pulses that start right after a wake-up take v5 down to 3.55 V at ss_cold, because the rail's follower needs 4 to 8 us to turn on, although each of those pulses still meets the delay and swing rows. At two crossings of the specification's ranges outside CI (`make crossings`), v5 reaches 5.228 V against its 5.2 V ceiling (ss_cold_high, with 5.478 V gate-source in the pulse bench) and falls to 3.799 V against its 3.8 V floor in a burst (ff_hot_low), because the follower's gate level follows the process. The whole `.ci/run` took 1,143 s on 8 cores and 8,043 s of CPU (a second clean-clone run of the same circuits, on commit 37a394c, took 1,508 s and 10,930 s of CPU with identical figures), of which the pulser configuration took about 7,360 s and the six block configurations 677 s (floating rail 507 s).
+The same run meets every row of the project's own (power-up in every order, the 64-pulse burst, the wake-up from a collapsed rail, device limits through collapse, the floating rail's sink and its load step, the logic rail's level, floor and wake-up). The logic rail is regulated: its follower's gate sits at a ground-referenced copy of the floating rail's reference string plus replicas of the follower and of a gate buffer, so enabled v5 holds 4.47 to 4.77 V over the corners (logic_rail bench, at most 5.0 V, in power-down too) and 4.77 to 4.83 V over 30 mismatch samples at ff_hot. Pulses from ready keep v5 at or above 4.22 V (wake bench, ss_hot, at least 3.8 V), a 64-pulse burst at or above 4.15 V (ss_hot), and no wake-up, including one after a short power-down, lifts v5 past 4.85 V. With the two kicks that set the old worst figures softened, the largest gate-source voltage is 4.89 V in the pulse bench, 5.06 V in stress and 4.94 V in collapse (rows of the project's own at 5.2 V, every corner). The floating rail's sink carries 2.5 to 7.7 mA at 0.2 V of error (at least 1 mA), and the rail's recovery from a 1 mA load step never passes its settled level by more than 0.23% of its first excursion (at most 10%). `signoff/pending` holds one item, found outside CI by the crossings: the floating rail's settled level at ff_passive_high is 4.378 V against its 4.4 V floor, because bias, which feeds the floating rail's string, runs on the now lower v5. The whole `.ci/run` took 3,688 s on 8 cores and 24,000 s of CPU, against 1,143 s for commit 052f79f; other simulations shared the machine for most of that run, so the figure is high, and its cause has not been separated from the added rows.
 
 The drawn blocks, each signed off by its own configuration (DRC in KLayout and Magic's full rules, LVS, and rows on the block alone at every corner on its extraction), with figures from the same run:
 
@@ -49,10 +49,10 @@ The drawn blocks, each signed off by its own configuration (DRC in KLayout and M
 | high_predriver | 517.9 um2 | 113 fF | pg_fall 0.75 ns, at most 1.0 ns (ss_hot) |
 | low_predriver | 419.2 um2 | 72 fF | ng_rise 0.68 ns, at most 0.9 ns (ss_hot) |
 | output_stage | 2,567.6 um2 | 795 fF | out_rise 2.72 ns and out_fall 2.93 ns, at most 3.5 ns (ss_hot) |
-| floating_rail | 36,472.7 um2 | 9,615 fF | rail_level 4.62 V, 4.4 to 5.1 V (ss_hot) |
-| logic_rail | 23,670.2 um2 | 4,172 fF | rail_floor 4.00 V, at least 3.8 V (ss_hot) |
+| floating_rail | 36,472.7 um2 | 9,615 fF | rail_level 4.65 V, 4.4 to 5.1 V (ff_hot) |
+| logic_rail | 13,021.7 um2 | 2,280 fF | rail_floor 4.12 V, at least 3.8 V (ss_hot) |
 
-The six drawn blocks cover 63,898 um2. What is still schematic (the two input shifters, nonoverlap, control and bias) holds 182 transistors and 8 resistors, which we estimate at 3,000 to 5,000 um2 drawn, so about 93 to 96% of the blocks' area is drawn, before the top's own wiring. The floating rail's reservoir (36 tiles, 192 pF at tt) and the logic rail's decoupling (24 tiles) take 84% of it. Most of the extracted wiring of the two rails lies between their own plates, so it adds to their capacitance.
+The six drawn blocks cover 53,250 um2. What is still schematic (the two input shifters, nonoverlap, control and bias) holds 182 transistors and 8 resistors, which we estimate at 3,000 to 5,000 um2 drawn, so about 91 to 95% of the blocks' area is drawn, before the top's own wiring. The floating rail's reservoir (36 tiles, 192 pF at tt) and the logic rail's decoupling (12 tiles) take 80% of it. Most of the extracted wiring of the two rails lies between their own plates, so it adds to their capacitance.
 
 Four faults are planted, each a patch that signoff applies to a copy of the project. The figures are from the faults checks of the same run:
 
@@ -71,17 +71,17 @@ A patch that changed only the schematic of a drawn block would no longer reach t
 
 The model bench `model` in `signoff/pulser.toml` runs `model/bench.py`. At each corner it simulates the seven decks in `model/decks/` through the corner's header and netlist, at the corner and at one step of each variable, fits the terms and their exponents, and writes `parameters.json` in its run folder. At tt it also runs 10 mismatch samples of the rising path and adds their spreads in quadrature. It then runs the pulse bench's deck on the same netlist and prints `delay_error_ns` (row model_delay) with the model's and the transistors' delay, width distortion, rise and fall. `make plots` draws the model's curves against VH, VDD5 and temperature with the transistor points of the five corners, for the datasheet.
 
-The table compares the model with the transistors in the CI run of 052f79f, each corner with its own fit. Width distortion, rise and fall are given as model / transistors.
+The table compares the model with the transistors in the CI run of 2301b39, each corner with its own fit. Width distortion, rise and fall are given as model / transistors.
 
 | Corner | Model delay | Transistor delay | Error (row model_delay, at most 2 ns) | Width distortion | Rise | Fall |
 |---|---|---|---|---|---|---|
-| tt | 4.84 ns | 4.88 ns | 0.033 ns | 1.55 / 1.44 ns | 2.34 / 2.46 ns | 2.09 / 2.21 ns |
-| ss_cold | 5.18 ns | 5.20 ns | 0.020 ns | 1.99 / 1.86 ns | 2.19 / 2.30 ns | 2.19 / 2.30 ns |
-| ss_hot | 5.74 ns | 5.76 ns | 0.022 ns | 2.45 / 2.39 ns | 2.58 / 2.70 ns | 2.52 / 2.66 ns |
-| ff_cold | 4.25 ns | 4.29 ns | 0.035 ns | 1.23 / 1.09 ns | 2.12 / 2.24 ns | 1.85 / 1.97 ns |
-| ff_hot | 4.70 ns | 4.74 ns | 0.038 ns | 1.61 / 1.51 ns | 2.46 / 2.59 ns | 2.16 / 2.30 ns |
+| tt | 4.87 ns | 4.90 ns | 0.032 ns | 1.69 / 1.66 ns | 2.35 / 2.47 ns | 2.15 / 2.34 ns |
+| ss_cold | 5.18 ns | 5.20 ns | 0.020 ns | 2.06 / 2.01 ns | 2.19 / 2.30 ns | 2.19 / 2.36 ns |
+| ss_hot | 5.75 ns | 5.77 ns | 0.023 ns | 2.52 / 2.55 ns | 2.58 / 2.70 ns | 2.52 / 2.72 ns |
+| ff_cold | 4.29 ns | 4.32 ns | 0.031 ns | 1.46 / 1.41 ns | 2.14 / 2.26 ns | 1.99 / 2.18 ns |
+| ff_hot | 4.74 ns | 4.78 ns | 0.036 ns | 1.83 / 1.83 ns | 2.48 / 2.61 ns | 2.27 / 2.49 ns |
 
-The model's delay spread from 10 mismatch samples of each rising-path block at tt is 0.029 ns, against 0.038 ns from 30 samples of the whole macro (row delay_sigma).
+The model's delay spread from 10 mismatch samples of each rising-path block at tt is 0.026 ns, against 0.034 ns from 30 samples of the whole macro (row delay_sigma).
 
 ## Use
 
@@ -93,7 +93,7 @@ The tests, exactly as CI runs them (the unit tests of the measurement scripts an
 
     make test
 
-`make bench BENCH=stress CORNER=ss_hot` runs any other bench at one corner. `make plots` runs the pulse, burst and model benches at the corners that the datasheet shows and draws its plots into `doc/`. Three sweeps are too long for CI and keep their tables in `doc/`: `make powerup` (all six supply orders at every corner, `doc/powerup.md`), `make burst` (the 64-pulse burst at every corner, `doc/burst.md`) and `make crossings` (each block's shortest bench at the crossings of the specification's ranges, `doc/crossings.md`). `tools/sweep_table.py` turns their logs into those tables. Those three tables come from commit 052f79f, with the six drawn blocks extracted for the power-up and burst sweeps and on the schematic for the crossings.
+`make bench BENCH=stress CORNER=ss_hot` runs any other bench at one corner. `make plots` runs the pulse, burst and model benches at the corners that the datasheet shows and draws its plots into `doc/`. Three sweeps are too long for CI and keep their tables in `doc/`: `make powerup` (all six supply orders at every corner, `doc/powerup.md`), `make burst` (the 64-pulse burst at every corner, `doc/burst.md`) and `make crossings` (each block's shortest bench at the crossings of the specification's ranges, `doc/crossings.md`). `tools/sweep_table.py` turns their logs into those tables. The power-up and burst tables come from commit 052f79f, with the six drawn blocks extracted, and were not rerun for the regulated logic rail; the crossings table comes from commit 2301b39, on the schematic.
 
 ## Tools
 

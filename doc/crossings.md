@@ -1,11 +1,12 @@
 # Crossings
 
-The five sign-off corners pair slow devices with low supplies and fast devices with high ones. The crossings below take the other pairings that the specification's ranges allow, and pair fast devices with high resistors and capacitors and slow devices with low ones. Each block's shortest bench was run once at each crossing, on the schematic, from `crossings/crossings.toml` (which holds the crossing corners and copies of the block rows) by `make crossings`, last on commit 052f79f. On commit 5fcfb86 every row was met. With the redesigned logic rail, two rows miss by a little at the crossings that pair the rail's process with the other end of vdd5, and both are listed in `signoff/pending`:
+The five sign-off corners pair slow devices with low supplies and fast devices with high ones. The crossings below take the other pairings that the specification's ranges allow, and pair fast devices with high resistors and capacitors and slow devices with low ones. Each block's shortest bench was run once at each crossing, on the schematic, from `crossings/crossings.toml` (which holds the crossing corners and copies of the block rows) with the commands of `make crossings`, one corner a worker, last on commit 2301b39.
 
-- ss_cold_high (vdd5 at 5.5 V): the enabled v5 reaches 5.228 V against the 5.2 V ceiling of logic_rail_max, and the pulse bench's largest gate-source voltage is 5.478 V. At the slow corners the follower's gate sits above vdd5 on purpose, so that v5 rides close to vdd5 when vdd5 is at 4.5 V. With vdd5 at 5.5 V the same gate lets v5 rise to within 0.27 V of it.
-- ff_hot_low (vdd5 at 4.5 V): through the burst v5 falls to 3.799 V against the 3.8 V floor of logic_rail_burst. The follower's gate is above vdd5 here too, so v5 is vdd5 less the follower's drop at the burst's current.
+The regulated logic rail meets its rows at every crossing: the enabled v5 stays at or under 4.79 V (ss_cold_high), pulses after a wake-up and a 15 MHz burst keep it at or above 4.05 V (ff_hot_low), and the pulse bench's largest gate-source voltage is at most 5.16 V (ss_passive_low). One row of the floating rail now misses by a little, and it is listed in `signoff/pending`:
 
-Lowering the follower's gate moves one miss toward met and the other further out, so a fix needs a gate level that does not follow the process, which is listed rather than traded here. Every other row was met.
+- ff_passive_high (fast devices at 0 C with high resistors, vdd5 at 5.5 V): vh less vfl settles at 4.378 V against the 4.4 V floor of rail_static, where commit 052f79f read 4.416 V. bias runs on v5, and v5 there fell from 5.09 V to 4.68 V with the regulated rail, which lowers the string current that bias gives the floating rail. No attempt has been made yet.
+
+Every other row was met.
 
 | Case | Process | Temperature | vdd | vdd5 | vh | Resistors and capacitors |
 |---|---|---|---|---|---|---|
@@ -20,99 +21,111 @@ The benches are logic_rail, input_shifter, control, dead_time, floating_rail, fl
 
 | Case | Row | Figure | Limit | Met |
 |---|---|---|---|---|
-| ss_cold_high | logic_rail_max | 5.2282 V | at most 5.2 | no |
-| ss_cold_high | logic_rail_burst | 4.679498 V | at least 3.8 | yes |
-| ss_cold_high | shifter_delay | 0.499501 ns | at most 1.5 | yes |
+| ss_cold_high | logic_rail_max | 4.78803 V | at most 5 | yes |
+| ss_cold_high | logic_rail_wake | 4.45206 V | at least 3.8 | yes |
+| ss_cold_high | logic_rail_burst | 4.461667 V | at least 3.8 | yes |
+| ss_cold_high | shifter_delay | 0.505673 ns | at most 1.5 | yes |
 | ss_cold_high | ready_time | 1.11767 us | at least 0.8, at most 1.5 | yes |
 | ss_cold_high | dead_time | 2.64439 ns | at least 2, at most 4.5 | yes |
-| ss_cold_high | rail_static | 4.8569 V | at least 4.4, at most 5.1 | yes |
-| ss_cold_high | rail_wake | 0.418376 us | at most 0.8 | yes |
+| ss_cold_high | rail_static | 4.82477 V | at least 4.4, at most 5.1 | yes |
+| ss_cold_high | rail_wake | 0.424077 us | at most 0.8 | yes |
 | ss_cold_high | pg_fall | 0.629809 ns | at most 1 | yes |
 | ss_cold_high | ng_rise | 0.483344 ns | at most 0.9 | yes |
-| ss_cold_high | delay | 4.80715 ns | at most 20 | yes |
-| ss_cold_high | rise | 2.3335 ns | at most 10 | yes |
-| ss_cold_high | fall | 1.98076 ns | at most 10 | yes |
-| ss_cold_high | width | 33.6982 ns | at least 28, at most 38 | yes |
-| ss_cold_high | function | 99.7546 % of VH | at least 95 | yes |
-| ss_cold_high | vgs_pulse | 5.478 V | at most 5.5 | yes |
-| ss_cold_high | vds_pulse | 10.0546 V | at most 10.5 | yes |
-| ff_hot_low | logic_rail_max | 4.3698 V | at most 5.2 | yes |
-| ff_hot_low | logic_rail_burst | 3.79903 V | at least 3.8 | no |
-| ff_hot_low | shifter_delay | 0.561633 ns | at most 1.5 | yes |
+| ss_cold_high | delay | 4.87046 ns | at most 20 | yes |
+| ss_cold_high | rise | 2.35594 ns | at most 10 | yes |
+| ss_cold_high | fall | 2.21558 ns | at most 10 | yes |
+| ss_cold_high | width | 34.0021 ns | at least 28, at most 38 | yes |
+| ss_cold_high | function | 99.7538 % of VH | at least 95 | yes |
+| ss_cold_high | vgs_pulse | 4.958 V | at most 5.5 | yes |
+| ss_cold_high | vgs_pulse_ceiling | 4.958 V | at most 5.2 | yes |
+| ss_cold_high | vds_pulse | 10.0515 V | at most 10.5 | yes |
+| ff_hot_low | logic_rail_max | 4.42266 V | at most 5 | yes |
+| ff_hot_low | logic_rail_wake | 4.05137 V | at least 3.8 | yes |
+| ff_hot_low | logic_rail_burst | 4.06246 V | at least 3.8 | yes |
+| ff_hot_low | shifter_delay | 0.567804 ns | at most 1.5 | yes |
 | ff_hot_low | ready_time | 0.913937 us | at least 0.8, at most 1.5 | yes |
 | ff_hot_low | dead_time | 2.56336 ns | at least 2, at most 4.5 | yes |
-| ff_hot_low | rail_static | 4.50312 V | at least 4.4, at most 5.1 | yes |
-| ff_hot_low | rail_wake | 0.419471 us | at most 0.8 | yes |
+| ff_hot_low | rail_static | 4.5233 V | at least 4.4, at most 5.1 | yes |
+| ff_hot_low | rail_wake | 0.442849 us | at most 0.8 | yes |
 | ff_hot_low | pg_fall | 0.626171 ns | at most 1 | yes |
 | ff_hot_low | ng_rise | 0.552583 ns | at most 0.9 | yes |
-| ff_hot_low | delay | 4.91989 ns | at most 20 | yes |
-| ff_hot_low | rise | 2.52714 ns | at most 10 | yes |
-| ff_hot_low | fall | 2.5472 ns | at most 10 | yes |
-| ff_hot_low | width | 34.4288 ns | at least 28, at most 38 | yes |
-| ff_hot_low | function | 99.7198 % of VH | at least 95 | yes |
-| ff_hot_low | vgs_pulse | 4.6069 V | at most 5.5 | yes |
-| ff_hot_low | vds_pulse | 9.0504 V | at most 10.5 | yes |
-| ff_hot_split | logic_rail_max | 5.15318 V | at most 5.2 | yes |
-| ff_hot_split | logic_rail_burst | 4.60485 V | at least 3.8 | yes |
-| ff_hot_split | shifter_delay | 0.434878 ns | at most 1.5 | yes |
+| ff_hot_low | delay | 4.90956 ns | at most 20 | yes |
+| ff_hot_low | rise | 2.51904 ns | at most 10 | yes |
+| ff_hot_low | fall | 2.56803 ns | at most 10 | yes |
+| ff_hot_low | width | 34.5115 ns | at least 28, at most 38 | yes |
+| ff_hot_low | function | 99.7201 % of VH | at least 95 | yes |
+| ff_hot_low | vgs_pulse | 4.6179 V | at most 5.5 | yes |
+| ff_hot_low | vgs_pulse_ceiling | 4.6179 V | at most 5.2 | yes |
+| ff_hot_low | vds_pulse | 9.0529 V | at most 10.5 | yes |
+| ff_hot_split | logic_rail_max | 4.76757 V | at most 5 | yes |
+| ff_hot_split | logic_rail_wake | 4.11191 V | at least 3.8 | yes |
+| ff_hot_split | logic_rail_burst | 4.09291 V | at least 3.8 | yes |
+| ff_hot_split | shifter_delay | 0.440527 ns | at most 1.5 | yes |
 | ff_hot_split | ready_time | 0.943476 us | at least 0.8, at most 1.5 | yes |
 | ff_hot_split | dead_time | 2.40678 ns | at least 2, at most 4.5 | yes |
-| ff_hot_split | rail_static | 4.58197 V | at least 4.4, at most 5.1 | yes |
-| ff_hot_split | rail_wake | 0.384163 us | at most 0.8 | yes |
+| ff_hot_split | rail_static | 4.53249 V | at least 4.4, at most 5.1 | yes |
+| ff_hot_split | rail_wake | 0.394057 us | at most 0.8 | yes |
 | ff_hot_split | pg_fall | 0.626171 ns | at most 1 | yes |
 | ff_hot_split | ng_rise | 0.491926 ns | at most 0.9 | yes |
-| ff_hot_split | delay | 4.67578 ns | at most 20 | yes |
-| ff_hot_split | rise | 2.47564 ns | at most 10 | yes |
-| ff_hot_split | fall | 2.21708 ns | at most 10 | yes |
-| ff_hot_split | width | 34.0682 ns | at least 28, at most 38 | yes |
-| ff_hot_split | function | 99.7219 % of VH | at least 95 | yes |
-| ff_hot_split | vgs_pulse | 5.1391 V | at most 5.5 | yes |
-| ff_hot_split | vds_pulse | 9.0534 V | at most 10.5 | yes |
-| ss_cold_split | logic_rail_max | 5.17261 V | at most 5.2 | yes |
-| ss_cold_split | logic_rail_burst | 4.605898 V | at least 3.8 | yes |
-| ss_cold_split | shifter_delay | 0.676925 ns | at most 1.5 | yes |
+| ff_hot_split | delay | 4.74848 ns | at most 20 | yes |
+| ff_hot_split | rise | 2.51149 ns | at most 10 | yes |
+| ff_hot_split | fall | 2.51758 ns | at most 10 | yes |
+| ff_hot_split | width | 34.4456 ns | at least 28, at most 38 | yes |
+| ff_hot_split | function | 99.7204 % of VH | at least 95 | yes |
+| ff_hot_split | vgs_pulse | 4.6696 V | at most 5.5 | yes |
+| ff_hot_split | vgs_pulse_ceiling | 4.6696 V | at most 5.2 | yes |
+| ff_hot_split | vds_pulse | 9.0529 V | at most 10.5 | yes |
+| ss_cold_split | logic_rail_max | 4.65954 V | at most 5 | yes |
+| ss_cold_split | logic_rail_wake | 4.231169 V | at least 3.8 | yes |
+| ss_cold_split | logic_rail_burst | 4.24626 V | at least 3.8 | yes |
+| ss_cold_split | shifter_delay | 0.6856 ns | at most 1.5 | yes |
 | ss_cold_split | ready_time | 1.11767 us | at least 0.8, at most 1.5 | yes |
 | ss_cold_split | dead_time | 2.64439 ns | at least 2, at most 4.5 | yes |
-| ss_cold_split | rail_static | 4.79187 V | at least 4.4, at most 5.1 | yes |
-| ss_cold_split | rail_wake | 0.467255 us | at most 0.8 | yes |
+| ss_cold_split | rail_static | 4.75684 V | at least 4.4, at most 5.1 | yes |
+| ss_cold_split | rail_wake | 0.473955 us | at most 0.8 | yes |
 | ss_cold_split | pg_fall | 0.630496 ns | at most 1 | yes |
 | ss_cold_split | ng_rise | 0.483344 ns | at most 0.9 | yes |
-| ss_cold_split | delay | 5.00392 ns | at most 20 | yes |
-| ss_cold_split | rise | 2.23221 ns | at most 10 | yes |
-| ss_cold_split | fall | 1.95536 ns | at most 10 | yes |
-| ss_cold_split | width | 33.9108 ns | at least 28, at most 38 | yes |
-| ss_cold_split | function | 99.7532 % of VH | at least 95 | yes |
-| ss_cold_split | vgs_pulse | 5.4511 V | at most 5.5 | yes |
-| ss_cold_split | vds_pulse | 9.0575 V | at most 10.5 | yes |
-| ff_passive_high | logic_rail_max | 5.087 V | at most 5.2 | yes |
-| ff_passive_high | logic_rail_burst | 4.62155 V | at least 3.8 | yes |
-| ff_passive_high | shifter_delay | 0.420595 ns | at most 1.5 | yes |
+| ss_cold_split | delay | 5.08866 ns | at most 20 | yes |
+| ss_cold_split | rise | 2.26365 ns | at most 10 | yes |
+| ss_cold_split | fall | 2.27186 ns | at most 10 | yes |
+| ss_cold_split | width | 34.336 ns | at least 28, at most 38 | yes |
+| ss_cold_split | function | 99.752 % of VH | at least 95 | yes |
+| ss_cold_split | vgs_pulse | 4.8566 V | at most 5.5 | yes |
+| ss_cold_split | vgs_pulse_ceiling | 4.8566 V | at most 5.2 | yes |
+| ss_cold_split | vds_pulse | 9.0586 V | at most 10.5 | yes |
+| ff_passive_high | logic_rail_max | 4.68216 V | at most 5 | yes |
+| ff_passive_high | logic_rail_wake | 4.14592 V | at least 3.8 | yes |
+| ff_passive_high | logic_rail_burst | 4.175455 V | at least 3.8 | yes |
+| ff_passive_high | shifter_delay | 0.4258 ns | at most 1.5 | yes |
 | ff_passive_high | ready_time | 1.1527 us | at least 0.8, at most 1.5 | yes |
 | ff_passive_high | dead_time | 2.65984 ns | at least 2, at most 4.5 | yes |
-| ff_passive_high | rail_static | 4.4156 V | at least 4.4, at most 5.1 | yes |
-| ff_passive_high | rail_wake | 0.405457 us | at most 0.8 | yes |
+| ff_passive_high | rail_static | 4.37765 V | at least 4.4, at most 5.1 | no |
+| ff_passive_high | rail_wake | 0.411028 us | at most 0.8 | yes |
 | ff_passive_high | pg_fall | 0.577761 ns | at most 1 | yes |
 | ff_passive_high | ng_rise | 0.441783 ns | at most 0.9 | yes |
-| ff_passive_high | delay | 4.78782 ns | at most 20 | yes |
-| ff_passive_high | rise | 2.41088 ns | at most 10 | yes |
-| ff_passive_high | fall | 1.92558 ns | at most 10 | yes |
-| ff_passive_high | width | 33.2573 ns | at least 28, at most 38 | yes |
-| ff_passive_high | function | 99.7593 % of VH | at least 95 | yes |
-| ff_passive_high | vgs_pulse | 5.2756 V | at most 5.5 | yes |
-| ff_passive_high | vds_pulse | 10.045 V | at most 10.5 | yes |
-| ss_passive_low | logic_rail_max | 4.47946 V | at most 5.2 | yes |
-| ss_passive_low | logic_rail_burst | 3.97095 V | at least 3.8 | yes |
-| ss_passive_low | shifter_delay | 0.660607 ns | at most 1.5 | yes |
+| ff_passive_high | delay | 4.84741 ns | at most 20 | yes |
+| ff_passive_high | rise | 2.44119 ns | at most 10 | yes |
+| ff_passive_high | fall | 2.23282 ns | at most 10 | yes |
+| ff_passive_high | width | 33.6169 ns | at least 28, at most 38 | yes |
+| ff_passive_high | function | 99.7582 % of VH | at least 95 | yes |
+| ff_passive_high | vgs_pulse | 4.6727 V | at most 5.5 | yes |
+| ff_passive_high | vgs_pulse_ceiling | 4.6727 V | at most 5.2 | yes |
+| ff_passive_high | vds_pulse | 10.0447 V | at most 10.5 | yes |
+| ss_passive_low | logic_rail_max | 4.4993 V | at most 5 | yes |
+| ss_passive_low | logic_rail_wake | 4.340196 V | at least 3.8 | yes |
+| ss_passive_low | logic_rail_burst | 4.34076 V | at least 3.8 | yes |
+| ss_passive_low | shifter_delay | 0.668566 ns | at most 1.5 | yes |
 | ss_passive_low | ready_time | 0.888979 us | at least 0.8, at most 1.5 | yes |
-| ss_passive_low | dead_time | 2.66602 ns | at least 2, at most 4.5 | yes |
-| ss_passive_low | rail_static | 4.98212 V | at least 4.4, at most 5.1 | yes |
-| ss_passive_low | rail_wake | 0.403683 us | at most 0.8 | yes |
+| ss_passive_low | dead_time | 2.66604 ns | at least 2, at most 4.5 | yes |
+| ss_passive_low | rail_static | 5.06245 V | at least 4.4, at most 5.1 | yes |
+| ss_passive_low | rail_wake | 0.439016 us | at most 0.8 | yes |
 | ss_passive_low | pg_fall | 0.685983 ns | at most 1 | yes |
 | ss_passive_low | ng_rise | 0.616935 ns | at most 0.9 | yes |
-| ss_passive_low | delay | 4.98698 ns | at most 20 | yes |
-| ss_passive_low | rise | 2.39638 ns | at most 10 | yes |
-| ss_passive_low | fall | 2.63562 ns | at most 10 | yes |
-| ss_passive_low | width | 35.0544 ns | at least 28, at most 38 | yes |
-| ss_passive_low | function | 99.7177 % of VH | at least 95 | yes |
-| ss_passive_low | vgs_pulse | 5.1556 V | at most 5.5 | yes |
-| ss_passive_low | vds_pulse | 9.0653 V | at most 10.5 | yes |
+| ss_passive_low | delay | 4.98906 ns | at most 20 | yes |
+| ss_passive_low | rise | 2.39382 ns | at most 10 | yes |
+| ss_passive_low | fall | 2.58829 ns | at most 10 | yes |
+| ss_passive_low | width | 35.0658 ns | at least 28, at most 38 | yes |
+| ss_passive_low | function | 99.7178 % of VH | at least 95 | yes |
+| ss_passive_low | vgs_pulse | 5.1604 V | at most 5.5 | yes |
+| ss_passive_low | vgs_pulse_ceiling | 5.1604 V | at most 5.2 | yes |
+| ss_passive_low | vds_pulse | 9.0658 V | at most 10.5 | yes |

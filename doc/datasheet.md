@@ -14,8 +14,8 @@ The pulse above is a 33 ns trigger into the specified load at three corners, wit
 | en | input | vdd | Enable. High wakes the macro, low powers it down. |
 | out | output | vh | Pulser output to the transducer element. Held low while powered down. |
 | vdd | supply | | 1.8 V logic supply for the two input level shifters. |
-| vdd5 | supply | | 5 V supply. The internal logic rail v5 follows it, a diode drop below it when powered down and closer while enabled. |
-| vh | supply | | High-voltage supply, 9 to 10 V. It also feeds the logic rail's follower while enabled. |
+| vdd5 | supply | | 5 V supply. The internal logic rail v5 is regulated from it to about 4.7 V while enabled, or rides just under it when vdd5 is lower, and sits a diode drop below it when powered down. |
+| vh | supply | | High-voltage supply, 9 to 10 V. While enabled it also feeds the logic rail's reference string and gate buffer, about 1.5 uA. |
 | vss | ground | | Ground and substrate. |
 
 The internal `ready` signal rises about 1 us after `en` and gates the trigger. It is not brought out to a pin.
@@ -35,44 +35,45 @@ The supplies may come up in any order while `en` and `trig` are low. Every figur
 
 ## Electrical characteristics
 
-Min, typical and max are over the five corners of the sign-off: tt (25 C, nominal supplies), ss_cold and ss_hot (slow process, 0 C and 70 C, vh 9 V, vdd5 4.5 V, vdd 1.62 V), ff_cold and ff_hot (fast process, 0 C and 70 C, vh 10 V, vdd5 5.5 V, vdd 1.98 V). Typical is tt. "Extracted" means the whole macro on transistors with the floating shifter, both predrivers, the output stage, the floating rail and the logic rail extracted from their layouts, and the input shifters, nonoverlap, control and bias as schematics with estimated wire loads. "Block, extracted" is a bench of one drawn block. "Model" is the Python model fitted at that corner. Every figure comes from the `signoff run` of the clean-clone CI run of commit 052f79f. Figures in the sections below come from the same run and the same kind of netlist as the table row they repeat, unless they name another source.
+Min, typical and max are over the five corners of the sign-off: tt (25 C, nominal supplies), ss_cold and ss_hot (slow process, 0 C and 70 C, vh 9 V, vdd5 4.5 V, vdd 1.62 V), ff_cold and ff_hot (fast process, 0 C and 70 C, vh 10 V, vdd5 5.5 V, vdd 1.98 V). Typical is tt. "Extracted" means the whole macro on transistors with the floating shifter, both predrivers, the output stage, the floating rail and the logic rail extracted from their layouts, and the input shifters, nonoverlap, control and bias as schematics with estimated wire loads. "Block, extracted" is a bench of one drawn block. "Model" is the Python model fitted at that corner. Every figure comes from the `signoff run` of the clean-clone CI run of commit 2301b39. Figures in the sections below come from the same run and the same kind of netlist as the table row they repeat, unless they name another source.
 
 | Parameter | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|
-| Delay, trig rising at 50% to out at 50% | 4.29 | 4.88 | 5.76 | ns | extracted, pulse bench |
-| Rise time, 10% to 90% of vh | 2.24 | 2.46 | 2.70 | ns | extracted, pulse bench |
-| Fall time, 90% to 10% of vh | 1.97 | 2.21 | 2.66 | ns | extracted, pulse bench |
-| Output width at 50% for a 33 ns trigger | 34.09 | 34.44 | 35.39 | ns | extracted, pulse bench |
+| Delay, trig rising at 50% to out at 50% | 4.32 | 4.90 | 5.77 | ns | extracted, pulse bench |
+| Rise time, 10% to 90% of vh | 2.26 | 2.47 | 2.70 | ns | extracted, pulse bench |
+| Fall time, 90% to 10% of vh | 2.18 | 2.34 | 2.72 | ns | extracted, pulse bench |
+| Output width at 50% for a 33 ns trigger | 34.41 | 34.65 | 35.55 | ns | extracted, pulse bench |
 | Output swing | 99.70 | 99.74 | 99.77 | % of vh | extracted, pulse bench |
-| Delay of the eighth pulse of a 15 MHz burst | 4.29 | 4.91 | 5.90 | ns | extracted, stress bench |
-| Delay spread from mismatch, 1 sigma (tt, 30 samples) | | 0.038 | | ns | extracted, pulse bench |
+| Delay of the eighth pulse of a 15 MHz burst | 4.33 | 4.91 | 5.83 | ns | extracted, stress bench |
+| Delay spread from mismatch, 1 sigma (tt, 30 samples) | | 0.034 | | ns | extracted, pulse bench |
 | Shoot-through charge, both gates 0.3 V or more into their swing | | 0 | 0 | % of 41 pF x vh | extracted, pulse bench |
-| Power-down current, all supplies | 16 | 75 | 227 | nA | extracted, standby bench |
-| Enabled idle current, all supplies (tt only) | | 28.3 | | uA | extracted, idle bench |
-| Enable to the first full pulse | 0.95 | 1.06 | 1.16 | us | extracted, wake bench |
-| Output with no trigger, through power-down and wake-up | 0.08 | 0.08 | 0.09 | V | extracted, stress bench |
+| Power-down current, all supplies | 11 | 61 | 184 | nA | extracted, standby bench |
+| Enabled idle current, all supplies (tt only) | | 28.9 | | uA | extracted, idle bench |
+| Enable to the first full pulse | 0.95 | 1.16 | 1.26 | us | extracted, wake bench |
+| Output with no trigger, through power-down and wake-up | 0.07 | 0.10 | 0.10 | V | extracted, stress bench |
 | Output after a 1.5 ns trigger | 0.002 | 0.002 | 0.003 | V | extracted, stress bench |
 | Rising dead time (minimum trigger width) | 2.20 | 2.57 | 3.12 | ns | schematic, nonoverlap bench |
-| vh less vfl, settled | 4.62 | 4.72 | 4.72 | V | block, extracted, floating_rail bench |
+| vh less vfl, settled | 4.65 | 4.71 | 4.75 | V | block, extracted, floating_rail bench |
 | vh less vfl, lowest through 64 pulses at 15 MHz | 4.46 | 4.56 | 4.58 | V | extracted, burst bench (`make burst` on 052f79f) |
-| Floating rail's sink current at 0.2 V of error | 4.2 | 6.1 | 9.5 | mA | block, extracted, floating_rail bench |
-| v5, enabled and idle | 4.48 | 4.87 | 5.09 | V | block, extracted, logic_rail bench |
-| v5, lowest through 64 pulses at 15 MHz | 4.06 | 4.41 | 4.68 | V | extracted, burst bench (`make burst` on 052f79f) |
-| Largest gate-source voltage, any device, any bench | | 5.12 | 5.28 | V | extracted, pulse, stress and collapse benches |
-| Largest drain-source voltage, any device, any bench | | 10.08 | 10.10 | V | extracted, pulse, stress and collapse benches |
-| Delay | 4.25 | 4.84 | 5.74 | ns | model |
-| Model delay less transistor delay, magnitude | 0.020 | 0.033 | 0.038 | ns | model against extracted, model bench |
-| Delay spread from mismatch, 1 sigma (tt) | | 0.029 | | ns | model, 10 samples of each rising-path block |
+| Floating rail's sink current at 0.2 V of error | 2.5 | 6.0 | 7.7 | mA | block, extracted, floating_rail bench |
+| v5, enabled and idle | 4.47 | 4.73 | 4.77 | V | block, extracted, logic_rail bench |
+| v5, lowest under pulses from ready after a wake-up | 4.22 | 4.47 | 4.48 | V | extracted, wake bench |
+| v5, lowest through 64 pulses at 15 MHz (ss only) | 4.15 | | 4.28 | V | extracted, burst bench, ss_hot and ss_cold |
+| Largest gate-source voltage, any device, any bench | | 5.06 | 5.06 | V | extracted, pulse, stress and collapse benches |
+| Largest drain-source voltage, any device, any bench | | 10.08 | 10.09 | V | extracted, pulse, stress and collapse benches |
+| Delay | 4.29 | 4.87 | 5.75 | ns | model |
+| Model delay less transistor delay, magnitude | 0.020 | 0.032 | 0.036 | ns | model against extracted, model bench |
+| Delay spread from mismatch, 1 sigma (tt) | | 0.026 | | ns | model, 10 samples of each rising-path block |
 
 The output's glitch figure is read from where each turn-off has brought the output below 1% of vh, so most of its 0.09 V is the tail of that turn-off rather than a glitch.
 
-The five corners pair slow devices with low supplies and fast devices with high ones. At the other pairings (`make crossings`, schematic, commit 052f79f) every figure above holds, but the internal v5 does not stay inside its design window: slow devices at 0 C with vdd5 at 5.5 V take it to 5.23 V, where the largest gate-source voltage in a pulse is 5.48 V against 5.5 V, and fast devices at 70 C with vdd5 at 4.5 V let a 15 MHz burst take it to 3.80 V.
+The five corners pair slow devices with low supplies and fast devices with high ones. At the other pairings (`make crossings`, schematic, commit 2301b39) the internal v5 stays within 4.42 to 4.79 V at rest and at or above 4.05 V in a burst, and the largest gate-source voltage in a pulse is 5.16 V. One figure misses there: with fast devices at 0 C and high resistors, vh less vfl settles at 4.38 V, under the 4.4 V of its design window.
 
 ## Timing
 
 The output follows the trigger with a delay of about 5 ns, and its width is the trigger's plus 1.2 to 3.2 ns. The rising path is the input shifter, the rising dead time, the floating shifter and the high predriver, then MP's charge of the load to half of vh. The falling path is longer because the low-side switch waits until MP is off: hs_off restores the floating shifter, pg returns to vh, the pg_back sense confirms it, and only then does the low predriver turn MN on.
 
-A trigger shorter than the rising dead time (2.2 ns at ff_cold) is filtered, and a 1.5 ns trigger moves the output by less than 3 mV. In a burst at 15 MHz the eighth pulse is at most 0.14 ns later than a lone pulse (ss_hot, extracted, stress and pulse benches), and 64 pulses hold vh less vfl above 4.46 V and v5 above 4.06 V (extracted, burst bench).
+A trigger shorter than the rising dead time (2.2 ns at ff_cold) is filtered, and a 1.5 ns trigger moves the output by less than 3 mV. In a burst at 15 MHz the eighth pulse is at most 0.14 ns later than a lone pulse (ss_hot, extracted, stress and pulse benches), and 64 pulses hold vh less vfl above 4.46 V and v5 above 4.15 V (extracted, burst bench, ss_hot).
 
 A pulse that is cut short, by the trigger or by `en` falling, still ends with the normal falling sequence, so MP and MN never conduct together.
 
@@ -96,7 +97,7 @@ With `en` and `trig` low, the three supplies may ramp up in any of the six order
 
 ## Layout
 
-Six blocks are drawn: the floating shifter, both predrivers, the output stage, the floating rail and the logic rail. Their areas and extracted wiring below come from their own configurations in the CI run of 052f79f. Together they cover 63,898 um2, which we estimate at 93 to 96% of the blocks' area once the input shifters, nonoverlap, control and bias are drawn. Until then those are placed as schematics with the estimated wire loads of the top level, and the output stage's straps carry their hand-computed resistance (0.04 ohm on vh, 0.19 ohm on out and 0.21 ohm on vss).
+Six blocks are drawn: the floating shifter, both predrivers, the output stage, the floating rail and the logic rail. Their areas and extracted wiring below come from their own configurations in the CI run of 2301b39. Together they cover 63,898 um2, which we estimate at 93 to 96% of the blocks' area once the input shifters, nonoverlap, control and bias are drawn. Until then those are placed as schematics with the estimated wire loads of the top level, and the output stage's straps carry their hand-computed resistance (0.04 ohm on vh, 0.19 ohm on out and 0.21 ohm on vss).
 
 | Block | Area | Extracted wiring capacitance |
 |---|---|---|
@@ -105,7 +106,7 @@ Six blocks are drawn: the floating shifter, both predrivers, the output stage, t
 | low_predriver | 419.2 um2 | 72 fF |
 | output_stage | 2,567.6 um2 | 795 fF |
 | floating_rail | 36,472.7 um2 | 9,615 fF |
-| logic_rail | 23,670.2 um2 | 4,172 fF |
+| logic_rail | 13,021.7 um2 | 2,280 fF |
 
 ![floating_shifter](layout_floating_shifter.png) ![high_predriver](layout_high_predriver.png) ![low_predriver](layout_low_predriver.png)
 

@@ -35,13 +35,13 @@ The logic rail makes v5 for every 5 V block, and every worst gate-source voltage
 | string current | 1:4 PMOS mirror from vh of a 0.2 uA branch of bias, through a cascode gated by rail_on | about 1 uA, a fixed multiple of bias's resistor-defined current |
 | buffer load | 0.42/8 NMOS on the string's bottom diode | about 0.2 uA, XBF's density matched to its replica |
 
-So v5 settles at the string's level, 4.4 to 4.75 V over the five corners and the crossings, and where vdd5 is at 4.5 V the follower runs in triode and v5 rides about 50 mV under vdd5. The string and the replicas carry only the mirror's current, and nothing else flows through them, so no load moves the reference. In power-down rail_on opens the mirror and the string's top switch, and two NMOS switches pull g and gs to vss, so no node of the reference floats or sits at vh and nothing surges at wake-up (the wake bench's last case, a wake-up after a short power-down). There is no feedback amplifier: XBF and XMF are followers, and the loop that a start-up boost would have closed is not needed (`doc/failures.md`). The decoupling is half of what a diode needed, 12 tiles, because the follower with a stiff gate carries each pulse's charge itself. The rail costs about 1.5 uA from vh at tt while enabled.
+So v5 settles at the string's level, 4.47 to 4.77 V over the five corners and 4.42 to 4.79 V over the crossings (logic_rail bench, CI run of commit 2301b39 and `make crossings` on it), and where vdd5 is at 4.5 V the follower runs in triode and v5 rides about 50 mV under vdd5. The string and the replicas carry only the mirror's current, and nothing else flows through them, so no load moves the reference. In power-down rail_on opens the mirror and the string's top switch, and two NMOS switches pull g and gs to vss, so no node of the reference floats or sits at vh and nothing surges at wake-up (the wake bench's last case, a wake-up after a short power-down). There is no feedback amplifier: XBF and XMF are followers, and the loop that a start-up boost would have closed is not needed (`doc/failures.md`). The decoupling is half of what a diode needed, 12 tiles, because the follower with a stiff gate carries each pulse's charge itself. The rail costs about 1.6 uA from vh at tt while enabled (logic_rail bench, same run).
 
 Two rules keep the pair from conducting together when a pulse is cut short. Once hs_on has risen it is held until pg_back has fallen, so a complete turn-on always precedes the turn-off. ls_on is gated directly by hs_on's inverse as well as by the delayed release, so a trigger that ends in the first nanoseconds cannot release MN early.
 
 ## Power-down and wake-up
 
-en low makes ready fall at once. Any pulse in progress ends with the normal falling sequence, and rail_on falls only after ls_on is back high. With rail_on low, bias stops, irail is zero, and a 1 MOhm res_high_po holds the sink follower's gate at vfl, so that no follower device is over its limit wherever vfl drifts. A PMOS switch opens the supply of the reference string and the source follower, so nothing pulls vfl up and it settles against the six-diode clamp, 5 V or so below vh. That keeps the cascode's and the sink's gates low, where they do not leak. The logic rail's follower is off too, and v5 falls back onto its diode. The keeper holds `a` at vh, so pg stays at vh and MN holds the output low. Two long PMOS loads, gated by vfl, also pull `a` and `b` up whenever nothing pulls them down. Without them the latch could also rest with `a` a threshold below vh, which the first predriver stage reads as low. One operating point at ff_hot settled that way, with MP on against MN and 63 mA from vh. The whole macro then draws 75 nA at tt and 227 nA at ff_hot (clean-clone CI run of commit 052f79f), mostly the logic rail's bleed.
+en low makes ready fall at once. Any pulse in progress ends with the normal falling sequence, and rail_on falls only after ls_on is back high. With rail_on low, bias stops, irail is zero, and a 1 MOhm res_high_po holds the sink follower's gate at vfl, so that no follower device is over its limit wherever vfl drifts. A PMOS switch opens the supply of the reference string and the source follower, so nothing pulls vfl up and it settles against the six-diode clamp, 5 V or so below vh. That keeps the cascode's and the sink's gates low, where they do not leak. The logic rail's follower is off too, and v5 falls back onto its diode. The keeper holds `a` at vh, so pg stays at vh and MN holds the output low. Two long PMOS loads, gated by vfl, also pull `a` and `b` up whenever nothing pulls them down. Without them the latch could also rest with `a` a threshold below vh, which the first predriver stage reads as low. One operating point at ff_hot settled that way, with MP on against MN and 63 mA from vh. The whole macro then draws 61 nA at tt and 184 nA at ff_hot (clean-clone CI run of commit 2301b39), mostly the logic rail's bleed.
 
 When en rises, bias and the follower start at once and the rail settles within 0.7 us from either end of its power-down range. Until ready rises, hs_off is held high. After a long sleep vfl may have drifted up to vh, and the shifter's latch then rests with both sides a threshold below vh. Without the held hs_off the first predriver stage would read `a` as low once vfl fell, and pg would turn MP on against MN. The hold works through a long NMOS that pulls `b` straight to vss, because the normal reset path keeps `b` a threshold above vfl and cannot act until vfl has fallen a few volts. The wake timer (a res_high_po and itimer into a MOS capacitor, then a Schmitt trigger) raises ready about 1 us after en. A trigger that is already high when ready rises is ignored until it falls.
 
@@ -55,7 +55,7 @@ The floating shifter's latch has no supply while vfl rides up beside vh on the r
 
 Six blocks are drawn by klayout.db scripts in `layout/` (`make gds`): the floating shifter and both predrivers in `layout/core.py`, and the output stage, the floating rail and the logic rail in a file each. The device shapes they share (a MOS with its strips, taps, rings, isolated wells, vias and the capacitor bank) are in `layout/shapes.py`. The floating shifter's set and reset halves are mirror images except for the two preset capacitors, which sit on met3 and capm above the devices. The high predriver's NMOS sit in a p-well at vfl inside a deep n-well tied to vh, and its sense cascode in a second isolated p-well.
 
-The floating rail's reservoir and the logic rail's decoupling are capacitor banks. Each tile (28.6 um square) holds two 14 um gate fingers of a MOS capacitor, a PMOS in the vh well for the reservoir or an NMOS in the substrate for the decoupling, under a cap_mim_m3_1 with a cap_mim_m3_2 stacked on it. Met3 and met5 carry the body net and met4 the gate net, so both MIMs sit between the same two nets and a tile gives about 5.3 pF, or 6.5 fF/um2. KLayout's deck grows each capm by 0.14 um and wants 1.2 um between the grown plates even on one bottom plate, so the MIMs are 1.5 um apart. The gate net leaves on a met2 spine at the bank's left edge and the body net on one at its right. The floating rail's other devices sit in a strip below its bank: XMNF and XDN each in an isolated p-well, each PMOS whose body is not vh in an n-well of its own, and its three res_high_po as serpentines whose schematic lengths are the ones that LVS reports. The logic rail's XMD and follower share one isolated p-well at v5, ringed at vdd5, and its mirror sits in its own n-well at vh.
+The floating rail's reservoir and the logic rail's decoupling are capacitor banks. Each tile (28.6 um square) holds two 14 um gate fingers of a MOS capacitor, a PMOS in the vh well for the reservoir or an NMOS in the substrate for the decoupling, under a cap_mim_m3_1 with a cap_mim_m3_2 stacked on it. Met3 and met5 carry the body net and met4 the gate net, so both MIMs sit between the same two nets and a tile gives about 5.3 pF, or 6.5 fF/um2. KLayout's deck grows each capm by 0.14 um and wants 1.2 um between the grown plates even on one bottom plate, so the MIMs are 1.5 um apart. The gate net leaves on a met2 spine at the bank's left edge and the body net on one at its right. The floating rail's other devices sit in a strip below its bank: XMNF and XDN each in an isolated p-well, each PMOS whose body is not vh in an n-well of its own, and its three res_high_po as serpentines whose schematic lengths are the ones that LVS reports. The logic rail's XMD and follower share one isolated p-well at v5, ringed at vdd5, the follower's replica sits in its own isolated p-well beside it with the same 10 um fingers, and the mirror sits in its own n-well at vh. Its area is 13,022 um2, with 12 tiles of decoupling, and 2,280 fF of extracted wiring.
 
 Each block has its own analog configuration with rows on the block alone, and the pulser's configuration simulates their extracted netlists in every bench.
 
@@ -112,10 +112,12 @@ Every bench uses gear integration. The trapezoidal default rings on the regenera
 
 ## Known limits
 
-The logic rail's follower turns on slowly. Its gate current is a few hundred nanoamperes, so it needs 4 to 8 us after rail_on to take over from the diode. A burst that starts as soon as ready rises (about 1 us after en) runs on the diode at first, and at ss_cold v5 falls to 3.55 V (wake bench, whole macro). Each of those pulses still meets the delay and swing rows. A faster mirror fixed this but let v5 reach vdd5 at a wake-up at ff_cold, because the mirror's reference node floats up in power-down (`doc/failures.md`). The item stays open in `signoff/pending`.
+In power-down v5 rests on XMD, a diode that must drop at least 0.6 V at ff_hot to keep v5 under 5.0 V with vdd5 at 5.5 V. A diode drops more at ss_cold, so with vdd5 at 4.5 V v5 rests at 3.77 V there until the macro is enabled. Only the power-down logic runs on it then, and the wake bench reads v5 from ready's rise, when the first pulse can start.
 
-The crossings of the specification's ranges find two small misses of the logic rail, listed in `signoff/pending`: at ss_cold_high (vdd5 at 5.5 V) the enabled v5 reaches 5.228 V against 5.2 V, and at ff_hot_low (vdd5 at 4.5 V) a burst takes v5 to 3.799 V against 3.8 V (`doc/crossings.md`). The follower's gate follows the process, so v5 rides near vdd5 at the slow corners even when vdd5 is high.
+The regulated rail costs about 0.6 uA more idle current at tt than the diode-referenced rail it replaced (28.9 uA against 28.3 uA, both from clean-clone CI runs), mostly the mirror and the gate buffer's load from vh.
 
-The margins on gate-source voltage have shrunk with the logic rail's higher enabled level: 5.28 V at ff_cold in the stress bench against 5.5 V, where the old diode gave 5.13 V at worst.
+At the crossing ff_passive_high the floating rail settles at 4.378 V against its 4.4 V floor, because bias runs on v5 and v5 is lower there than before (`doc/crossings.md`). The item is open in `signoff/pending`.
 
-The figures in the sections on normal operation and power-down are schematic figures from the clean-clone CI run of commit d9beee2, before the core was drawn, unless a sentence names another run. Those on the floating rail's sink, the logic rail and the layout are from the clean-clone CI run of commit 052f79f, with the six blocks extracted.
+The largest gate-source voltages are now 4.89 V (pulse), 5.06 V (stress) and 4.94 V (collapse). The next kicks in line, about 0.15 to 0.2 V on a few nonoverlap and control nodes (`armed`, `idle`, `done_b`), were read on probes at ff_cold with the old v5 and were left, because with v5 near 4.7 V they stay under 5.2 V.
+
+The figures in the sections on normal operation and power-down are schematic figures from the clean-clone CI run of commit d9beee2, before the core was drawn, unless a sentence names another run. Those on the floating rail's sink and the layout are from the clean-clone CI run of commit 052f79f, and those on the logic rail, its level, its area and the gate-source voltages from the clean-clone CI run of commit 2301b39, both with the six blocks extracted.

@@ -125,7 +125,7 @@ The whole macro draws 4.1 to 6.3 uA from vdd5 while enabled and at rest, and eac
 A measure of the bench that waited for v5 to move 50 mV found nothing at the corners where it does not move, which voided the run, and was removed.
 
 ## Logic rail slow to wake up (closed by the regulated rail)
-The follower's gate g is charged by about 0.3 uA at ss_cold, so it reaches its level about 8 us after rail_on (4 us at tt). Until then v5 rests on the diode, and in the wake bench, which triggers every 100 ns from the moment en rises, v5 falls to 3.55 V at ss_cold and 3.63 V at ss_hot (whole macro with the logic rail and the output stage extracted). Every pulse still meets the delay row and full swing. One attempt is recorded. A 1:16 mirror with stack diodes of 5.6/1.8 settled g within 0.5 us at every corner and kept the rail's levels (logic_rail bench, schematic: 5.05 V enabled at ff_cold, 4.02 V burst floor at ss_hot), after two stack sizes that missed one end (3.36/1.8 gave 5.28 V at ff_cold, 6.72/1.8 a floor of 3.96 V at ss_hot, and a first try scaled the stack the wrong way, so that g ran up to 8.9 V). But in the clean-clone CI run the stress bench then read 5.4985 V gate-source at ff_cold, on the wake timer's inverter, 53 ns after en rose. With rail_on low, the reference switch XRS at the bottom of the reference stack lets the mirror's gate rg float up to 2.0 V against its 1.30 V level, so at wake-up XMH pulls a surge through the mirror, which at 1:16 drove g to 6.49 V and v5 up to vdd5 (5.50 V). The bench that starts the rail from a long power-down never showed it, because there rg had settled elsewhere. The rail is back at the 1:2 mirror, where the same bench reads 5.28 V on another device. A fix needs rg held at or below its level in power-down, by a switch above XR5 instead of below it or a pull-down gated by the floating node, before the mirror is made faster.
+The follower's gate g is charged by about 0.3 uA at ss_cold, so it reaches its level about 8 us after rail_on (4 us at tt). Until then v5 rests on the diode, and in the wake bench, which triggers every 100 ns from the moment en rises, v5 falls to 3.55 V at ss_cold and 3.63 V at ss_hot (whole macro with the logic rail and the output stage extracted). Every pulse still meets the delay row and full swing. One attempt is recorded. A 1:16 mirror with stack diodes of 5.6/1.8 settled g within 0.5 us at every corner and kept the rail's levels (logic_rail bench, schematic: 5.05 V enabled at ff_cold, 4.02 V burst floor at ss_hot), after two stack sizes that missed one end (3.36/1.8 gave 5.28 V at ff_cold, 6.72/1.8 a floor of 3.96 V at ss_hot, and a first try scaled the stack the wrong way, so that g ran up to 8.9 V). But in the clean-clone CI run the stress bench then read 5.4985 V gate-source at ff_cold, on the wake timer's inverter, 53 ns after en rose. With rail_on low, the reference switch XRS at the bottom of the reference stack lets the mirror's gate rg float up to 2.0 V against its 1.30 V level, so at wake-up XMH pulls a surge through the mirror, which at 1:16 drove g to 6.49 V and v5 up to vdd5 (5.50 V). The bench that starts the rail from a long power-down never showed it, because there rg had settled elsewhere. The rail is back at the 1:2 mirror, where the same bench reads 5.28 V on another device. A fix needs rg held at or below its level in power-down, by a switch above XR5 instead of below it or a pull-down gated by the floating node, before the mirror is made faster. The regulated rail closes it: its gate is driven by a follower and nothing in its reference floats, and pulses from ready keep v5 at or above 4.22 V (wake bench, ss_hot, clean-clone CI run of commit 2301b39).
 
 ## Model deck with the high-side latch balanced
 With the new logic rail the model bench failed at ss_cold and ff_cold: the nonoverlap deck read a rising dead time of -8.0 ns when vdd5 was stepped to 5.0 V at ss_cold (v5 4.90 V), and -8.2 ns with vh stepped at ff_cold. The operating point left nonoverlap's high-side latch balanced at 2.34 V with ready low, and it resolved high at 1.5 ns, before the trigger. The latch clears itself only through its 27 ns timeout. No power-up reaches that state (the powerup bench ramps the supplies and keeps the output below 21 mV), so the deck now starts with hs_on at 0 V, and the model agrees with the transistors within 0.035 ns at both corners.
@@ -138,7 +138,7 @@ Three faults of the first drawing, each found by `signoff extract` or the DRC ch
 3. Magic extracted the serpentines 3% short (971.3, 52.8 and 242.1 um for 1000, 55 and 250 um), because it counts about 0.13 um for each bend against the centreline. XRG has 44 segments now, and the schematic gives the lengths that LVS reports.
 
 ## Logic rail at the crossings (closed by the regulated rail)
-`make crossings` on commit 052f79f found two misses of the redesigned logic rail, at the crossings that pair its process with the other end of vdd5 (logic_rail bench, schematic). At ss_cold_high (vdd5 at 5.5 V) the enabled v5 is 5.228 V against 5.2 V, and the pulse bench reads 5.478 V gate-source against 5.5 V. At ff_hot_low (vdd5 at 4.5 V) v5 falls to 3.799 V through the burst against 3.8 V. The follower's gate is set by a stack of diodes, which sits higher at the slow corners, so v5 rides close to vdd5 there whatever vdd5 is, and at the fast corner with a low vdd5 the follower drops out. Lowering the gate helps the first case and hurts the second. No attempt has been made yet. The gate needs a level that holds v5 near 4.9 V whatever the process, for example a stack referenced to a replica of the follower itself, and both cases stay in `signoff/pending`.
+`make crossings` on commit 052f79f found two misses of the redesigned logic rail, at the crossings that pair its process with the other end of vdd5 (logic_rail bench, schematic). At ss_cold_high (vdd5 at 5.5 V) the enabled v5 is 5.228 V against 5.2 V, and the pulse bench reads 5.478 V gate-source against 5.5 V. At ff_hot_low (vdd5 at 4.5 V) v5 falls to 3.799 V through the burst against 3.8 V. The follower's gate is set by a stack of diodes, which sits higher at the slow corners, so v5 rides close to vdd5 there whatever vdd5 is, and at the fast corner with a low vdd5 the follower drops out. Lowering the gate helps the first case and hurts the second. No attempt has been made yet. The gate needs a level that holds v5 near 4.9 V whatever the process, for example a stack referenced to a replica of the follower itself, and both cases stay in `signoff/pending`. The regulated rail closes both: on commit 2301b39 v5 reads 4.79 V at ss_cold_high and 4.06 V through the burst at ff_hot_low, and the pulse bench 4.96 V gate-source at ss_cold_high (`make crossings` commands, schematic).
 
 ## Regulated logic rail: reference string drawn upside down
 The first netlist of the ground-referenced string connected each PMOS diode with its source and well on the lower node. The drain junction then conducted into the well, the string drew 6 uA from vh at ff_cold and v5 rose to vdd5 (logic_rail bench). A PMOS diode in a string that is fed from above has its source and well on the upper node, as in the floating rail's string.
@@ -172,3 +172,6 @@ Two kicks of the wake-up showed in the collapse bench on the whole macro (schema
 
 1. The NMOS switch that holds gs at vss in power-down injected its channel charge into gs as it turned off, and gs went 0.55 V below ground at ff_hot, which put 10.55 V across the mirror's XPH2. The gate switches are now 0.5 um long and rail_off's pull-down 4 um long, and gs stays above -0.2 V.
 2. With the cascode XCS gated by rail_on, ibias rested at ground in power-down. At wake-up XCS shared h's charge with the 10 fF of the ibias wire, h fell 1.2 V at once, and the mirror's surge drove gs to 8.2 V and v5 up to vdd5 (5.50 V) at ff_cold, with 6.15 V across the string's switch. The wake bench's short power-down case did not show it, because no row there reads device limits. XCS's gate is now on v5, so ibias rests near its working level, and the same wake-up reaches 4.71 V on v5 (a probe of the collapse bench at ff_cold, schematic).
+
+## Floating rail at ff_passive_high (open)
+The crossings run on commit 2301b39 found vh less vfl at 4.378 V against the 4.4 V floor of rail_static at ff_passive_high (floating_rail bench, schematic), where commit 052f79f read 4.416 V. bias draws its reference from v5, and the regulated logic rail holds v5 at 4.68 V there instead of 5.09 V, so bias's current, and with it the floating rail's string current, is lower. No attempt has been made yet. A reference current in bias that follows v5 less, or a string trimmed about 30 mV up at that end, would be the first things to try. The item stays in `signoff/pending`.
