@@ -66,9 +66,9 @@ Each block has its own analog configuration with rows on the block alone, and th
 | low_predriver | 419.2 um2 | 72 fF |
 | output_stage | 2,567.6 um2 | 795 fF |
 | floating_rail | 36,472.7 um2 | 9,615 fF |
-| logic_rail | 23,670.2 um2 | 4,172 fF |
+| logic_rail | 13,021.7 um2 | 2,280 fF |
 
-These come from the clean-clone CI run that the README names. Most of the rails' wiring lies between their own plates (5.8 pF from vfl to vh, 3.8 pF from v5 to vss), so it adds to their capacitance. Extraction of the rails slows the floating rail's wake-up from vh by about 0.13 us at ss_hot (0.64 us in the CI run against 0.51 us from `signoff sim --schematic` of the same bench on the working tree that became commit 3160307, row at 0.8 us), through the few femtofarads on its inner bias nets, which probes of the extracted deck showed. The two input shifters, nonoverlap, control and bias stay schematics with the estimated wire loads above.
+These come from the clean-clone CI run that the README names. Most of the rails' wiring lies between their own plates (5.8 pF from vfl to vh in the CI run of 052f79f), so it adds to their capacitance. Extraction of the rails slows the floating rail's wake-up from vh by about 0.13 us at ss_hot (0.64 us in the CI run against 0.51 us from `signoff sim --schematic` of the same bench on the working tree that became commit 3160307, row at 0.8 us), through the few femtofarads on its inner bias nets, which probes of the extracted deck showed. The two input shifters, nonoverlap, control and bias stay schematics with the estimated wire loads above.
 
 ## Output stage straps
 
