@@ -39,7 +39,7 @@ The figures below are from the `signoff run` of `.ci/run` in a clean clone of co
 
 The glitch figure starts where each turn-off has brought the output below 1% of VH, so about 0.08 V of it is the tail of that turn-off. Shoot-through is read from the output stage's vh and vss straps, each counted only while its device's gate is at least 0.3 V into its swing, because an extracted output stage has no device currents to probe. MP's and MN's gates never overlap by that much, so it reads 0 where the device currents of the schematic gave 4e-6% at tt. The model's edges are about 0.12 ns faster than the transistors', because it takes the gates of MP and MN as steps at their middle.
 
-The same run meets every row of the project's own (power-up in every order, the 64-pulse burst, the wake-up from a collapsed rail, device limits through collapse, the floating rail's sink and its load step, the logic rail's level, floor and wake-up). The logic rail is regulated: its follower's gate sits at a ground-referenced copy of the floating rail's reference string plus replicas of the follower and of a gate buffer, so enabled v5 holds 4.47 to 4.77 V over the corners (logic_rail bench, at most 5.0 V, in power-down too) and 4.77 to 4.83 V over 30 mismatch samples at ff_hot. Pulses from ready keep v5 at or above 4.22 V (wake bench, ss_hot, at least 3.8 V), a 64-pulse burst at or above 4.15 V (ss_hot), and no wake-up, including one after a short power-down, lifts v5 past 4.85 V. With the two kicks that set the old worst figures softened, the largest gate-source voltage is 4.89 V in the pulse bench, 5.06 V in stress and 4.94 V in collapse (rows of the project's own at 5.2 V, every corner). The floating rail's sink carries 2.5 to 7.7 mA at 0.2 V of error (at least 1 mA), and the rail's recovery from a 1 mA load step never passes its settled level by more than 0.23% of its first excursion (at most 10%). `signoff/pending` holds one item, found outside CI by the crossings: the floating rail's settled level at ff_passive_high is 4.378 V against its 4.4 V floor, because bias, which feeds the floating rail's string, runs on the now lower v5. The whole `.ci/run` took 3,688 s on 8 cores and 24,000 s of CPU, against 1,143 s for commit 052f79f; other simulations shared the machine for most of that run, so the figure is high, and its cause has not been separated from the added rows.
+The same run meets every row of the project's own (power-up in every order, the 64-pulse burst, the wake-up from a collapsed rail, device limits through collapse, the floating rail's sink and its load step, the logic rail's level, floor and wake-up). The logic rail is regulated: its follower's gate sits at a ground-referenced copy of the floating rail's reference string plus replicas of the follower and of a gate buffer, so enabled v5 holds 4.47 to 4.77 V over the corners (logic_rail bench, at most 5.0 V, in power-down too) and 4.77 to 4.83 V over 30 mismatch samples at ff_hot. Pulses from ready keep v5 at or above 4.22 V (wake bench, ss_hot, at least 3.8 V), a 64-pulse burst at or above 4.15 V (ss_hot), and no wake-up, including one after a short power-down, lifts v5 past 4.85 V. With the two kicks that set the old worst figures softened, the largest gate-source voltage is 4.89 V in the pulse bench, 5.06 V in stress and 4.94 V in collapse (rows of the project's own at 5.2 V, every corner). The floating rail's sink carries 2.5 to 7.7 mA at 0.2 V of error (at least 1 mA), and the rail's recovery from a 1 mA load step never passes its settled level by more than 0.23% of its first excursion (at most 10%). `signoff/pending` holds one item, found outside CI by the crossings: the floating rail's settled level at ff_passive_high is 4.378 V against its 4.4 V floor, because bias, which feeds the floating rail's string, runs on the now lower v5. The whole `.ci/run` took 3,688 s on 8 cores and 24,000 s of CPU, against 1,143 s for commit 052f79f; other simulations shared the machine for most of that run, but a second clean-clone run with the machine to itself was still in the pulser configuration after 35 minutes, so CI now runs about twice the 30-minute goal. Which bench grew has not been found yet.
 
 The drawn blocks, each signed off by its own configuration (DRC in KLayout and Magic's full rules, LVS, and rows on the block alone at every corner on its extraction), with figures from the same run:
 
