@@ -31,6 +31,6 @@ XMP2 ngate pgate v5 v5 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16
 XMN0 ngate ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 4/2: twice the input, 4 uA for the floating rail's string; its drain can reach vh in power-down
 XMN1 irail ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 1/8: an eighth of the input, 0.25 uA for the logic rail's gate string; its drain too can reach vh
+* 1/8: an eighth of the input on paper, about 0.2 uA with its drain held near 4 V, for the logic rail's string
 XMN2 ilogic ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
