@@ -2,7 +2,14 @@
 # Draws the floating shifter and both predrivers into build/gds, one GDS a block
 import klayout.db as db
 
-from shapes import *  # noqa: F403
+from shapes import (
+    CAPM_MARGIN, CONTACT, DIFF_TO_TAP, DNWELL_HOLE, DNWELL_SPACE, GATE_OFFSET, GATE_REACH, GATE_TO_NDIFF,
+    HVI, HV_NWELL_SPACE, IMPLANT, LENGTH, LI, MET1, MET1_LABEL, MET2, MET2_LABEL, MET3, MIM_REACH,
+    NDIFF_TO_NWELL, NSDM, NWELL, NWELL_OVER_PDIFF, NWELL_TO_DNWELL, NWELL_TO_PTAP, PAD_X, PAD_Y, POLY,
+    POLY_ENDCAP, PSDM, PTAP_TO_NDIFF, PTAP_TO_NWELL, SD, STRAP, TAP_WIDTH, VIA_PAD, along, cut_positions,
+    gate_contact, isolated_well, label, mim, mos, rect, ring, tap, thick_oxide, via, via2, wire,
+    write_blocks,
+)
 
 # inverter chains of both predrivers
 GAP = 0.9                    # NMOS top to PMOS bottom, holds the gate contacts and output bars

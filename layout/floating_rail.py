@@ -1,6 +1,13 @@
 #!/usr/bin/env python3
 # Draws the floating rail into build/gds/floating_rail.gds
-from shapes import *  # noqa: F403
+from shapes import (
+    CONTACT, CUT, DNWELL_HOLE, DNWELL_RING, DNWELL_SPACE, GATE_OFFSET, GATE_REACH, HV_NWELL_SPACE, IMPLANT,
+    LENGTH, LI, LICON, LICON_SPACE, MCON, MCON_SPACE, MET1, MET1_LABEL, MET2, MET2_LABEL, MET3, MET3_LABEL,
+    NDIFF_TO_NWELL, NPC, NPC_ENCLOSURE, NSDM, NWELL, NWELL_OVER_PDIFF, NWELL_TO_DNWELL, NWELL_TO_PTAP,
+    PAD_X, POLY, POLY_ENDCAP, PSDM, PTAP_TO_NDIFF, PTAP_TO_NWELL, SD, STRAP, TAP_WIDTH, VIA2, VIA_PAD,
+    along, capacitor_bank, cut_positions, gate_contact, isolated_well, label, mos, rect, tap, thick_oxide,
+    via, via2, wire, write_blocks,
+)
 
 POLYRES = (66, 13)
 RPM = (86, 20)

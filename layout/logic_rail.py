@@ -1,6 +1,13 @@
 #!/usr/bin/env python3
 # Draws the logic rail into build/gds/logic_rail.gds
-from shapes import *  # noqa: F403
+from shapes import (
+    CONTACT, DIFF_TO_TAP, DNWELL_HOLE, DNWELL_RING, DNWELL_SPACE, GATE_OFFSET, GATE_REACH, HV_NWELL_SPACE,
+    IMPLANT, LENGTH, LI, LICON, LICON_SPACE, MCON, MCON_SPACE, MET1, MET1_LABEL, MET2, MET2_LABEL,
+    NDIFF_TO_NWELL, NPC, NPC_ENCLOSURE, NSDM, NWELL, NWELL_OVER_PDIFF, NWELL_TO_DNWELL, NWELL_TO_PTAP,
+    PAD_Y, POLY, POLY_ENDCAP, PSDM, PTAP_TO_NDIFF, PTAP_TO_NWELL, SD, STRAP, TAP_WIDTH, VIA_PAD, along,
+    capacitor_bank, cut_positions, gate_contact, isolated_well, label, mos, rect, tap, thick_oxide, via,
+    wire, write_blocks,
+)
 
 COLUMNS, ROWS = 6, 2         # capacitor bank tiles
 FINGER = 10                  # XMF and XMR

@@ -1,6 +1,11 @@
 #!/usr/bin/env python3
 # Draws the output stage into build/gds/output_stage.gds
-from shapes import *  # noqa: F403
+from shapes import (
+    CONTACT, CUT, CUT_INSET, DIFF, GATE_OFFSET, HV_NWELL_SPACE, IMPLANT, LENGTH, LI, LICON, LICON_SPACE,
+    LI_END, MCON, MCON_SPACE, MET1, MET1_LABEL, MET2, MET2_LABEL, MET3, MET3_LABEL, NSDM, NWELL,
+    NWELL_OVER_PDIFF, PAD_X, PAD_Y, POLY, POLY_ENDCAP, PSDM, SD, TAP_WIDTH, VIA, VIA2, VIA_PAD, VIA_SIZE,
+    along, cut_positions, gate_contact, label, rect, ring, thick_oxide, via, write_blocks,
+)
 
 FINGER = 20                  # MP and MC
 PULLDOWN_FINGER = 20         # MN
