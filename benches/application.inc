@@ -9,7 +9,10 @@ Rvh vhs vh 1
 Ren ens en 50
 Rtrig trigs trig 50
 
-Xdut trig en out vdd vdd5 vh 0 pulser
+* vss through a 0 V source, so that benches can read the ground current
+Vvss vss 0 0
+
+Xdut trig en out vdd vdd5 vh vss pulser
 
 * transducer element and bond pad
 Cload out 0 40p

@@ -10,7 +10,7 @@ Vtrig trigs 0 pulse(0 {vdd} 50n 1n 1n 32n 1u)
 
 .control
 set num_threads=1
-save all @r.xdut.rstrap_vh[i] @r.xdut.rstrap_vss[i]
+save all i(Vvh) i(Vvss)
 tran 10p 150n
 write limits.raw
 * waveforms for the datasheet
@@ -46,12 +46,14 @@ meas tran v_after find v(out) at=t_after
 let swing_pct = (v_middle - v_after)/vhc*100
 
 * shoot-through: the smaller of MP's and MN's currents, integrated over the pulse
-* The strap currents also carry the junction charge of out, so each counts only while its device's
-* gate is 0.3 V or more into its swing, below either device's threshold at every corner.
+* MP's current is read in the vh pin and MN's in the vss pin. Each pin also carries the rest of the
+* macro's current, so the figure is an upper bound. Each counts only while its device's gate is 0.3 V
+* or more into its swing, below either device's threshold at every corner, which leaves out the junction
+* charge of out and the predrivers' own edges.
 let mp_gate = (v(vh) - v(xdut.pg)) gt 0.3
 let mn_gate = v(xdut.ng) gt 0.3
-let imp = abs(@r.xdut.rstrap_vh[i])*mp_gate
-let imn = abs(@r.xdut.rstrap_vss[i])*mn_gate
+let imp = abs(i(Vvh))*mp_gate
+let imn = abs(i(Vvss))*mn_gate
 let both = (imp + imn - abs(imp - imn))/2
 meas tran q_shoot integ both from=40n to=145n
 let shoot_pct = q_shoot/(41p*vhc)*100

@@ -31,7 +31,7 @@ Ven ens 0 pwl(0 {vdd} 1016n {vdd} 1017n 0 1500n 0 1501n {vdd} 3400n {vdd} 3401n 
 
 .control
 set num_threads=1
-save all @r.xdut.rstrap_vh[i] @r.xdut.rstrap_vss[i]
+save all i(Vvh) i(Vvss)
 tran 50p 6.3u 0 0.2n
 write limits.raw
 
@@ -58,12 +58,14 @@ meas tran t_last_out when v(out)=half rise=8
 let last_delay_ns = (t_last_out - t_last_trig)*1e9
 
 * shoot-through, pulse by pulse
-* The strap currents also carry the junction charge of out, so each counts only while its device's
-* gate is 0.3 V or more into its swing, below either device's threshold at every corner.
+* MP's current is read in the vh pin and MN's in the vss pin. Each pin also carries the rest of the
+* macro's current, so the figure is an upper bound. Each counts only while its device's gate is 0.3 V
+* or more into its swing, below either device's threshold at every corner, which leaves out the junction
+* charge of out and the predrivers' own edges.
 let mp_gate = (v(vh) - v(xdut.pg)) gt 0.3
 let mn_gate = v(xdut.ng) gt 0.3
-let imp = abs(@r.xdut.rstrap_vh[i])*mp_gate
-let imn = abs(@r.xdut.rstrap_vss[i])*mn_gate
+let imp = abs(i(Vvh))*mp_gate
+let imn = abs(i(Vvss))*mn_gate
 let both = (imp + imn - abs(imp - imn))/2
 meas tran q_last integ both from=566n to=633n
 let last_shoot_pct = q_last/charge*100
