@@ -4,7 +4,7 @@ from shapes import (
     CONTACT, CUT, CUT_INSET, DIFF, GATE_OFFSET, HV_NWELL_SPACE, IMPLANT, LENGTH, LI, LICON, LICON_SPACE,
     LI_END, MCON, MCON_SPACE, MET1, MET1_LABEL, MET2, MET2_LABEL, MET3, MET3_LABEL, NSDM, NWELL,
     NWELL_OVER_PDIFF, PAD_X, PAD_Y, POLY, POLY_ENDCAP, PSDM, SD, TAP_WIDTH, VIA, VIA2, VIA_PAD, VIA_SIZE,
-    along, cut_positions, gate_contact, label, rect, ring, thick_oxide, via, write_blocks,
+    along, cut_positions, cuts, gate_contact, label, rect, ring, thick_oxide, via, write_blocks,
 )
 
 FINGER = 20                  # MP and MC
@@ -27,13 +27,6 @@ BAND = 2.5                   # vh, vss and out straps along the output edge
 PLATE_GAP = 0.3              # met2 plates below the out strips' met2, for met2.3b
 BAR = 1.2                    # pg on met1 and vfl on met2, stacked along the top
 ENCLOSE = 0.085
-
-
-def cuts(cell, layer, x1, y1, x2, y2, size, space):
-    """As many square cuts as fit in the box, centred."""
-    for x in cut_positions(x1, x2, size, space):
-        for y in cut_positions(y1, y2, size, space):
-            rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
 def strip(cell, x, y, height=FINGER):

@@ -30,6 +30,7 @@ NPC = (95, 20)
 MET1_LABEL = (68, 5)
 MET2_LABEL = (69, 5)
 MET3_LABEL = (70, 5)
+MET4_LABEL = (71, 5)
 
 # kit rules, um
 CONTACT = 0.17               # licon and mcon
@@ -70,6 +71,7 @@ HV_NWELL_SPACE = 2.0         # Magic's nwell.8
 WIRE = 0.3
 CUT = 0.2                    # via2 and via3
 VIA2_PAD = CUT + 2 * 0.085   # met2 around via2, met3 needs only 0.065
+VIA3_PAD = CUT + 2 * 0.09   # met3 around via3, met4 needs only 0.065
 ISLAND = 0.5                 # met3 under a via3 off the MIMs, at least 0.24 um2
 CAPM_MARGIN = 0.14           # met3 past capm, and capm past via3
 MIM_REACH = 1.65             # via stack centre to capm, so its met3 clears capm by 1.34 (Magic's capm.11)
@@ -129,6 +131,19 @@ def via2(cell, x, y):
     rect(cell, MET2, x - VIA2_PAD / 2, y - VIA2_PAD / 2, x + VIA2_PAD / 2, y + VIA2_PAD / 2)
     rect(cell, MET3, x - VIA2_PAD / 2, y - VIA2_PAD / 2, x + VIA2_PAD / 2, y + VIA2_PAD / 2)
     rect(cell, VIA2, x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
+
+
+def cuts(cell, layer, x1, y1, x2, y2, size, space):
+    """As many square cuts as fit in the box, centred."""
+    for x in cut_positions(x1, x2, size, space):
+        for y in cut_positions(y1, y2, size, space):
+            rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def via3(cell, x, y):
+    rect(cell, MET3, x - VIA3_PAD / 2, y - VIA3_PAD / 2, x + VIA3_PAD / 2, y + VIA3_PAD / 2)
+    rect(cell, MET4, x - VIA3_PAD / 2, y - VIA3_PAD / 2, x + VIA3_PAD / 2, y + VIA3_PAD / 2)
+    rect(cell, VIA3, x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
 
 
 def mim(cell, x1, y1, x2, y2, join):
