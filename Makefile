@@ -7,7 +7,7 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CROSSINGS := ss_cold_high ff_hot_low ff_hot_split ss_cold_split ff_passive_high ss_passive_low
 CROSSING_BENCHES := logic_rail input_shifter control dead_time floating_rail floating_shifter high_predriver low_predriver pulse
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-LAYOUTS := $(filter-out layout/shapes.py,$(wildcard layout/*.py))
+LAYOUTS := $(filter-out layout/shapes.py layout/pulser.py,$(wildcard layout/*.py))
 
 .PHONY: test unit gds signoff lock pulse bench powerup burst crossings plots clean
 
@@ -16,9 +16,10 @@ test: unit gds signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# every drawn block into build/gds; each script writes its own blocks
+# every drawn block into build/gds; each script writes its own blocks, and the top reads them last
 gds:
 	@for script in $(LAYOUTS); do echo "$(LAYOUT_PYTHON) $$script"; $(LAYOUT_PYTHON) $$script || exit 1; done
+	$(LAYOUT_PYTHON) layout/pulser.py
 
 lock:
 	$(SIGNOFF) lock
