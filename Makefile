@@ -9,12 +9,25 @@ CROSSING_BENCHES := logic_rail input_shifter control dead_time floating_rail flo
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(filter-out layout/shapes.py,$(wildcard layout/*.py))
 
-.PHONY: test unit gds signoff lock pulse bench powerup burst crossings plots clean
+.PHONY: test unit behavioural gds signoff lock pulse bench powerup burst crossings plots clean
 
-test: unit gds signoff
+test: unit behavioural gds signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# the behavioural model's testbench, without and with power pins
+behavioural:
+	@mkdir -p build/behavioural
+	@status=0; for build in plain power; do \
+	  defines=$$([ $$build = power ] && echo -DUSE_POWER_PINS); \
+	  echo "== behavioural, $$build"; \
+	  iverilog -g2012 -Wall $$defines -I cells -o build/behavioural/pulser_tb_$$build.vvp \
+	    cells/pulser.v tests/behavioural/pulser_tb.sv || { status=1; continue; }; \
+	  timeout 300 vvp -n build/behavioural/pulser_tb_$$build.vvp > build/behavioural/pulser_tb_$$build.log 2>&1 || status=1; \
+	  cat build/behavioural/pulser_tb_$$build.log; \
+	  grep -q '^PASS pulser_tb' build/behavioural/pulser_tb_$$build.log || status=1; \
+	done; exit $$status
 
 # every drawn block into build/gds; each script writes its own blocks
 gds:
