@@ -6,10 +6,11 @@ CORNER ?= tt
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CROSSINGS := ss_cold_high ff_hot_low ff_hot_split ss_cold_split ff_passive_high ss_passive_low
 CROSSING_BENCHES := logic_rail input_shifter control dead_time floating_rail floating_shifter high_predriver low_predriver pulse
+CELL ?= pulser
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(filter-out layout/shapes.py,$(wildcard layout/*.py))
 
-.PHONY: test unit behavioural gds signoff lock pulse bench powerup burst crossings plots clean
+.PHONY: test unit behavioural gds antenna signoff lock pulse bench powerup burst crossings plots clean
 
 test: unit behavioural gds signoff
 
@@ -32,6 +33,10 @@ behavioural:
 # every drawn block into build/gds; each script writes its own blocks
 gds:
 	@for script in $(LAYOUTS); do echo "$(LAYOUT_PYTHON) $$script"; $(LAYOUT_PYTHON) $$script || exit 1; done
+
+# Magic's antenna check with the kit's rules on one drawn cell: make antenna CELL=output_stage
+antenna: gds
+	$(PYTHON) tools/antenna.py build/gds/$(CELL).gds $(CELL) build/antenna/$(CELL).log
 
 lock:
 	$(SIGNOFF) lock
