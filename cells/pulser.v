@@ -68,6 +68,8 @@ always @(negedge trig_late)
 
 always @(negedge ready) drive = 1'b0;
 
+// en low or a supply off drops out at once. The macro itself ends a pulse in progress with its normal
+// falling sequence, so its output can stay up to the falling delay longer than the model's.
 wire unknown = !power_on || $isunknown(en) || (ready && $isunknown(trig));
 assign out = power_off ? 1'b0 : unknown ? 1'bx : ready && drive;
 

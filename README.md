@@ -93,8 +93,8 @@ The tests, exactly as CI runs them (the unit tests of the measurement scripts an
 
     make test
 
-`make bench BENCH=stress CORNER=ss_hot` runs any other bench at one corner. `make plots` runs the pulse, burst and model benches at the corners that the datasheet shows and draws its plots into `doc/`. Three sweeps are too long for CI and keep their tables in `doc/`: `make powerup` (all six supply orders at every corner, `doc/powerup.md`), `make burst` (the 64-pulse burst at every corner, `doc/burst.md`) and `make crossings` (each block's shortest bench at the crossings of the specification's ranges, `doc/crossings.md`). `tools/sweep_table.py` turns their logs into those tables. The power-up and burst tables come from commit 052f79f, with the six drawn blocks extracted, and were not rerun for the regulated logic rail; the crossings table comes from commit 2301b39, on the schematic.
+`make behavioural` runs the testbench of `cells/pulser.v`, the pin-level Verilog model for chip-level simulation, in Icarus Verilog with and without power pins (part of `make test`). `make antenna CELL=output_stage` runs Magic's antenna check with the kit's rules on a drawn cell's GDS and fails on any violation. The six drawn blocks have none (`make antenna` on commit 062b7c8), and the whole macro, its default cell, is not drawn yet. `make bench BENCH=stress CORNER=ss_hot` runs any other bench at one corner. `make plots` runs the pulse, burst and model benches at the corners that the datasheet shows and draws its plots into `doc/`. Three sweeps are too long for CI and keep their tables in `doc/`: `make powerup` (all six supply orders at every corner, `doc/powerup.md`), `make burst` (the 64-pulse burst at every corner, `doc/burst.md`) and `make crossings` (each block's shortest bench at the crossings of the specification's ranges, `doc/crossings.md`). `tools/sweep_table.py` turns their logs into those tables. The power-up and burst tables come from commit 052f79f, with the six drawn blocks extracted, and were not rerun for the regulated logic rail; the crossings table comes from commit 2301b39, on the schematic.
 
 ## Tools
 
-The checks need the machine's `signoff` command, ngspice 45, Magic, Netgen and the SKY130 PDK under `$PDK_ROOT`, plus Python 3 with NumPy, pytest and the klayout module. `.ci/run` installs make with apt where it is missing, NumPy and pytest with pip, and klayout with pip where the layout Python lacks it. `make plots` also needs matplotlib, installed with pip, which CI does not use. `signoff run` is the project's sign-off. The last line of its output is the verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI prints. The limits are locked copies in `signoff/pulser.limits.toml` and `signoff/corners.limits.toml`, which are never edited here.
+The checks need the machine's `signoff` command, ngspice 45, Magic, Netgen and the SKY130 PDK under `$PDK_ROOT`, Icarus Verilog, plus Python 3 with NumPy, pytest and the klayout module. `.ci/run` installs make and Icarus Verilog with apt where they are missing, NumPy and pytest with pip, and klayout with pip where the layout Python lacks it. `make plots` also needs matplotlib, installed with pip, which CI does not use. `signoff run` is the project's sign-off. The last line of its output is the verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI prints. The limits are locked copies in `signoff/pulser.limits.toml` and `signoff/corners.limits.toml`, which are never edited here.
