@@ -6,20 +6,38 @@ CORNER ?= tt
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CROSSINGS := ss_cold_high ff_hot_low ff_hot_split ss_cold_split ff_passive_high ss_passive_low
 CROSSING_BENCHES := logic_rail input_shifter control dead_time floating_rail floating_shifter high_predriver low_predriver pulse
+CELL ?= pulser
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(filter-out layout/shapes.py layout/pulser.py,$(wildcard layout/*.py))
 
-.PHONY: test unit gds signoff lock pulse bench powerup burst crossings plots clean
+.PHONY: test unit behavioural gds antenna signoff lock pulse bench powerup burst crossings plots clean
 
-test: unit gds signoff
+test: unit behavioural gds signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# the behavioural model's testbench, without and with power pins
+behavioural:
+	@mkdir -p build/behavioural
+	@status=0; for build in plain power; do \
+	  defines=$$([ $$build = power ] && echo -DUSE_POWER_PINS); \
+	  echo "== behavioural, $$build"; \
+	  iverilog -g2012 -Wall $$defines -I cells -o build/behavioural/pulser_tb_$$build.vvp \
+	    cells/pulser.v tests/behavioural/pulser_tb.sv || { status=1; continue; }; \
+	  timeout 300 vvp -n build/behavioural/pulser_tb_$$build.vvp > build/behavioural/pulser_tb_$$build.log 2>&1 || status=1; \
+	  cat build/behavioural/pulser_tb_$$build.log; \
+	  grep -q '^PASS pulser_tb' build/behavioural/pulser_tb_$$build.log || status=1; \
+	done; exit $$status
 
 # every drawn block into build/gds; each script writes its own blocks, and the top reads them last
 gds:
 	@for script in $(LAYOUTS); do echo "$(LAYOUT_PYTHON) $$script"; $(LAYOUT_PYTHON) $$script || exit 1; done
 	$(LAYOUT_PYTHON) layout/pulser.py
+
+# Magic's antenna check with the kit's rules on one drawn cell: make antenna CELL=output_stage
+antenna: gds
+	$(PYTHON) tools/antenna.py build/gds/$(CELL).gds $(CELL) build/antenna/$(CELL).log
 
 lock:
 	$(SIGNOFF) lock
