@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 # Draws the input shifter into build/gds/input_shifter.gds
-from shapes import (DIFF_TO_TAP, GATE_REACH, HVI, HV_NWELL_SPACE, IMPLANT, MET1, MET1_LABEL, MET2,
+from shapes import (GATE_REACH, HVI, HV_NWELL_SPACE, IMPLANT, MET1, MET1_LABEL, MET2,
                     MET2_LABEL, NSDM, NWELL, NWELL_OVER_PDIFF, PAD_X, POLY, POLY_ENDCAP, PSDM, SD, STRAP,
-                    VIA_PAD, along, gate_contact, label, mos, rect, tap, via, wire, write_blocks)
+                    along, gate_contact, label, mos, rect, tap, via, wire, write_blocks)
 
 # rows: NMOS tops at 0, PMOS bottoms at GAP, x and xb on two met2 tracks in the gap
 GAP = 1.5
@@ -147,6 +147,7 @@ def draw_input_shifter(layout):
     tap(cell, -buffer_end, V5[0], buffer_end, V5[1], NSDM)
     rect(cell, NWELL, -buffer_end - NWELL_OVER_PDIFF, GAP - NWELL_OVER_PDIFF, buffer_end + NWELL_OVER_PDIFF,
          V5[1] + NWELL_OVER_PDIFF)
+    # Magic wants 2 um from the thin inverter's well to this one (nwell.8).
     assert well_right + HV_NWELL_SPACE <= -buffer_end - NWELL_OVER_PDIFF
 
     # vss: one p-tap under the thick-oxide devices and one under XMNI, a single strap
