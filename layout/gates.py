@@ -2,8 +2,8 @@
 # The 5 V gates of the timing logic as row cells, drawn once each into build/gds/logic_gates.gds
 import klayout.db as db
 
-from shapes import (CONTACT, HVI, IMPLANT, LENGTH, LI, LICON, MCON, MET1, NPC, NSDM, NWELL, PAD_X, PAD_Y,
-                    POLY, POLY_ENDCAP, PSDM, SD, STRAP, TAP_WIDTH, along, cut_positions, mos, nm, rect, tap)
+from shapes import (CONTACT, HVI, IMPLANT, LENGTH, LI, LICON, MCON, MET1, MET2, NPC, NSDM, NWELL, PAD_X, PAD_Y,
+                    POLY, POLY_ENDCAP, PSDM, SD, STRAP, TAP_WIDTH, VIA, along, cut_positions, mos, nm, rect, tap)
 
 POLYRES = (66, 13)
 RPM = (86, 20)
@@ -151,7 +151,9 @@ def connect(cell, columns, strips, inputs, skip=()):
             for x in gates:
                 pad(cell, x, GATE)
                 rect(cell, MET1, x - PAD_WIDE / 2, GATE, x + PAD_WIDE / 2, OUT)
-            outputs[net] = (mine[0][1], OUT)
+            pin = mine[0][1]
+            rect(cell, MET1, pin - PAD_WIDE / 2, OUT - PAD_TALL / 2, pin + PAD_WIDE / 2, OUT + PAD_TALL / 2)
+            outputs[net] = (pin, OUT)
         elif len(mine) > 1:
             row = mine[0][0]
             xs = [x for _, x, _ in mine]
@@ -235,7 +237,7 @@ def draw_schmitt(layout):
     output = [x for row, net, x, _ in strips if net == "y"][0]
     spans = {row: span for row, net, _, span in strips if net == "y"}
     rect(cell, MET1, output - STRAP / 2, spans["n"][1] - 0.1, output + STRAP / 2, spans["p"][0] + 0.1)
-    rect(cell, MET1, output - PAD_WIDE / 2, OUT - BAR / 2, output + PAD_WIDE / 2, OUT + BAR / 2)
+    rect(cell, MET1, output - PAD_WIDE / 2, OUT - PAD_TALL / 2, output + PAD_WIDE / 2, OUT + PAD_TALL / 2)
     feedback = [x for net, x in columns if net == "y"]
     for x in feedback:
         pad(cell, x, LINK, metal=False)
@@ -372,6 +374,7 @@ def draw_wake(layout, inverter, schmitt):
     width = front + schmitt_width
     itimer_x, itimer_span = [(x, span) for row, net, x, span in strips if net == "itimer"][0]
     rect(cell, MET1, itimer_x - STRAP / 2, itimer_span[1] - 0.1, itimer_x + STRAP / 2, OUT)
+    rect(cell, MET1, itimer_x - PAD_WIDE / 2, OUT - PAD_TALL / 2, itimer_x + PAD_WIDE / 2, OUT + PAD_TALL / 2)
     outputs["itimer"] = (itimer_x, OUT)
 
     cell.insert(db.CellInstArray(inverter_cell.cell_index(), db.Trans()))
@@ -398,6 +401,75 @@ def draw_wake(layout, inverter, schmitt):
             "done": inverter_pins["y"]}
     rect(cell, MET1, charge_x - PAD_WIDE / 2, PMOS_BOTTOM + 0.8, charge_x + PAD_WIDE / 2, PMOS_BOTTOM + 1.2)
     return cell, width, pins
+
+
+# blocks: rows of these cells with a channel of met1 tracks between them, met2 from each pin to its track
+TRACK_PITCH = 0.7
+TRACK_START = RAIL + 0.6     # first track's centre from the rows' rail
+BRANCH = 0.2
+VIA_CUT = 0.15
+
+
+def place(block, cells, row, x, y, flipped=False):
+    """Instances of row, a list of (instance, cell, {pin: net}), side by side from (x, y).
+
+    A flipped row has its v5 rail at y and its vss rail at the top. Returns the pins
+    as (net, x, y) and the row's right end.
+    """
+    pins = []
+    for _, name, nets in row:
+        cell, width, cell_pins = cells[name]
+        if flipped:
+            trans = db.Trans(db.Trans.M0, nm(x), nm(y + HEIGHT))
+        else:
+            trans = db.Trans(nm(x), nm(y))
+        block.insert(db.CellInstArray(cell.cell_index(), trans))
+        for pin, net in nets.items():
+            px, py = cell_pins[pin]
+            pins.append((net, x + px, y + HEIGHT - py if flipped else y + py))
+        x += width
+    return pins, x
+
+
+def landing(cell, x, y):
+    """via1 with a narrow met2 pad, onto met1 already there."""
+    rect(cell, VIA, x - VIA_CUT / 2, y - VIA_CUT / 2, x + VIA_CUT / 2, y + VIA_CUT / 2)
+    rect(cell, MET2, x - PAD_WIDE / 2, y - 0.16, x + PAD_WIDE / 2, y + 0.16)
+
+
+def channel(block, pins, tracks, bottom, right=None):
+    """met1 tracks from bottom up, one level a net as tracks gives it, and a met2 branch from every pin.
+
+    A net in tracks as (net, level, True) runs on to right, where the level above
+    the block lands on it. Raises on two nets that share a level and meet, or on
+    branches of two nets that would touch.
+    """
+    levels = {}
+    branches = []
+    for net, level, *port in tracks:
+        y = bottom + TRACK_START + level * TRACK_PITCH
+        xs = [px for name, px, _ in pins if name == net]
+        if not xs:
+            raise ValueError(f"no pin on {net}")
+        high = right if port and port[0] else max(xs) + 0.2
+        span = (min(xs) - 0.2, high)
+        for other, other_span in levels.get(level, []):
+            if span[0] < other_span[1] + 0.2 and other_span[0] < span[1] + 0.2:
+                raise ValueError(f"{net} and {other} meet on level {level}")
+        levels.setdefault(level, []).append((net, span))
+        rect(block, MET1, span[0], y - BAR / 2, span[1], y + BAR / 2)
+        for name, px, py in pins:
+            if name != net:
+                continue
+            landing(block, px, py)
+            landing(block, px, y)
+            rect(block, MET2, px - BRANCH / 2, min(py, y), px + BRANCH / 2, max(py, y))
+            branches.append((net, px, min(py, y) - 0.16, max(py, y) + 0.16))
+    for index, (net, x, low, high) in enumerate(branches):
+        for other, other_x, other_low, other_high in branches[index + 1:]:
+            if other != net and abs(x - other_x) < 0.4 - 1e-6 and low < other_high + 0.14 and other_low < high + 0.14:
+                raise ValueError(f"branches of {net} and {other} touch at x {x:.2f}")
+    return {net: bottom + TRACK_START + level * TRACK_PITCH for net, level, *_ in tracks}
 
 
 def draw_gates(layout):
