@@ -249,15 +249,16 @@ def draw_schmitt(layout):
     return cell, width, pins
 
 
-def serpentine(cell, x, top, length):
-    """A res_high_po of the given length as the fewest odd number of segments that fit, from x.
+def serpentine(cell, x, top, length, lowest=RES_LOWEST, even=False):
+    """A res_high_po of the given length as the fewest segments that fit between top and lowest, from x.
 
-    The first head sits above the leftmost segment and the last one below the
-    rightmost. Magic adds BEND for each bend to the segments' sum, so the drop is
-    set for its length. Returns both heads' li ends and the right edge.
+    The first head sits above the leftmost segment and the last one at the far
+    end of the rightmost, below it for an odd count of segments and above it for
+    an even one. Magic adds BEND for each bend to the segments' sum, so the drop
+    is set for its length. Returns both heads' x and li span, and the box.
     """
-    segments = 1
-    while (length - (segments - 1) * BEND) / segments > top - RES_LOWEST:
+    segments = 2 if even else 1
+    while (length - (segments - 1) * BEND) / segments > top - lowest:
         segments += 2
     drop = round((length - (segments - 1) * BEND) / segments / 0.005) * 0.005
     bottom = top - drop
@@ -272,7 +273,7 @@ def serpentine(cell, x, top, length):
 
     # heads: poly past the body with a 2 um licon and li; met1 on the upper one only
     ends = []
-    for left, up in ((lefts[0], True), (lefts[-1], False)):
+    for left, up in ((lefts[0], True), (lefts[-1], even)):
         head = (top, top + HEAD) if up else (bottom - HEAD, bottom)
         middle = left + RES_WIDTH / 2
         rect(cell, POLY, left, head[0], left + RES_WIDTH, head[1])
@@ -285,7 +286,7 @@ def serpentine(cell, x, top, length):
                 mcon(cell, middle, cut_y)
             rect(cell, MET1, middle - 0.16, li[0], middle + 0.16, li[1])
         ends.append((middle, li))
-    box = (x, bottom - HEAD, lefts[-1] + RES_WIDTH, top + HEAD)
+    box = (x, bottom if even else bottom - HEAD, lefts[-1] + RES_WIDTH, top + HEAD)
     rect(cell, RPM, box[0] - 0.2, box[1] - 0.2, box[2] + 0.2, box[3] + 0.2)
     rect(cell, PSDM, box[0] - 0.11, box[1] - 0.11, box[2] + 0.11, box[3] + 0.11)
     rect(cell, NPC, box[0] - 0.095, box[1] - 0.095, box[2] + 0.095, box[3] + 0.095)
