@@ -322,7 +322,7 @@ def draw_delay(layout, name, resistance, capacitance, output):
     ends, box = serpentine(cell, 1.0, RES_TOP, resistance)
     cap_width, cap_length = capacitance
     cap_x = box[2] + 1.5
-    cap_gate, cap_right = capacitor(cell, cap_x, RAMP_DIFF, cap_width, cap_length, RAMP)
+    _, cap_right = capacitor(cell, cap_x, RAMP_DIFF, cap_width, cap_length, RAMP)
     logic = cap_right + 1.2
 
     # XPC and XNC, the input inverter, the squaring inverter and the output inverter
@@ -343,7 +343,6 @@ def draw_delay(layout, name, resistance, capacitance, output):
     lower = ends[1]
     rect(cell, LI, lower[0] - CONTACT / 2, RAMP - 0.125, lower[0] + CONTACT / 2, lower[1][0] + 0.1)
     rect(cell, LI, lower[0] - CONTACT / 2, RAMP - 0.125, square_x, RAMP + 0.125)
-    del cap_gate
 
     # charge up over the capacitor to the upper head
     charge_x = [x for row, net, x, _ in strips if net == "charge"][0]
@@ -471,6 +470,13 @@ def channel(block, pins, tracks, bottom, right=None):
             if other != net and abs(x - other_x) < 0.4 - 1e-6 and low < other_high + 0.14 and other_low < high + 0.14:
                 raise ValueError(f"branches of {net} and {other} touch at x {x:.2f}")
     return {net: bottom + TRACK_START + level * TRACK_PITCH for net, level, *_ in tracks}
+
+
+def prune(layout, block):
+    """Drops the gate cells that block does not use, so that its GDS has one top cell."""
+    for index in list(layout.each_top_cell()):
+        if index != block.cell_index():
+            layout.prune_cell(index, -1)
 
 
 def draw_gates(layout):
