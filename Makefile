@@ -10,7 +10,7 @@ CELL ?= pulser
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(filter-out layout/shapes.py layout/pulser.py,$(wildcard layout/*.py))
 
-.PHONY: test unit behavioural gds antenna signoff lock pulse bench powerup burst crossings plots clean
+.PHONY: test unit behavioural gds antenna signoff lock pulse bench powerup burst crossings package plots clean
 
 test: unit behavioural gds signoff
 
@@ -74,6 +74,15 @@ crossings:
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  $(SIGNOFF) sim crossings/crossings.toml $$bench --corner $$corner; \
 	done; done 2>&1 | tee build/sweeps/crossings.log
+
+# the pulse through a package at the five corners, one worker a corner, on the whole extracted macro
+package: gds
+	@mkdir -p build/sweeps
+	for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim package/package.toml package --corner $$corner --out build/sweeps/package_$$corner \
+	    > build/sweeps/package_$$corner.log 2>&1 & \
+	done; wait
+	cat $(foreach corner,$(CORNERS),build/sweeps/package_$(corner).log) | tee build/sweeps/package.log
 
 # the datasheet's plots: extracted-core runs under build/plots, then the pictures in doc/
 plots: gds

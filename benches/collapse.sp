@@ -12,7 +12,7 @@ Vtrig trigs 0 pulse(0 {vdd} 52.5u 1n 1n 32n 1)
 
 .control
 set num_threads=1
-tran 1n 52.7u
+tran 1n 52.7u 0 5n
 write limits.raw
 
 * MP's gate in power-down, and the output until the trigger

@@ -21,7 +21,7 @@ Vtrig trigs 0 0
 .control
 set num_threads=1
 save v(out) v(vh) v(vdd5) v(vdd) i(Vvh) v(xdut.pg) v(xdut.a) v(xdut.vfl) v(xdut.ng) v(xdut.v5)
-tran 10n 40u 0 5n
+tran 10n 40u 0 20n
 
 * all three up at 30 us
 meas tran out_max max v(out) from=0 to=40u

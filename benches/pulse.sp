@@ -11,7 +11,7 @@ Vtrig trigs 0 pulse(0 {vdd} 50n 1n 1n 32n 1u)
 .control
 set num_threads=1
 save all i(Vvh) i(Vvss)
-tran 10p 150n
+tran 10p 150n 0 20p
 write limits.raw
 * waveforms for the datasheet
 wrdata pulse.txt v(trig) v(out)

@@ -32,7 +32,7 @@ let found = 0
 foreach drop 0 5.4
   alterparam vfl_drop = $drop
   reset
-  tran 0.1n 3.2u 0 0.5n
+  tran 0.1n 3.2u 0 2n
   let cases = cases + 1
   let wake = -1
   let k = 0
@@ -90,7 +90,7 @@ alterparam vfl_drop = 0
 alterparam t_off = 1.6u
 alterparam t_on = 2.1u
 reset
-tran 0.1n 4u 0 0.5n
+tran 0.1n 4u 0 2n
 meas tran t_ready when v(xdut.ready)=2 rise=2 from=100n to=4u
 meas tran v5_low min v(xdut.v5) from=$&t_ready to=4u
 meas tran v5_high max v(xdut.v5) from=2.1u to=4u

@@ -7,7 +7,8 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-BLOCKS = ("floating_shifter", "high_predriver", "low_predriver", "output_stage", "floating_rail", "logic_rail")
+BLOCKS = ("floating_shifter", "high_predriver", "low_predriver", "output_stage", "floating_rail", "logic_rail",
+          "input_shifter", "nonoverlap", "control", "bias", "pulser")
 LONG_SIDE = 900
 MARGIN = 0.12
 MARKERS = {"64/20", "64/18", "75/20", "93/44", "94/20", "95/20"}
