@@ -300,3 +300,53 @@ The review of the drawn power path (V1 to V4) found that the logic rail limited 
      - low
      - Open, in ``signoff/pending``. No attempt yet.
      - ``make crossings`` (``doc/crossings.md``), row rail_static
+
+Whole macro drawn
+-----------------
+
+Cases found while the remaining blocks were drawn and the top assembled. Figures are from the whole extracted macro unless the last column names a block's own run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - A via stack dropped onto the high predriver's input pad also touched met2 of its first stage, so ``a`` joined another net.
+     - high
+     - Fixed. ``a`` reaches the pad on met1 from outside the block, and every landing of the top's wiring was checked for foreign met2 beside it.
+     - LVS of ``signoff/pulser_macro.toml``
+   * - T2
+     - nonoverlap's v5 is on met1 under its vss met2 strap at the left edge, and a tap placed on the nearest met1 landed on ``armed_b`` and tied it to v5.
+     - high
+     - Fixed. The tap lands on the lower row's v5 rail, where no met2 runs.
+     - LVS of ``signoff/pulser_macro.toml``
+   * - T3
+     - The floating shifter's hs_off pad lies under the met3 plate of its b preset capacitor, so no via can rise from it.
+     - medium
+     - Fixed. hs_off leaves on met2 below the block and rises to met3 1.5 um clear of the plate.
+     - DRC and LVS of ``signoff/pulser_macro.toml``
+   * - T4
+     - nonoverlap's extracted wiring slows its gates by 20 to 30%: the rising dead time reads 3.07 ns at tt against 2.57 ns on the schematic, and the macro's delay grows by about 0.5 ns.
+     - low
+     - Accepted. The dead time stays inside its 2.0 to 4.5 ns row at every corner, and the delay far inside 20 ns.
+     - rows dead_time (``signoff/nonoverlap.toml``) and delay
+   * - T5
+     - No window on bias's string current holds at every corner: the floating rail needs 3.75 uA at ff for its floor and takes only 4.7 uA at ss_hot before its ceiling.
+     - medium
+     - The row rail_bias is set from the tt floor and the ss_hot ceiling (3.3 to 4.7 uA), and holds because bias follows the process the same way as the rail's need.
+     - row rail_bias (``signoff/bias.toml``), rows rail_static and rail_level
+   * - T6
+     - The macro has no decoupling between vh and vss. With 0.3 nH on vh, vss and out the die's vh rings and a device sees 10.71 V drain to source at ff_cold.
+     - high
+     - The datasheet's Application section requires 0.1 nH on vh, vss and out with 100 nF at the package, under which every pulse row holds at the five corners.
+     - package bench, ``make package``
+   * - T7
+     - The area misses its 70,000 um2 goal: the channel must be as tall as nonoverlap plus bias (106 um), 15 um more than the output stage needs.
+     - low
+     - Open, in ``signoff/pending``. A bias with its serpentines laid flat, or nonoverlap in three rows, would take the 15 um back.
+     - ``signoff/pulser_macro.toml``, ``pulser.area_um2``

@@ -11,7 +11,19 @@ shrill-pulser is a single-channel transmit pulser hard macro for a wearable ultr
  bias -> currents for floating_rail, control and logic_rail      floating_rail -> vfl      logic_rail: vdd5, vh -> v5 for every 5 V block
 ```
 
-Every block is a hand-written SPICE subcircuit in `cells/`, and `cells/pulser.spice` holds the instances, the estimated wire loads between blocks and the hand-computed resistance of the output straps. Six blocks are drawn by klayout.db scripts in `layout/`: the floating shifter and both predrivers (`layout/core.py`), the output stage, the floating rail and the logic rail (one file each), with the device shapes that they share in `layout/shapes.py`. Every bench of the macro simulates their extracted layouts. The two input shifters, nonoverlap, control and bias are still schematics. The design is described in `doc/design.md`, and `doc/datasheet.md` is the integrator's datasheet.
+Every block is a hand-written SPICE subcircuit in `cells/`, and `cells/pulser.spice` holds the instances of the top. Every block is drawn by a klayout.db script in `layout/`, with the device shapes that they share in `layout/shapes.py`, and `layout/pulser.py` assembles the whole macro, 179.4 x 400.4 um, with its own wiring and writes its LEF. Every bench of the macro simulates the whole macro extracted from that layout, and each block's own bench its block's extraction. The design is described in `doc/design.md`, and `doc/datasheet.md` is the integrator's datasheet.
+
+The macro ships these views:
+
+| View | File |
+|---|---|
+| Layout | build/gds/pulser.gds, built by `make gds`, not committed |
+| Abstract | build/lef/pulser.lef, built by `make gds`, not committed |
+| Netlist | cells/pulser.spice with the blocks' files in cells/ |
+| Behavioural model, with power pins under `USE_POWER_PINS` | cells/pulser.v and cells/pulser_timing.vh |
+| Datasheet | doc/datasheet.md |
+
+![pulser](doc/layout_pulser.png)
 
 The macro has no synthesised logic. It has no clock, and its sequencing runs on v5 from analog senses (pg_back and the wake timer) built from hand-drawn 5 V gates. The kit's only installed standard-cell library, sky130_fd_sc_hd, is a 1.8 V library, so there is no OpenROAD flow and no planted logic fault.
 
@@ -54,7 +66,7 @@ The drawn blocks, each signed off by its own configuration (DRC in KLayout and M
 
 The six drawn blocks cover 53,250 um2. What is still schematic (the two input shifters, nonoverlap, control and bias) holds 182 transistors and 8 resistors, which we estimate at 3,000 to 5,000 um2 drawn, so about 91 to 95% of the blocks' area is drawn, before the top's own wiring. The floating rail's reservoir (36 tiles, 192 pF at tt) and the logic rail's decoupling (12 tiles) take 80% of it. Most of the extracted wiring of the two rails lies between their own plates, so it adds to their capacitance.
 
-Four faults are planted, each a patch that signoff applies to a copy of the project. The figures are from the faults checks of the same run:
+Five faults are planted, each a patch that signoff applies to a copy of the project. The figures are from the faults checks of the same run:
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -62,6 +74,7 @@ Four faults are planted, each a patch that signoff applies to a copy of the proj
 | mn_a_tenth_as_wide | MN's fingers drawn 2 um tall for 20 um, in the drawing and the schematic alike, which the model's fall time reads | fall, in the pulser configuration |
 | vfl_pwell_without_deep_nwell | the high predriver's vfl p-well drawn without its deep n-well | LVS of the high predriver |
 | vfl_band_onto_vh_spine | the floating rail's vfl band drawn out over the reservoir's vh spine | LVS of the floating rail |
+| trig_en_pins_exchanged | the top's trig and en pins exchanged in its pin table | LVS of the whole macro |
 
 A patch that changed only the schematic of a drawn block would no longer reach the simulation, which uses the extraction, so both circuit faults change the drawing too. On patched copies of the project they read 2.7 to 10.4 uA of standby current at the five corners (standby bench, extracted floating rail, `signoff sim` on a copy of the working tree that became commit 3160307) and 18.4 ns (ff_cold) and 22.7 ns (tt) of fall (pulse bench, extracted output stage, `signoff sim` on a copy of commit bfb348f's working tree).
 
@@ -93,7 +106,7 @@ The tests, exactly as CI runs them (the unit tests of the measurement scripts an
 
     make test
 
-`make behavioural` runs the testbench of `cells/pulser.v`, the pin-level Verilog model for chip-level simulation, in Icarus Verilog with and without power pins (part of `make test`). `make antenna CELL=output_stage` runs Magic's antenna check with the kit's rules on a drawn cell's GDS and fails on any violation. The six drawn blocks have none (`make antenna` on commit 062b7c8), and the whole macro, its default cell, is not drawn yet. `make bench BENCH=stress CORNER=ss_hot` runs any other bench at one corner. `make plots` runs the pulse, burst and model benches at the corners that the datasheet shows and draws its plots into `doc/`. Three sweeps are too long for CI and keep their tables in `doc/`: `make powerup` (all six supply orders at every corner, `doc/powerup.md`), `make burst` (the 64-pulse burst at every corner, `doc/burst.md`) and `make crossings` (each block's shortest bench at the crossings of the specification's ranges, `doc/crossings.md`). `tools/sweep_table.py` turns their logs into those tables. The power-up and burst tables come from commit 052f79f, with the six drawn blocks extracted, and were not rerun for the regulated logic rail; the crossings table comes from commit 2301b39, on the schematic.
+`make behavioural` runs the testbench of `cells/pulser.v`, the pin-level Verilog model for chip-level simulation, in Icarus Verilog with and without power pins (part of `make test`). `make antenna CELL=pulser` runs Magic's antenna check with the kit's rules on the whole macro, or on any drawn block, and fails on any violation. The macro has none, nor has any block (`make antenna` on the layout of commit 6de08b6, and on each block at commit 062b7c8). `make package` runs the pulse through a package's bond wires and decoupling at the five corners (`doc/datasheet.md`, Application). `make bench BENCH=stress CORNER=ss_hot` runs any other bench at one corner. `make plots` runs the pulse, burst and model benches at the corners that the datasheet shows and draws its plots into `doc/`. Three sweeps are too long for CI and keep their tables in `doc/`: `make powerup` (all six supply orders at every corner, `doc/powerup.md`), `make burst` (the 64-pulse burst at every corner, `doc/burst.md`) and `make crossings` (each block's shortest bench at the crossings of the specification's ranges, `doc/crossings.md`). `tools/sweep_table.py` turns their logs into those tables. The power-up and burst tables come from commit 052f79f, with six blocks extracted, and were not rerun for the regulated logic rail or the whole macro. The crossings table comes from commit 2301b39, on the schematic.
 
 ## Tools
 

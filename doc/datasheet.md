@@ -8,17 +8,17 @@ The pulse above is a 33 ns trigger into the specified load at three corners, wit
 
 ## Pins
 
-| Pin | Direction | Domain | Description |
-|---|---|---|---|
-| trig | input | vdd | Trigger. The output follows it while the macro is ready. |
-| en | input | vdd | Enable. High wakes the macro, low powers it down. |
-| out | output | vh | Pulser output to the transducer element. Held low while powered down. |
-| vdd | supply | | 1.8 V logic supply for the two input level shifters. |
-| vdd5 | supply | | 5 V supply. The internal logic rail v5 is regulated from it to about 4.7 V while enabled, or rides just under it when vdd5 is lower, and sits a diode drop below it when powered down. |
-| vh | supply | | High-voltage supply, 9 to 10 V. While enabled it also feeds the logic rail's reference string and gate buffer, about 1.5 uA. |
-| vss | ground | | Ground and substrate. |
+| Pin | Direction | Domain | Edge | Layer | Position (um) | Description |
+|---|---|---|---|---|---|---|
+| trig | input | vdd | left | met3 | x 0 to 1.0, y 143.9 to 144.7 | Trigger. The output follows it while the macro is ready. |
+| vdd | supply | | left | met3 | x 0 to 1.0, y 145.0 to 146.2 | 1.8 V logic supply for the two input level shifters. |
+| en | input | vdd | left | met3 | x 0 to 1.0, y 165.6 to 166.4 | Enable. High wakes the macro, low powers it down. |
+| vdd5 | supply | | left | met2 | x 0 to 1.0, y 63.4 to 70.4 | 5 V supply. The internal logic rail v5 is regulated from it to about 4.7 V while enabled, or rides just under it when vdd5 is lower, and sits a diode drop below it when powered down. |
+| vh | supply | | right | met2 | x 176.9 to 179.4, y 111.675 to 186.455 | High-voltage supply, 9 to 10 V. While enabled it also feeds the logic rail's reference string and gate buffer, about 1.5 uA. |
+| out | output | vh | right | met3 | x 176.9 to 179.4, y 94.755 to 186.455 | Pulser output to the transducer element. Held low while powered down. |
+| vss | ground | | right | met2 | x 176.9 to 179.4, y 94.755 to 109.625 | Ground and substrate. |
 
-The internal `ready` signal rises about 1 us after `en` and gates the trigger. It is not brought out to a pin.
+The macro is 179.4 x 400.395 um with its origin at the lower left corner, and the positions are those of `build/lef/pulser.lef`, which `make gds` writes. The logic pins sit on the left edge and the output pins on the right edge, where the output stage's vh, vss and out plates end. out runs on met3 over the vh and vss pins on met2, so the integrator's straps reach each of them from outside the edge on its own layer. vdd5 sits on the left edge below the logic pins, at the logic rail that it feeds. The internal `ready` signal rises about 1 us after `en` and gates the trigger. It is not brought out to a pin.
 
 ## Operating conditions
 
@@ -95,9 +95,36 @@ The burst above was drawn by `make plots` on commit c6d8b78, with the old sink, 
 
 With `en` and `trig` low, the three supplies may ramp up in any of the six orders. The output stays below 22 mV, and once all three are up vh draws at most 6.2 uA (extracted, powerup bench, in the orders that CI runs; all six orders at every corner are in the power-up sweep table of the design notes). That current fades to 0.87 uA after 370 us as the floating rail settles against its clamp, from the powerup deck at ff_hot run by hand to 400 us in an earlier session (Design failures, "MP conducting after power-up with vh first").
 
+## Application
+
+The macro has no decoupling of its own between vh and vss, so the package must provide it close to the pins. Each output edge draws up to 226 mA from vh and returns up to 476 mA through vss (ff_cold), within about 2 ns, and the inductance in series with vh, vss and out rings against the element and the pad. The rows hold at the five corners with:
+
+| Pin | Inductance to the package | Decoupling on the package side |
+|---|---|---|
+| vh | 0.1 nH, 0.1 Ohm | 100 nF to ground, 50 mOhm and 0.1 nH in series |
+| vss | 0.1 nH, 0.1 Ohm | |
+| out | 0.1 nH, 0.1 Ohm | |
+| vdd5 | 2 nH, 0.1 Ohm | 100 nF, as on vh |
+| vdd | 2 nH, 0.1 Ohm | 100 nF, as on vh |
+| trig, en | 2 nH | |
+
+0.1 nH on vh, vss and out is a bump or several short bond wires in parallel. The package bench (`benches/package.sp`, `make package`) runs the pulse bench through these parts on the whole extracted macro. In `make package` on commit 9716014:
+
+| Corner | Delay | Rise | Fall | Width | Largest drain-source | Largest gate-source | vss bounce on the die | v5 floor |
+|---|---|---|---|---|---|---|---|---|
+| tt | 5.44 ns | 2.40 ns | 2.28 ns | 35.16 ns | 10.30 V | 4.93 V | 0.62 V | 4.46 V |
+| ss_cold | 5.81 ns | 2.23 ns | 2.32 ns | 35.55 ns | 9.18 V | 4.84 V | 0.46 V | 4.31 V |
+| ss_hot | 6.45 ns | 2.64 ns | 2.68 ns | 36.18 ns | 9.14 V | 4.77 V | 0.37 V | 4.27 V |
+| ff_cold | 4.80 ns | 2.19 ns | 2.12 ns | 34.85 ns | 10.33 V | 4.88 V | 0.67 V | 4.43 V |
+| ff_hot | 5.32 ns | 2.54 ns | 2.44 ns | 35.34 ns | 10.27 V | 4.90 V | 0.56 V | 4.42 V |
+
+Every row of the pulse holds, with the drain-source voltage the closest (at most 10.5 V). The die's vh rings up to 10.40 V at ff_cold, and vss bounces by up to 0.67 V against the board's ground. With 0.3 nH on vh, vss and out the drain-source voltage reaches 10.71 V at ff_cold, and with 1 nH there and 0.5 nH in series with each capacitor 11.12 V at tt, both over the limit, so these pins need the low inductance above (package bench at those values, `signoff sim` on the working tree of commit 9716014).
+
 ## Layout
 
-Six blocks are drawn: the floating shifter, both predrivers, the output stage, the floating rail and the logic rail. Their areas and extracted wiring below come from their own configurations in the CI run of 2301b39. Together they cover 63,898 um2, which we estimate at 93 to 96% of the blocks' area once the input shifters, nonoverlap, control and bias are drawn. Until then those are placed as schematics with the estimated wire loads of the top level, and the output stage's straps carry their hand-computed resistance (0.04 ohm on vh, 0.19 ohm on out and 0.21 ohm on vss).
+The macro is 179.4 x 400.4 um (71,831 um2, the LEF's size), drawn as one GDS that `make gds` builds from the blocks' own scripts and `layout/pulser.py`. Every figure above the Application section comes from the whole macro extracted from that layout. The floating rail's reservoir takes the top half and the logic rail's decoupling the bottom fifth, and the logic, the core and the output stage share the channel between them. The output stage sits on the right edge, so vh, vss and out leave the macro straight from its plates.
+
+![pulser](layout_pulser.png)
 
 | Block | Area | Extracted wiring capacitance |
 |---|---|---|
@@ -107,6 +134,13 @@ Six blocks are drawn: the floating shifter, both predrivers, the output stage, t
 | output_stage | 2,567.6 um2 | 795 fF |
 | floating_rail | 36,472.7 um2 | 9,615 fF |
 | logic_rail | 13,021.7 um2 | 2,280 fF |
+| input_shifter (two) | AREA_IS each | WIRE_IS |
+| nonoverlap | AREA_NOV | WIRE_NOV |
+| control | AREA_CTL | WIRE_CTL |
+| bias | AREA_BIAS | WIRE_BIAS |
+| pulser, the whole macro | 71,831 um2 | WIRE_TOP |
+
+The areas and wiring come from the blocks' own configurations and from the macro's (`signoff/pulser_macro.toml`) in the CI run that the README names. The blocks cover 63,400 um2 together, and the rest is the gaps that the wells need between blocks and the top's wiring lanes.
 
 ![floating_shifter](layout_floating_shifter.png) ![high_predriver](layout_high_predriver.png) ![low_predriver](layout_low_predriver.png)
 
@@ -114,4 +148,19 @@ Six blocks are drawn: the floating shifter, both predrivers, the output stage, t
 
 ![floating_rail](layout_floating_rail.png) ![logic_rail](layout_logic_rail.png)
 
+![input_shifter](layout_input_shifter.png) ![nonoverlap](layout_nonoverlap.png)
+
+![control](layout_control.png) ![bias](layout_bias.png)
+
 The layout pictures are drawn by `tools/layout_pictures.py` from `make gds`.
+
+## Views
+
+| View | File | Made by |
+|---|---|---|
+| Layout | build/gds/pulser.gds | `make gds` (not committed) |
+| Abstract | build/lef/pulser.lef | `make gds` (not committed) |
+| Netlist | cells/pulser.spice and the block files in cells/ | hand-written |
+| Behavioural model | cells/pulser.v, with cells/pulser_timing.vh | hand-written |
+
+`cells/pulser.v` models the macro at its pins for a chip-level simulation. Its supply pins are under `USE_POWER_PINS`. out follows trig after the typical delay (4.90 ns rising, 6.55 ns falling, so a 33 ns trigger gives 34.65 ns) once ready has risen 1.16 us after en, a trigger shorter than 2.57 ns gives no output, and out is low while en is low or any supply is off. A supply at x or z makes out x. The model drops the output at once when en falls, where the macro ends a pulse in progress with its normal falling sequence, up to about 6.5 ns later. Its testbench (`tests/behavioural/pulser_tb.sv`, `make behavioural`, part of CI) checks each of these against the figures and fails on any x or z on out.

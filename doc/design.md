@@ -53,22 +53,42 @@ The floating shifter's latch has no supply while vfl rides up beside vh on the r
 
 ## Layout
 
-Six blocks are drawn by klayout.db scripts in `layout/` (`make gds`): the floating shifter and both predrivers in `layout/core.py`, and the output stage, the floating rail and the logic rail in a file each. The device shapes they share (a MOS with its strips, taps, rings, isolated wells, vias and the capacitor bank) are in `layout/shapes.py`. The floating shifter's set and reset halves are mirror images except for the two preset capacitors, which sit on met3 and capm above the devices. The high predriver's NMOS sit in a p-well at vfl inside a deep n-well tied to vh, and its sense cascode in a second isolated p-well.
+Every block is drawn by a klayout.db script in `layout/` (`make gds`): the floating shifter and both predrivers in `layout/core.py`, the 5 V gates in `layout/gates.py`, and the output stage, the floating rail, the logic rail, the input shifter, nonoverlap, control and bias in a file each. The device shapes they share (a MOS with its strips, taps, rings, isolated wells, vias, cut arrays and the capacitor bank) are in `layout/shapes.py`, and each script imports by name what it uses. The floating shifter's set and reset halves are mirror images except for the two preset capacitors, which sit on met3 and capm above the devices. The high predriver's NMOS sit in a p-well at vfl inside a deep n-well tied to vh, and its sense cascode in a second isolated p-well.
 
-The floating rail's reservoir and the logic rail's decoupling are capacitor banks. Each tile (28.6 um square) holds two 14 um gate fingers of a MOS capacitor, a PMOS in the vh well for the reservoir or an NMOS in the substrate for the decoupling, under a cap_mim_m3_1 with a cap_mim_m3_2 stacked on it. Met3 and met5 carry the body net and met4 the gate net, so both MIMs sit between the same two nets and a tile gives about 5.3 pF, or 6.5 fF/um2. KLayout's deck grows each capm by 0.14 um and wants 1.2 um between the grown plates even on one bottom plate, so the MIMs are 1.5 um apart. The gate net leaves on a met2 spine at the bank's left edge and the body net on one at its right. The floating rail's other devices sit in a strip below its bank: XMNF and XDN each in an isolated p-well, each PMOS whose body is not vh in an n-well of its own, and its three res_high_po as serpentines whose schematic lengths are the ones that LVS reports. The logic rail's XMD and follower share one isolated p-well at v5, ringed at vdd5, the follower's replica sits in its own isolated p-well beside it with the same 10 um fingers, and the mirror sits in its own n-well at vh. Its area is 13,022 um2, with 12 tiles of decoupling, and 2,280 fF of extracted wiring.
+The floating rail's reservoir and the logic rail's decoupling are capacitor banks. Each tile (28.6 um square) holds two 14 um gate fingers of a MOS capacitor, a PMOS in the vh well for the reservoir or an NMOS in the substrate for the decoupling, under a cap_mim_m3_1 with a cap_mim_m3_2 stacked on it. Met3 and met5 carry the body net and met4 the gate net, so both MIMs sit between the same two nets and a tile gives about 5.3 pF, or 6.5 fF/um2. KLayout's deck grows each capm by 0.14 um and wants 1.2 um between the grown plates even on one bottom plate, so the MIMs are 1.5 um apart. The gate net leaves on a met2 spine at the bank's left edge and the body net on one at its right. The floating rail's other devices sit in a strip below its bank: XMNF and XDN each in an isolated p-well, each PMOS whose body is not vh in an n-well of its own, and its three res_high_po as serpentines whose schematic lengths are the ones that LVS reports. The logic rail's XMD and follower share one isolated p-well at v5, ringed at vdd5, the follower's replica sits in its own isolated p-well beside it with the same 10 um fingers, and the mirror sits in its own n-well at vh.
 
-Each block has its own analog configuration with rows on the block alone, and the pulser's configuration simulates their extracted netlists in every bench.
+The 5 V gates are row cells 15 um tall with a vss rail along the bottom and a v5 rail along the top, so they abut. Nonoverlap places them in two rows that face a channel of met1 tracks, and control in one row with the wake timer's 34 x 20 um capacitor and its 740 um serpentine above the channel. Each block wires its gates from its own hand-written list of nets and track levels, and its script stops if two nets would share a track where they meet. The delay cells hold their serpentine and MOS capacitor inside a wider row cell. The input shifter puts XMN1 and XMN2 on one diffusion across its axis with the latch and the output buffers mirrored about it, and its thin-oxide input inverter in a vdd well of its own outside hvi, 2.0 um from the v5 well. Bias holds its two long res_high_po as serpentines (XR1 in 40 segments, XR2 in 14) whose extracted lengths equal the schematic's, and its PMOS and NMOS mirrors side by side in one orientation.
 
-| Block | Area | Extracted wiring |
-|---|---|---|
-| floating_shifter | 250.8 um2 | 42 fF |
-| high_predriver | 517.9 um2 | 113 fF |
-| low_predriver | 419.2 um2 | 72 fF |
-| output_stage | 2,567.6 um2 | 795 fF |
-| floating_rail | 36,472.7 um2 | 9,615 fF |
-| logic_rail | 13,021.7 um2 | 2,280 fF |
+Each block has its own analog configuration with one row on the block alone, and the block benches of the pulser's configuration simulate its extraction.
 
-These come from the clean-clone CI run that the README names. Most of the rails' wiring lies between their own plates (5.8 pF from vfl to vh in the CI run of 052f79f), so it adds to their capacitance. Extraction of the rails slows the floating rail's wake-up from vh by about 0.13 us at ss_hot (0.64 us in the CI run against 0.51 us from `signoff sim --schematic` of the same bench on the working tree that became commit 3160307, row at 0.8 us), through the few femtofarads on its inner bias nets, which probes of the extracted deck showed. The two input shifters, nonoverlap, control and bias stay schematics with the estimated wire loads above.
+| Block | Area | Extracted wiring | Row on the block alone |
+|---|---|---|---|
+| floating_shifter | 250.8 um2 | 42 fF | a_fall |
+| high_predriver | 517.9 um2 | 113 fF | pg_fall |
+| low_predriver | 419.2 um2 | 72 fF | ng_rise |
+| output_stage | 2,567.6 um2 | 795 fF | out_rise, out_fall |
+| floating_rail | 36,472.7 um2 | 9,615 fF | rail_level |
+| logic_rail | 13,021.7 um2 | 2,280 fF | rail_floor |
+| input_shifter | AREA_IS | WIRE_IS | shifter_delay |
+| nonoverlap | AREA_NOV | WIRE_NOV | dead_time |
+| control | AREA_CTL | WIRE_CTL | ready_time |
+| bias | AREA_BIAS | WIRE_BIAS | rail_bias |
+
+These come from the clean-clone CI run that the README names. Most of the rails' wiring lies between their own plates (5.8 pF from vfl to vh in the CI run of 052f79f), so it adds to their capacitance. Nonoverlap's extracted wiring slows its gates by 20 to 30%, so the rising dead time reads 3.07 ns at tt against 2.57 ns on the schematic (nonoverlap bench, `signoff run signoff/nonoverlap.toml` and `signoff sim --schematic` on its working tree), and the macro's delay grows by about 0.5 ns.
+
+The window of rail_bias (3.3 to 4.7 uA of string current) is the floor that the floating rail needs at tt and the ceiling it can take at ss_hot. The floating rail fed from an ideal current needs 2.9 uA at the slow corners and 3.75 uA at the fast ones for its 4.4 V floor, and reaches its 5.1 V ceiling at about 4.7 uA at ss_hot. No window holds both ends at every corner, and the row holds because bias itself follows the process the same way (3.39 uA at ss_hot, 4.63 uA at ff_cold on its extraction).
+
+## The whole macro
+
+`layout/pulser.py` reads every block's GDS and places it. The logic rail sits along the bottom and the floating rail along the top, both 175.4 um wide. Between them a channel holds nonoverlap along its bottom, the two input shifters, bias and control above it, a column of vertical wires, the core (low predriver, floating shifter and high predriver, stacked) and the output stage on the right edge, turned so that its output side, where vh, vss and out leave, is the macro's edge. Blocks sit 6 um apart where a deep n-well meets a foreign n-well (Magic's nwell.7 wants 4.5 um), and the 5 V blocks 3 um apart.
+
+The top's wiring is its own list in `layout/pulser.py`: met3 runs horizontally and met4 vertically, with a via stack where a wire lands on a block's port. Two lanes run the width of the macro, 6 um between the channel and each rail. Lane A carries vss and v5 along the logic rail's top, lane B carries vss, vh, v5 and rail_on along the floating rail's bottom, and met4 risers join them at the left edge and beside the core. vfl leaves the floating rail's band at its right end on met2 and runs down between the core and the output stage. pg and ng leave their predrivers' met2 plates and reach the output stage's gate bars on met1, because vfl's met2 bar lies over the pg bar. Two ports could not take a via from above: the high predriver's input has met2 of its first stage over it, so `a` comes in on met1 from outside the block, and the floating shifter's hs_off pad has the b preset capacitor's met3 plate above it, so it leaves on met2 below the block. `cells/pulser.spice` holds the instances only, and LVS matches the flattened macro against it.
+
+The script also writes `build/lef/pulser.lef` from the layout: the size, each pin as the rectangle of its own metal on the edge, and as obstruction every block's extent on each metal layer together with the top's own wires, less the pins. signoff's lef check passes on it. The macro is 179.4 x 400.4 um, 71,831 um2, which misses the 70,000 um2 goal by 2.6%. The two rails fix the width, and the channel is as tall as nonoverlap plus bias (106 um), 15 um more than the output stage alone needs.
+
+![pulser](layout_pulser.png)
+
+signoff runs no antenna rules, so Magic's antenna check with the kit's rules runs as `make antenna` (gds read, extract, then antennacheck). It finds no violation on the whole macro, 616 devices, in 32 s (`make antenna CELL=pulser` on the layout of commit 6de08b6), nor on any block alone. The target is not part of CI.
 
 ## Output stage straps
 
@@ -104,7 +124,25 @@ We assume every finger carries the same current, so N strips in parallel give th
 | vss plate along the edge, over the collector and over the p-tap ring | 34.4 mohm | 43.9 mohm |
 | out to vss | 250 mohm | 399 mohm |
 
-Both paths are within 0.5 ohm. Until the top is drawn, `cells/pulser.spice` carries the high-corner figures as series resistors on the output stage's nets: 0.040 ohm on vh, 0.187 ohm on out (MN's side of the out plate, the larger share) and 0.212 ohm on vss. The edge current peaks above the 140 mA mean of a 10% to 90% edge: the output stage's own bench reads 139 to 226 mA on the rise and 228 to 476 mA on the fall over the five corners (extracted, `signoff run signoff/output_stage.toml` on the working tree that became commit bfb348f). The largest drop across the out-to-vss straps is therefore about 90 mV at ss_hot and at most 120 mV at ff_cold.
+Both paths are within 0.5 ohm. The edge current peaks above the 140 mA mean of a 10% to 90% edge: the output stage's own bench reads 139 to 226 mA on the rise and 228 to 476 mA on the fall over the five corners (extracted, `signoff run signoff/output_stage.toml` on the working tree that became commit bfb348f, and 226 and 476 mA again at ff_cold from `signoff sim` on commit 9716014). The largest drop across the out-to-vss straps is therefore about 90 mV at ss_hot and at most 120 mV at ff_cold.
+
+The macro's vh, vss and out pins are the output stage's own vh and vss plates and its out plate, where they meet the macro's edge, so the top adds no metal between the output devices and their pins and the two paths above are the whole on-chip resistance. The top's other power wires carry only the predrivers', the rails' and the logic's currents.
+
+We checked every power and output route against the kit's current densities at 90 C, as the technology LEF gives them (2.8 mA/um average and 6.1 mA/um RMS for met1 and met2, 6.8 and 14.9 for met3 and met4, and 0.36, 0.29 and 0.48 mA a cut for mcon, via and via2 and via3), in a continuous 15 MHz burst at ff_cold, where the edges peak highest. Each pulse takes 480 pC from vh (41 pF to 10 V and 2 mA into 5 kOhm for 35 ns) and returns 410 pC through vss. For a pulse train of one sign the RMS current is at most the square root of its peak times its average, which bounds it without a waveform. out carries both edges, so its bound is the square root of the rate times the sum of each edge's peak and charge.
+
+| Route | Drawn | Average | RMS bound | Limit, average and RMS |
+|---|---|---|---|---|
+| vh pin into the output stage's plate | met1 and met2, 74.8 um along the edge | 7.2 mA | 40 mA (226 mA peak) | 419 mA, 912 mA |
+| out pin off the out plate | met3, 91.7 um along the edge | 1.1 mA net | 67 mA | 624 mA, 1,366 mA |
+| vss pin into the output stage's plate | met1 and met2, 14.9 um along the edge | 6.2 mA | 54 mA (476 mA peak) | 83 mA, 181 mA |
+| vh cuts of the output stage | 5,704 via1 on the 23 vh strips | 7.2 mA | | 1,654 mA |
+| out cuts of the output stage | 2,300 via2 on the 23 out strips | 7.2 mA from MP, 6.2 mA to MN | | 1,104 mA |
+| vh to the high predriver and floating shifter | met3 and met4, 1.5 um, one cut each of via1 to via3 | 0.12 mA | | 0.29 mA (via1) |
+| vfl to the high predriver | met2, 0.4 um, 33 via1 on its bar | 0.12 mA | | 9.6 mA (via1) |
+| vss and v5 lanes and risers | met3 and met4, 1.0 to 1.5 um | under 0.5 mA | | 6.8 mA |
+| vdd5 pin to the logic rail | met2, 7 um | 0.16 mA (burst mean) | | 19.6 mA |
+
+The pg charge (7 to 9 pC a pulse) sets the current to the high predriver: it comes from vh on each fall and goes to vfl on each rise. Every route holds its average with a margin of at least 2.4, and the output pins their RMS by more than 3. The single cuts on the predriver's vh stack carry 0.12 mA against 0.29 mA, so that stack should get more cuts before any faster burst.
 
 ## Simulation
 

@@ -175,3 +175,21 @@ Two kicks of the wake-up showed in the collapse bench on the whole macro (schema
 
 ## Floating rail at ff_passive_high (open)
 The crossings run on commit 2301b39 found vh less vfl at 4.378 V against the 4.4 V floor of rail_static at ff_passive_high (floating_rail bench, schematic), where commit 052f79f read 4.416 V. bias draws its reference from v5, and the regulated logic rail holds v5 at 4.68 V there instead of 5.09 V, so bias's current, and with it the floating rail's string current, is lower. No attempt has been made yet. A reference current in bias that follows v5 less, or a string trimmed about 30 mV up at that end, would be the first things to try. The item stays in `signoff/pending`.
+
+## Whole macro: the first LVS of the top
+The first LVS of the assembled macro split v5 in two and `a` in two, and one PMOS merged with another. A v5 tap on nonoverlap had landed on met1 of `armed_b`, because nonoverlap's own v5 runs on met1 under its vss met2 strap at the left edge, and the via stack onto the high predriver's input pad touched met2 of the first stage. The tap now lands on the lower row's v5 rail where no met2 runs, and `a` reaches its pad on met1 from outside the block. Every landing was then checked against the blocks' own nets before LVS, and LVS matched.
+
+## Whole macro: met3 islands and a well spacing against DRC
+DRC of the first top found 99 met3 areas under 0.24 um2, the via3 pads of stacks that pass met3 without a wire, and an nwell.7 error where bias's deep n-well came within 4.0 um of the input shifters' v5 well. Stacks now carry a 0.5 um met3 island, the input shifters moved 1.1 um left, and control's v5 tap, 0.675 um below trig5's wire, gets a low island and trig5 a 0.3 um wire.
+
+## Whole macro: package inductance over the drain-source limit
+The package bench with 1 nH on vh, vss and out and 0.5 nH in series with each 100 nF capacitor put 11.12 V across a device at tt, and 0.3 nH with 0.1 nH in series 10.71 V at ff_cold. The macro has no vh to vss decoupling of its own, so the inductance rings against the die. The datasheet now asks for 0.1 nH on those pins, under which every pulse row holds at the five corners (`make package`).
+
+## Blocks drawn by the helpers
+- aoi21 and aoi22: li bars placed from the met1 top of the strips rather than their li top left 0.125 um of li space (li.3 in both decks). The bars moved 0.45 um out.
+- Gate outputs: a via1 on a 0.3 um met1 bar had 0.075 um of enclosure across the bar (via.5a). Every output now has a 0.26 x 0.37 um met1 pad.
+- nonoverlap and control: every channel track got a label, internal nets included, from a slip in the label loop. Only the ports are labelled now.
+- bias, first LVS: 19 nets against 11. The met1 stubs from the strips started above the strips' own met1 and touched nothing; they now start 0.3 um lower.
+
+## Benches stepped finer than their edges
+With the whole macro extracted the pulse bench took 94 s at tt against 60 s with six blocks extracted, and CI's pulser configuration was the long pole. Its time step was capped at 10 ps. A 20 ps cap moves delay, width and the device figures by under 5 ps and 2 mV at tt (43 s), the collapse bench gives the same figures with a 5 ns cap as with 1 ns (58 s against 242 s), power-up with 20 ns as with 5 ns, and the wake bench with 2 ns as with 0.5 ns. The stress bench keeps 0.2 ns, because 0.4 ns read its glitch 14% low (0.085 V against 0.099 V at tt).
