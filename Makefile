@@ -47,6 +47,7 @@ signoff: gds
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
+	  echo "== CPU so far, this shell and its children:"; times; \
 	done; exit $$status
 
 pulse: gds
