@@ -4,7 +4,7 @@ shrill-pulser is a single-channel transmit pulser hard macro for a wearable ultr
 
 ![Output pulse](pulse.png)
 
-The pulse above is a 33 ns trigger into the specified load at three corners, with the floating shifter and both predrivers simulated from their extracted layouts. It was drawn by `make plots` on commit c6d8b78, before the output stage and the two rails were drawn and redesigned, and was not redrawn for the present circuits. At tt its delay was 4.93 ns against the 4.88 ns of the table below.
+The pulse above is a 33 ns trigger into the specified load at three corners, with the floating shifter and both predrivers simulated from their extracted layouts. It was drawn by `make plots` on commit c6d8b78, before the output stage and the two rails were drawn and redesigned, and was not redrawn for the whole macro. At tt its delay was 4.93 ns against the 5.45 ns of the table below.
 
 ## Pins
 
@@ -35,45 +35,45 @@ The supplies may come up in any order while `en` and `trig` are low. Every figur
 
 ## Electrical characteristics
 
-Min, typical and max are over the five corners of the sign-off: tt (25 C, nominal supplies), ss_cold and ss_hot (slow process, 0 C and 70 C, vh 9 V, vdd5 4.5 V, vdd 1.62 V), ff_cold and ff_hot (fast process, 0 C and 70 C, vh 10 V, vdd5 5.5 V, vdd 1.98 V). Typical is tt. "Extracted" means the whole macro on transistors with the floating shifter, both predrivers, the output stage, the floating rail and the logic rail extracted from their layouts, and the input shifters, nonoverlap, control and bias as schematics with estimated wire loads. "Block, extracted" is a bench of one drawn block. "Model" is the Python model fitted at that corner. Every figure comes from the `signoff run` of the clean-clone CI run of commit 2301b39. Figures in the sections below come from the same run and the same kind of netlist as the table row they repeat, unless they name another source.
+Min, typical and max are over the five corners of the sign-off: tt (25 C, nominal supplies), ss_cold and ss_hot (slow process, 0 C and 70 C, vh 9 V, vdd5 4.5 V, vdd 1.62 V), ff_cold and ff_hot (fast process, 0 C and 70 C, vh 10 V, vdd5 5.5 V, vdd 1.98 V). Typical is tt. "Extracted" means the whole macro extracted from its layout. "Block, extracted" is a bench of one block on its own extraction. "Model" is the Python model fitted at that corner. Every figure comes from the `signoff run` of the clean-clone CI run of commit 936b8ff. Figures in the sections below come from the same run and the same kind of netlist as the table row they repeat, unless they name another source.
 
 | Parameter | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|
-| Delay, trig rising at 50% to out at 50% | 4.32 | 4.90 | 5.77 | ns | extracted, pulse bench |
-| Rise time, 10% to 90% of vh | 2.26 | 2.47 | 2.70 | ns | extracted, pulse bench |
-| Fall time, 90% to 10% of vh | 2.18 | 2.34 | 2.72 | ns | extracted, pulse bench |
-| Output width at 50% for a 33 ns trigger | 34.41 | 34.65 | 35.55 | ns | extracted, pulse bench |
-| Output swing | 99.70 | 99.74 | 99.77 | % of vh | extracted, pulse bench |
-| Delay of the eighth pulse of a 15 MHz burst | 4.33 | 4.91 | 5.83 | ns | extracted, stress bench |
-| Delay spread from mismatch, 1 sigma (tt, 30 samples) | | 0.034 | | ns | extracted, pulse bench |
+| Delay, trig rising at 50% to out at 50% | 4.82 | 5.45 | 6.46 | ns | extracted, pulse bench |
+| Rise time, 10% to 90% of vh | 2.24 | 2.45 | 2.68 | ns | extracted, pulse bench |
+| Fall time, 90% to 10% of vh | 2.15 | 2.30 | 2.69 | ns | extracted, pulse bench |
+| Output width at 50% for a 33 ns trigger | 34.83 | 35.15 | 36.17 | ns | extracted, pulse bench |
+| Output swing | 99.71 | 99.75 | 99.77 | % of vh | extracted, pulse bench |
+| Delay of the eighth pulse of a 15 MHz burst | 4.84 | 5.48 | 6.53 | ns | extracted, stress bench |
+| Delay spread from mismatch, 1 sigma (tt, 30 samples) | | 0.042 | | ns | extracted, pulse bench |
 | Shoot-through charge, both gates 0.3 V or more into their swing | | 0 | 0 | % of 41 pF x vh | extracted, pulse bench |
-| Power-down current, all supplies | 11 | 61 | 184 | nA | extracted, standby bench |
+| Power-down current, all supplies | 12 | 61 | 184 | nA | extracted, standby bench |
 | Enabled idle current, all supplies (tt only) | | 28.9 | | uA | extracted, idle bench |
-| Enable to the first full pulse | 0.95 | 1.16 | 1.26 | us | extracted, wake bench |
+| Enable to the first full pulse | 0.96 | 1.16 | 1.36 | us | extracted, wake bench |
 | Output with no trigger, through power-down and wake-up | 0.07 | 0.10 | 0.10 | V | extracted, stress bench |
-| Output after a 1.5 ns trigger | 0.002 | 0.002 | 0.003 | V | extracted, stress bench |
-| Rising dead time (minimum trigger width) | 2.20 | 2.57 | 3.12 | ns | schematic, nonoverlap bench |
+| Output after a 1.5 ns trigger | 0.002 | 0.002 | 0.002 | V | extracted, stress bench |
+| Rising dead time (minimum trigger width) | 2.63 | 3.07 | 3.77 | ns | block, extracted, nonoverlap bench |
 | vh less vfl, settled | 4.65 | 4.71 | 4.75 | V | block, extracted, floating_rail bench |
-| vh less vfl, lowest through 64 pulses at 15 MHz | 4.46 | 4.56 | 4.58 | V | extracted, burst bench (`make burst` on 052f79f) |
+| vh less vfl, lowest through 64 pulses at 15 MHz (ss only) | 4.46 | | 4.56 | V | extracted, burst bench, ss_hot and ss_cold |
 | Floating rail's sink current at 0.2 V of error | 2.5 | 6.0 | 7.7 | mA | block, extracted, floating_rail bench |
 | v5, enabled and idle | 4.47 | 4.73 | 4.77 | V | block, extracted, logic_rail bench |
-| v5, lowest under pulses from ready after a wake-up | 4.22 | 4.47 | 4.48 | V | extracted, wake bench |
-| v5, lowest through 64 pulses at 15 MHz (ss only) | 4.15 | | 4.28 | V | extracted, burst bench, ss_hot and ss_cold |
-| Largest gate-source voltage, any device, any bench | | 5.06 | 5.06 | V | extracted, pulse, stress and collapse benches |
-| Largest drain-source voltage, any device, any bench | | 10.08 | 10.09 | V | extracted, pulse, stress and collapse benches |
-| Delay | 4.29 | 4.87 | 5.75 | ns | model |
-| Model delay less transistor delay, magnitude | 0.020 | 0.032 | 0.036 | ns | model against extracted, model bench |
-| Delay spread from mismatch, 1 sigma (tt) | | 0.026 | | ns | model, 10 samples of each rising-path block |
+| v5, lowest under pulses from ready after a wake-up | 4.22 | 4.47 | 4.47 | V | extracted, wake bench |
+| v5, lowest through 64 pulses at 15 MHz (ss only) | 4.10 | | 4.25 | V | extracted, burst bench, ss_hot and ss_cold |
+| Largest gate-source voltage, any device, any bench | | 5.02 | 5.02 | V | extracted, pulse, stress and collapse benches |
+| Largest drain-source voltage, any device, any bench | | 10.08 | 10.08 | V | extracted, pulse, stress and collapse benches |
+| Delay | 4.75 | 5.38 | 6.36 | ns | model |
+| Model delay less transistor delay, magnitude | 0.005 | 0.007 | 0.011 | ns | model against the blocks extracted one by one, model bench |
+| Delay spread from mismatch, 1 sigma (tt) | | 0.021 | | ns | model, 10 samples of each rising-path block |
 
-The output's glitch figure is read from where each turn-off has brought the output below 1% of vh, so most of its 0.09 V is the tail of that turn-off rather than a glitch.
+The output's glitch figure is read from where each turn-off has brought the output below 1% of vh, so most of its 0.10 V is the tail of that turn-off rather than a glitch.
 
 The five corners pair slow devices with low supplies and fast devices with high ones. At the other pairings (`make crossings`, schematic, commit 2301b39) the internal v5 stays within 4.42 to 4.79 V at rest and at or above 4.05 V in a burst, and the largest gate-source voltage in a pulse is 5.16 V. One figure misses there: with fast devices at 0 C and high resistors, vh less vfl settles at 4.38 V, under the 4.4 V of its design window.
 
 ## Timing
 
-The output follows the trigger with a delay of about 5 ns, and its width is the trigger's plus 1.2 to 3.2 ns. The rising path is the input shifter, the rising dead time, the floating shifter and the high predriver, then MP's charge of the load to half of vh. The falling path is longer because the low-side switch waits until MP is off: hs_off restores the floating shifter, pg returns to vh, the pg_back sense confirms it, and only then does the low predriver turn MN on.
+The output follows the trigger with a delay of about 5.5 ns, and its width is the trigger's plus 1.8 to 3.2 ns. The rising path is the input shifter, the rising dead time, the floating shifter and the high predriver, then MP's charge of the load to half of vh. The falling path is longer because the low-side switch waits until MP is off: hs_off restores the floating shifter, pg returns to vh, the pg_back sense confirms it, and only then does the low predriver turn MN on.
 
-A trigger shorter than the rising dead time (2.2 ns at ff_cold) is filtered, and a 1.5 ns trigger moves the output by less than 3 mV. In a burst at 15 MHz the eighth pulse is at most 0.14 ns later than a lone pulse (ss_hot, extracted, stress and pulse benches), and 64 pulses hold vh less vfl above 4.46 V and v5 above 4.15 V (extracted, burst bench, ss_hot).
+A trigger shorter than the rising dead time (2.6 ns at ff_cold) is filtered, and a 1.5 ns trigger moves the output by less than 3 mV. In a burst at 15 MHz the eighth pulse is at most 0.07 ns later than a lone pulse (ss_hot, extracted, stress and pulse benches), and 64 pulses hold vh less vfl above 4.45 V and v5 above 4.10 V (extracted, burst bench, ss_hot).
 
 A pulse that is cut short, by the trigger or by `en` falling, still ends with the normal falling sequence, so MP and MN never conduct together.
 
@@ -83,9 +83,9 @@ The curves above come from the model, each fitted at its own corner, and the dot
 
 ## Power-down and wake-up
 
-With `en` low, `ready` falls at once, any pulse in progress ends normally, and then the floating rail and its bias turn off. MN holds the output low and the macro draws 16 to 227 nA from all its supplies. The floating rail may drift anywhere from vh less 5.4 V up to vh during a long sleep, and the output stays low throughout.
+With `en` low, `ready` falls at once, any pulse in progress ends normally, and then the floating rail and its bias turn off. MN holds the output low and the macro draws 12 to 184 nA from all its supplies. The floating rail may drift anywhere from vh less 5.4 V up to vh during a long sleep, and the output stays low throughout.
 
-When `en` rises, the floating rail settles within 0.72 us from either end of its power-down range (block, extracted, floating_rail bench), and the internal `ready` rises 0.91 to 1.11 us after `en` (schematic, control bench). Triggers that arrive before `ready` are ignored, and a trigger that is already high when `ready` rises is ignored until it falls. The first full pulse, meeting the delay and the swing, leaves at most 1.16 us after `en`. Through the whole wake-up the output stays below 1.1 mV when no pulse is due (extracted, wake bench). The logic rail's follower needs 4 to 8 us after `en` to take over from its diode, so pulses that start at once draw v5 down to 3.55 V at ss_cold and 3.63 V at ss_hot before it recovers. They still meet the delay and swing figures above, but their margin is smaller until the follower is on.
+When `en` rises, the floating rail settles within 0.72 us from either end of its power-down range (block, extracted, floating_rail bench), and the internal `ready` rises 0.92 to 1.13 us after `en` at the nominal bias current (block, extracted, control bench). Triggers that arrive before `ready` are ignored, and a trigger that is already high when `ready` rises is ignored until it falls. The first full pulse, meeting the delay and the swing, leaves 0.96 to 1.36 us after `en`. Through the whole wake-up the output stays below 1.0 mV when no pulse is due, and pulses from `ready` on keep v5 at or above 4.22 V (extracted, wake bench).
 
 ![Floating rail through a 64-pulse burst](burst_rail.png)
 
@@ -134,13 +134,13 @@ The macro is 179.4 x 400.4 um (71,831 um2, the LEF's size), drawn as one GDS tha
 | output_stage | 2,567.6 um2 | 795 fF |
 | floating_rail | 36,472.7 um2 | 9,615 fF |
 | logic_rail | 13,021.7 um2 | 2,280 fF |
-| input_shifter (two) | AREA_IS each | WIRE_IS |
-| nonoverlap | AREA_NOV | WIRE_NOV |
-| control | AREA_CTL | WIRE_CTL |
-| bias | AREA_BIAS | WIRE_BIAS |
-| pulser, the whole macro | 71,831 um2 | WIRE_TOP |
+| input_shifter (two) | 240.9 um2 each | 29 fF |
+| nonoverlap | 4,750.0 um2 | 461 fF |
+| control | 2,706.3 um2 | 96 fF |
+| bias | 2,978.7 um2 | 86 fF |
+| pulser, the whole macro | 71,831 um2 | 13,859 fF |
 
-The areas and wiring come from the blocks' own configurations and from the macro's (`signoff/pulser_macro.toml`) in the CI run that the README names. The blocks cover 63,400 um2 together, and the rest is the gaps that the wells need between blocks and the top's wiring lanes.
+The areas and wiring come from the blocks' own configurations and from the macro's (`signoff/pulser_macro.toml`) in the CI run that the README names. The blocks cover 64,170 um2 together, the input shifter twice, and the rest is the gaps that the wells need between blocks and the top's wiring lanes.
 
 ![floating_shifter](layout_floating_shifter.png) ![high_predriver](layout_high_predriver.png) ![low_predriver](layout_low_predriver.png)
 
@@ -163,4 +163,4 @@ The layout pictures are drawn by `tools/layout_pictures.py` from `make gds`.
 | Netlist | cells/pulser.spice and the block files in cells/ | hand-written |
 | Behavioural model | cells/pulser.v, with cells/pulser_timing.vh | hand-written |
 
-`cells/pulser.v` models the macro at its pins for a chip-level simulation. Its supply pins are under `USE_POWER_PINS`. out follows trig after the typical delay (4.90 ns rising, 6.55 ns falling, so a 33 ns trigger gives 34.65 ns) once ready has risen 1.16 us after en, a trigger shorter than 2.57 ns gives no output, and out is low while en is low or any supply is off. A supply at x or z makes out x. The model drops the output at once when en falls, where the macro ends a pulse in progress with its normal falling sequence, up to about 6.5 ns later. Its testbench (`tests/behavioural/pulser_tb.sv`, `make behavioural`, part of CI) checks each of these against the figures and fails on any x or z on out.
+`cells/pulser.v` models the macro at its pins for a chip-level simulation. Its supply pins are under `USE_POWER_PINS`. out follows trig after the typical delay (5.45 ns rising, 7.60 ns falling, so a 33 ns trigger gives 35.15 ns) once ready has risen 1.16 us after en, a trigger shorter than 3.07 ns gives no output, and out is low while en is low or any supply is off. A supply at x or z makes out x. The model drops the output at once when en falls, where the macro ends a pulse in progress with its normal falling sequence, up to about 7.6 ns later. Its testbench (`tests/behavioural/pulser_tb.sv`, `make behavioural`, part of CI) checks each of these against the figures and fails on any x or z on out.

@@ -17,7 +17,7 @@ The macro turns a 1.8 V trigger into a 0-to-VH pulse on a capacitive transducer.
 | low_predriver | v5 | four tapered inverters from ls_on to ng |
 | output_stage | vh, vfl | MP and its cascode as 45 stacked fingers, and MN |
 
-The top, `cells/pulser.spice`, holds the instances, the estimated loads of the wires between blocks (10 to 20 fF on logic nets, 20 fF on pg, 15 fF on ng, 150 fF on out to the pad) and the hand-computed resistance of the output stage's straps (below).
+The top, `cells/pulser.spice`, holds the instances only. Its wiring is drawn (below), and the benches of the macro simulate its extraction, which carries the wires' capacitance but not their resistance. The resistance of the output straps is computed by hand below.
 
 ## Normal operation
 
@@ -69,10 +69,10 @@ Each block has its own analog configuration with one row on the block alone, and
 | output_stage | 2,567.6 um2 | 795 fF | out_rise, out_fall |
 | floating_rail | 36,472.7 um2 | 9,615 fF | rail_level |
 | logic_rail | 13,021.7 um2 | 2,280 fF | rail_floor |
-| input_shifter | AREA_IS | WIRE_IS | shifter_delay |
-| nonoverlap | AREA_NOV | WIRE_NOV | dead_time |
-| control | AREA_CTL | WIRE_CTL | ready_time |
-| bias | AREA_BIAS | WIRE_BIAS | rail_bias |
+| input_shifter | 240.9 um2 | 29 fF | shifter_delay |
+| nonoverlap | 4,750.0 um2 | 461 fF | dead_time |
+| control | 2,706.3 um2 | 96 fF | ready_time |
+| bias | 2,978.7 um2 | 86 fF | rail_bias |
 
 These come from the clean-clone CI run that the README names. Most of the rails' wiring lies between their own plates (5.8 pF from vfl to vh in the CI run of 052f79f), so it adds to their capacitance. Nonoverlap's extracted wiring slows its gates by 20 to 30%, so the rising dead time reads 3.07 ns at tt against 2.57 ns on the schematic (nonoverlap bench, `signoff run signoff/nonoverlap.toml` and `signoff sim --schematic` on its working tree), and the macro's delay grows by about 0.5 ns.
 
@@ -156,6 +156,6 @@ The regulated rail costs about 0.6 uA more idle current at tt than the diode-ref
 
 At the crossing ff_passive_high the floating rail settles at 4.378 V against its 4.4 V floor, because bias runs on v5 and v5 is lower there than before (`doc/crossings.md`). The item is open in `signoff/pending`.
 
-The largest gate-source voltages are now 4.89 V (pulse), 5.06 V (stress) and 4.94 V (collapse). The next kicks in line, about 0.15 to 0.2 V on a few nonoverlap and control nodes (`armed`, `idle`, `done_b`), were read on probes at ff_cold with the old v5 and were left, because with v5 near 4.7 V they stay under 5.2 V.
+The largest gate-source voltages are now 4.90 V (pulse), 5.02 V (stress) and 5.02 V (collapse), on the whole extracted macro. The next kicks in line, about 0.15 to 0.2 V on a few nonoverlap and control nodes (`armed`, `idle`, `done_b`), were read on probes at ff_cold with the old v5 and were left, because with v5 near 4.7 V they stay under 5.2 V.
 
-The figures in the sections on normal operation and power-down are schematic figures from the clean-clone CI run of commit d9beee2, before the core was drawn, unless a sentence names another run. Those on the floating rail's sink and the layout are from the clean-clone CI run of commit 052f79f, and those on the logic rail, its level, its area and the gate-source voltages from the clean-clone CI run of commit 2301b39, both with the six blocks extracted.
+The figures in the sections on normal operation and power-down are schematic figures from the clean-clone CI run of commit d9beee2, before the core was drawn, unless a sentence names another run. Those on the floating rail's sink are from the clean-clone CI run of commit 052f79f, and those on the logic rail's design from the clean-clone CI run of commit 2301b39, both with six blocks extracted. The blocks' areas and wiring, the whole macro and the gate-source voltages below are from the clean-clone CI run of commit 936b8ff, on the whole extracted macro.
