@@ -97,7 +97,7 @@ With `en` and `trig` low, the three supplies may ramp up in any of the six order
 
 ## Application
 
-The macro has no decoupling of its own between vh and vss, so the package must provide it close to the pins. Each output edge draws up to 226 mA from vh and returns up to 476 mA through vss (ff_cold), within about 2 ns, and the inductance in series with vh, vss and out rings against the element and the pad. The rows hold at the five corners with:
+The macro has no decoupling of its own between vh and vss, so the package must provide it close to the pins. Each output edge draws up to 226 mA from vh and returns up to 476 mA through vss (ff_cold, output stage bench on the extracted block, `signoff sim` on commit 9716014), within about 2 ns, and the inductance in series with vh, vss and out rings against the element and the pad. The rows hold at the five corners with:
 
 | Pin | Inductance to the package | Decoupling on the package side |
 |---|---|---|

@@ -74,9 +74,9 @@ Each block has its own analog configuration with one row on the block alone, and
 | control | 2,706.3 um2 | 96 fF | ready_time |
 | bias | 2,978.7 um2 | 86 fF | rail_bias |
 
-These come from the clean-clone CI run that the README names. Most of the rails' wiring lies between their own plates (5.8 pF from vfl to vh in the CI run of 052f79f), so it adds to their capacitance. Nonoverlap's extracted wiring slows its gates by 20 to 30%, so the rising dead time reads 3.07 ns at tt against 2.57 ns on the schematic (nonoverlap bench, `signoff run signoff/nonoverlap.toml` and `signoff sim --schematic` on its working tree), and the macro's delay grows by about 0.5 ns.
+These come from the clean-clone CI run that the README names. Most of the rails' wiring lies between their own plates (5.8 pF from vfl to vh in the CI run of 052f79f), so it adds to their capacitance. Nonoverlap's extracted wiring slows its gates by 20 to 30%, so the rising dead time reads 3.07 ns at tt on the extraction (nonoverlap bench, CI run of 936b8ff) against 2.57 ns on the schematic (`signoff sim --schematic` of the same bench on the working tree that drew nonoverlap), and the macro's delay grows by about 0.5 ns (5.45 ns at tt on the whole extraction against 4.90 ns in the CI run of 2301b39).
 
-The window of rail_bias (3.3 to 4.7 uA of string current) is the floor that the floating rail needs at tt and the ceiling it can take at ss_hot. The floating rail fed from an ideal current needs 2.9 uA at the slow corners and 3.75 uA at the fast ones for its 4.4 V floor, and reaches its 5.1 V ceiling at about 4.7 uA at ss_hot. No window holds both ends at every corner, and the row holds because bias itself follows the process the same way (3.39 uA at ss_hot, 4.63 uA at ff_cold on its extraction).
+The window of rail_bias (3.3 to 4.7 uA of string current) is the floor that the floating rail needs at tt and the ceiling it can take at ss_hot. The floating rail's schematic fed from an ideal current needs 2.9 uA at the slow corners and 3.75 uA at the fast ones for its 4.4 V floor, and reaches its 5.1 V ceiling at about 4.7 uA at ss_hot (a probe deck run while bias was drawn, not committed). No window holds both ends at every corner, and the row holds because bias itself follows the process the same way (3.39 uA at ss_hot, 4.63 uA at ff_cold, bias bench on its extraction, CI run of 936b8ff).
 
 ## The whole macro
 
@@ -84,7 +84,7 @@ The window of rail_bias (3.3 to 4.7 uA of string current) is the floor that the 
 
 The top's wiring is its own list in `layout/pulser.py`: met3 runs horizontally and met4 vertically, with a via stack where a wire lands on a block's port. Two lanes run the width of the macro, 6 um between the channel and each rail. Lane A carries vss and v5 along the logic rail's top, lane B carries vss, vh, v5 and rail_on along the floating rail's bottom, and met4 risers join them at the left edge and beside the core. vfl leaves the floating rail's band at its right end on met2 and runs down between the core and the output stage. pg and ng leave their predrivers' met2 plates and reach the output stage's gate bars on met1, because vfl's met2 bar lies over the pg bar. Two ports could not take a via from above: the high predriver's input has met2 of its first stage over it, so `a` comes in on met1 from outside the block, and the floating shifter's hs_off pad has the b preset capacitor's met3 plate above it, so it leaves on met2 below the block. `cells/pulser.spice` holds the instances only, and LVS matches the flattened macro against it.
 
-The script also writes `build/lef/pulser.lef` from the layout: the size, each pin as the rectangle of its own metal on the edge, and as obstruction every block's extent on each metal layer together with the top's own wires, less the pins. signoff's lef check passes on it. The macro is 179.4 x 400.4 um, 71,831 um2, which misses the 70,000 um2 goal by 2.6%. The two rails fix the width, and the channel is as tall as nonoverlap plus bias (106 um), 15 um more than the output stage alone needs.
+The script also writes `build/lef/pulser.lef` from the layout: the size, each pin as the rectangle of its own metal on the edge, and as obstruction every block's extent on each metal layer together with the top's own wires, less the pins. signoff's lef check passes on it. The macro is 179.4 x 400.4 um, 71,831 um2 (`signoff/pulser_macro.toml`, CI run of 936b8ff), which misses the 70,000 um2 goal by 2.6%. The two rails fix the width, and the channel is as tall as nonoverlap plus bias (106 um), 15 um more than the output stage alone needs.
 
 ![pulser](layout_pulser.png)
 

@@ -192,4 +192,7 @@ The package bench with 1 nH on vh, vss and out and 0.5 nH in series with each 10
 - bias, first LVS: 19 nets against 11. The met1 stubs from the strips started above the strips' own met1 and touched nothing; they now start 0.3 um lower.
 
 ## Benches stepped finer than their edges
-With the whole macro extracted the pulse bench took 94 s at tt against 60 s with six blocks extracted, and CI's pulser configuration was the long pole. Its time step was capped at 10 ps. A 20 ps cap moves delay, width and the device figures by under 5 ps and 2 mV at tt (43 s), the collapse bench gives the same figures with a 5 ns cap as with 1 ns (58 s against 242 s), power-up with 20 ns as with 5 ns, and the wake bench with 2 ns as with 0.5 ns. The stress bench keeps 0.2 ns, because 0.4 ns read its glitch 14% low (0.085 V against 0.099 V at tt).
+With the whole macro extracted the pulse bench took 94 s at tt against 60 s with six blocks extracted (`signoff sim` at tt on the working trees of commits 6de08b6 and 958fa25), and CI's pulser configuration was the long pole. Its time step was capped at 10 ps. A 20 ps cap moves delay, width and the device figures by under 5 ps and 2 mV at tt (43 s), the collapse bench gives the same figures with a 5 ns cap as with 1 ns (58 s against 242 s), power-up with 20 ns as with 5 ns, and the wake bench with 2 ns as with 0.5 ns. The stress bench keeps 0.2 ns, because 0.4 ns read its glitch 14% low (0.085 V against 0.099 V at tt). All of these are `signoff sim` runs at tt (power-up at ss_cold) on the whole extracted macro, on the working tree of commit 6de08b6 against a clone of it with the old steps.
+
+## A planted fault that stopped building
+The first clean-clone CI run of the whole macro (commit 9716014) failed the high predriver's faults check. Its patch deletes the deep n-well with `layout.layer(*DNWELL)`, and `layout/core.py` had just switched to importing its shapes by name, without DNWELL, so the patched copy no longer built, which signoff counts as no catch. The patch now names the layer by number (64, 18), and the configuration passes its fault check again (`signoff run signoff/high_predriver.toml`, then the clean-clone CI run of 936b8ff).
