@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 # Draws the bias block into build/gds/bias.gds
-from shapes import (DNWELL_RING, GATE_OFFSET, GATE_REACH, IMPLANT, LI, LICON, MCON, MCON_SPACE, CONTACT,
-                    MET1, MET1_LABEL, MET2, MET2_LABEL, NPC, NSDM, NWELL, NWELL_OVER_PDIFF, NWELL_TO_PTAP,
-                    NDIFF_TO_NWELL, POLY, PSDM, PTAP_TO_NDIFF, PTAP_TO_NWELL, STRAP, TAP_WIDTH, along,
-                    cut_positions, gate_contact, isolated_well, label, mos, rect, tap, thick_oxide, via,
-                    wire, write_blocks)
-
-POLYRES = (66, 13)
-RPM = (86, 20)
+from shapes import (
+    CONTACT, DNWELL_RING, GATE_OFFSET, GATE_REACH, IMPLANT, LI, LICON, MCON, MCON_SPACE, MET1, MET1_LABEL,
+    MET2, MET2_LABEL, NDIFF_TO_NWELL, NPC, NSDM, NWELL, NWELL_OVER_PDIFF, NWELL_TO_PTAP, POLY, POLYRES,
+    PSDM, PTAP_TO_NDIFF, PTAP_TO_NWELL, RES_WIDTH, RPM, STRAP, TAP_WIDTH, along, cut_positions,
+    gate_contact, isolated_well, label, mos, rect, serpentine_body, tap, thick_oxide, via, wire,
+    write_blocks,
+)
 
 # met2 tracks over the device row, met1 stubs up to them
 TRACKS = [1.2 + 0.7 * level for level in range(5)]
@@ -16,8 +15,6 @@ RAILS = (-10.9, -9.9)        # vss and v5 straps along the bottom edge
 DEVICE_GAP = 0.5
 
 # res_high_po serpentines, heads down toward the tracks
-RES_WIDTH = 0.35
-RES_PITCH = RES_WIDTH + 0.48
 HEAD = 2.08
 RES_BOTTOM = 7.2
 # Magic counts each segment's full height and (RES_PITCH - 2 RES_WIDTH) for every bend, so the first
@@ -32,15 +29,10 @@ def resistor(cell, x, segments, drop, extra):
     Returns the met1 tip of each head, left then right, and the x of its right edge.
     """
     top = RES_BOTTOM + drop
-    lefts = [x + index * RES_PITCH for index in range(segments)]
-    for index, left in enumerate(lefts):
-        bottom = RES_BOTTOM - (extra if index == 0 else 0)
+    lefts = serpentine_body(cell, x, RES_BOTTOM, top, segments, first_bend="top")
+    if extra:
         for layer in (POLY, POLYRES):
-            rect(cell, layer, left, bottom, left + RES_WIDTH, top)
-        if index + 1 < segments:
-            low = top - RES_WIDTH if index % 2 == 0 else RES_BOTTOM
-            for layer in (POLY, POLYRES):
-                rect(cell, layer, left, low, lefts[index + 1] + RES_WIDTH, low + RES_WIDTH)
+            rect(cell, layer, lefts[0], RES_BOTTOM - extra, lefts[0] + RES_WIDTH, RES_BOTTOM)
 
     # heads: poly past the body with a 2 um licon, li, mcons and met1
     tips = []

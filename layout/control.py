@@ -2,7 +2,7 @@
 # Draws control into build/gds/control.gds: one row of gate cells, the wake timer's capacitor and resistor above its channel
 import klayout.db as db
 
-from gates import HEIGHT, RAIL, channel, draw_gates, pad, place, prune, serpentine
+from gates import HEIGHT, RAIL, channel, draw_gates, label_ports, pad, place, prune, serpentine
 from shapes import (HVI, IMPLANT, MET1, MET1_LABEL, MET2, MET2_LABEL, NSDM, PSDM, SD, TAP_WIDTH, along, label, mos,
                     nm, rect, tap, via, write_blocks)
 
@@ -88,9 +88,7 @@ def draw_control(layout):
     # ports
     label(block, MET1_LABEL, "v5", STRAP_WIDTH / 2, HEIGHT + 0.4)
     label(block, MET2_LABEL, "vss", STRAP_WIDTH / 2, HEIGHT / 2)
-    for net, _, *port in TRACKS:
-        if port and port[0]:
-            label(block, MET1_LABEL, net, right - 0.3, tracks[net])
+    label_ports(block, TRACKS, tracks, right)
     prune(layout, block)
     return block
 

@@ -4,13 +4,10 @@ from shapes import (
     CONTACT, CUT, DNWELL_HOLE, DNWELL_RING, DNWELL_SPACE, GATE_OFFSET, GATE_REACH, HV_NWELL_SPACE, IMPLANT,
     LENGTH, LI, LICON, LICON_SPACE, MCON, MCON_SPACE, MET1, MET1_LABEL, MET2, MET2_LABEL, MET3, MET3_LABEL,
     NDIFF_TO_NWELL, NPC, NPC_ENCLOSURE, NSDM, NWELL, NWELL_OVER_PDIFF, NWELL_TO_DNWELL, NWELL_TO_PTAP,
-    PAD_X, POLY, POLY_ENDCAP, PSDM, PTAP_TO_NDIFF, PTAP_TO_NWELL, SD, STRAP, TAP_WIDTH, VIA2, VIA_PAD,
-    along, capacitor_bank, cut_positions, gate_contact, isolated_well, label, mos, rect, tap, thick_oxide,
-    via, via2, wire, write_blocks,
+    PAD_X, POLY, POLY_ENDCAP, PSDM, PTAP_TO_NDIFF, PTAP_TO_NWELL, RES_WIDTH, RPM, SD, STRAP, TAP_WIDTH,
+    VIA2, VIA_PAD, along, capacitor_bank, cut_positions, gate_contact, isolated_well, label, mos, rect,
+    serpentine_body, tap, thick_oxide, via, via2, wire, write_blocks,
 )
-
-POLYRES = (66, 13)
-RPM = (86, 20)
 
 COLUMNS, ROWS = 6, 6         # reservoir tiles
 TOP = -8.0                   # diffusion tops of the device row, below the bank
@@ -23,8 +20,6 @@ RISER = VIA_PAD
 VIA2_Y = TOP + 1.0           # met2 risers of vh go up into the met3 band here
 
 # res_high_po serpentines
-RES_WIDTH = 0.35
-RES_PITCH = RES_WIDTH + 0.48
 HEAD = 2.08                  # contact head past the body
 BALANCE_DROP = 19.11         # XSR, 250 um in 13 segments
 ISOLATE_DROP = 13.65         # XRI, 55 um in 4
@@ -104,14 +99,7 @@ def resistor(cell, x, top, segments, drop):
     Returns the met1 end of each head and the box of poly.
     """
     bottom = top - drop
-    lefts = [x + index * RES_PITCH for index in range(segments)]
-    for index, left in enumerate(lefts):
-        for layer in (POLY, POLYRES):
-            rect(cell, layer, left, bottom, left + RES_WIDTH, top)
-        if index + 1 < segments:
-            low = bottom if index % 2 == 0 else top - RES_WIDTH
-            for layer in (POLY, POLYRES):
-                rect(cell, layer, left, low, lefts[index + 1] + RES_WIDTH, low + RES_WIDTH)
+    lefts = serpentine_body(cell, x, bottom, top, segments)
 
     # heads: poly past the body with a 2 um licon, li, mcons and met1
     ends = []

@@ -2,11 +2,11 @@
 # The 5 V gates of the timing logic as row cells, drawn once each into build/gds/logic_gates.gds
 import klayout.db as db
 
-from shapes import (CONTACT, HVI, IMPLANT, LENGTH, LI, LICON, MCON, MET1, MET2, NPC, NSDM, NWELL, PAD_X, PAD_Y,
-                    POLY, POLY_ENDCAP, PSDM, SD, STRAP, TAP_WIDTH, VIA, along, cut_positions, mos, nm, rect, tap)
-
-POLYRES = (66, 13)
-RPM = (86, 20)
+from shapes import (
+    CONTACT, HVI, IMPLANT, LENGTH, LI, LICON, MCON, MET1, MET1_LABEL, MET2, NPC, NSDM, NWELL, PAD_X, PAD_Y,
+    POLY, POLY_ENDCAP, PSDM, RES_WIDTH, RPM, SD, STRAP, TAP_WIDTH, VIA, along, cut_positions, label, mos,
+    nm, rect, serpentine_body, tap,
+)
 
 # row cell: vss rail at the bottom, v5 rail at the top, NMOS row, gap, PMOS row
 HEIGHT = 15.4
@@ -32,9 +32,6 @@ PITCH = SD + LENGTH
 OUTWARD = 0.45               # li bars of nets inside one row, past the tallest device of that row
 
 # delay cells
-RES_WIDTH = 0.35
-RES_GAP = 0.48
-RES_PITCH = RES_WIDTH + RES_GAP
 HEAD = 2.08                  # contact head past the body
 BEND = 0.13                  # Magic's length of a bend at this pitch, over the segments' sum
 RAMP = 2.3                   # li ramp bar under the NMOS
@@ -262,14 +259,7 @@ def serpentine(cell, x, top, length, lowest=RES_LOWEST, even=False):
         segments += 2
     drop = round((length - (segments - 1) * BEND) / segments / 0.005) * 0.005
     bottom = top - drop
-    lefts = [x + index * RES_PITCH for index in range(segments)]
-    for index, left in enumerate(lefts):
-        for layer in (POLY, POLYRES):
-            rect(cell, layer, left, bottom, left + RES_WIDTH, top)
-        if index + 1 < segments:
-            low = bottom if index % 2 == 0 else top - RES_WIDTH
-            for layer in (POLY, POLYRES):
-                rect(cell, layer, left, low, lefts[index + 1] + RES_WIDTH, low + RES_WIDTH)
+    lefts = serpentine_body(cell, x, bottom, top, segments)
 
     # heads: poly past the body with a 2 um licon and li; met1 on the upper one only
     ends = []
@@ -470,6 +460,13 @@ def channel(block, pins, tracks, bottom, right=None):
             if other != net and abs(x - other_x) < 0.4 - 1e-6 and low < other_high + 0.14 and other_low < high + 0.14:
                 raise ValueError(f"branches of {net} and {other} touch at x {x:.2f}")
     return {net: bottom + TRACK_START + level * TRACK_PITCH for net, level, *_ in tracks}
+
+
+def label_ports(block, entries, tracks, right):
+    """Labels each port's channel track at the block's right edge; entries are the block's track list."""
+    for net, _, *port in entries:
+        if port and port[0]:
+            label(block, MET1_LABEL, net, right - 0.3, tracks[net])
 
 
 def prune(layout, block):

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Draws nonoverlap into build/gds/nonoverlap.gds: two rows of gate cells facing a channel
-from gates import GATE, HEIGHT, MARGIN, NMOS_TOP, RAIL, capacitor, channel, draw_gates, frame, pad, place, prune
+from gates import (GATE, HEIGHT, MARGIN, NMOS_TOP, RAIL, capacitor, channel, draw_gates, frame, label_ports, pad,
+                   place, prune)
 from shapes import MET1, MET1_LABEL, MET2, MET2_LABEL, label, rect, via, write_blocks
 
 EDGE = 2.0                   # power straps left of the rows
@@ -114,9 +115,7 @@ def draw_nonoverlap(layout):
     # ports
     label(block, MET1_LABEL, "v5", STRAP_WIDTH / 2, HEIGHT + CHANNEL / 2)
     label(block, MET2_LABEL, "vss", STRAP_WIDTH / 2, HEIGHT + CHANNEL / 2)
-    for net, _, *port in TRACKS:
-        if port and port[0]:
-            label(block, MET1_LABEL, net, right - 0.3, tracks[net])
+    label_ports(block, TRACKS, tracks, right)
     prune(layout, block)
     return block
 

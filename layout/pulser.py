@@ -278,12 +278,17 @@ def draw_logic(macro):
     cell, at = macro.top, macro.at
 
     # inputs from the left edge to the two input shifters
-    route(cell, MET3, [(0.5, 144.3), (at("shifter_trig", -8.89, 1.05)[0], 144.3), at("shifter_trig", -8.89, 1.05)],
-          MET2)
-    route(cell, MET3, [(0.5, 166.0), (at("shifter_en", -8.89, 1.05)[0], 166.0), at("shifter_en", -8.89, 1.05)], MET2)
+    def pin_centre(name):
+        x1, y1, x2, y2 = PINS[name][3]
+        return (x1 + x2) / 2, (y1 + y2) / 2
+
+    for pin, shifter in (("trig", "shifter_trig"), ("en", "shifter_en")):
+        start, end = pin_centre(pin), at(shifter, -8.89, 1.05)
+        route(cell, MET3, [start, (end[0], start[1]), end], MET2)
+    vdd = pin_centre("vdd")
     vdd_trig, vdd_en = at("shifter_trig", -8.74, 4.3), at("shifter_en", -8.74, 4.3)
-    route(cell, MET3, [(0.5, 145.6), (vdd_trig[0], 145.6), vdd_en], MET1)
-    route(cell, MET3, [(vdd_trig[0], 145.6), vdd_trig], MET1)
+    route(cell, MET3, [vdd, (vdd_trig[0], vdd[1]), vdd_en], MET1)
+    route(cell, MET3, [(vdd_trig[0], vdd[1]), vdd_trig], MET1)
 
     # shifter outputs across the upper row to the column
     trig5 = at("shifter_trig", -5.10, 6.5)

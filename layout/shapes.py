@@ -22,6 +22,8 @@ MET4 = (71, 20)
 VIA4 = (71, 44)
 MET5 = (72, 20)
 CAPM = (89, 44)
+POLYRES = (66, 13)
+RPM = (86, 20)
 CAP2M = (97, 44)
 HVI = (75, 20)
 NSDM = (93, 44)
@@ -78,6 +80,10 @@ MIM_REACH = 1.65             # via stack centre to capm, so its met3 clears capm
 VIA4_SIZE = 0.8
 PLATE_SPACE = 1.2            # a MIM's bottom plate to other metal of its layer (capm.2b, cap2m.2b)
 UNRELATED = 1.34             # metal that is not a MIM's bottom plate to that MIM (Magic's capm.11, cap2m.11)
+
+# res_high_po serpentines
+RES_WIDTH = 0.35
+RES_PITCH = RES_WIDTH + 0.48
 
 # capacitor bank tiles: two MOS fingers under a stacked pair of MIMs
 CAP_LENGTH = 14
@@ -144,6 +150,22 @@ def via3(cell, x, y):
     rect(cell, MET3, x - VIA3_PAD / 2, y - VIA3_PAD / 2, x + VIA3_PAD / 2, y + VIA3_PAD / 2)
     rect(cell, MET4, x - VIA3_PAD / 2, y - VIA3_PAD / 2, x + VIA3_PAD / 2, y + VIA3_PAD / 2)
     rect(cell, VIA3, x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
+
+
+def serpentine_body(cell, x, bottom, top, segments, first_bend="bottom"):
+    """A res_high_po's segments from x, each from bottom to top, joined at alternate ends.
+
+    The first bend is at the bottom or the top. Returns each segment's left edge.
+    """
+    lefts = [x + index * RES_PITCH for index in range(segments)]
+    for index, left in enumerate(lefts):
+        for layer in (POLY, POLYRES):
+            rect(cell, layer, left, bottom, left + RES_WIDTH, top)
+        if index + 1 < segments:
+            low = bottom if (index % 2 == 0) == (first_bend == "bottom") else top - RES_WIDTH
+            for layer in (POLY, POLYRES):
+                rect(cell, layer, left, low, lefts[index + 1] + RES_WIDTH, low + RES_WIDTH)
+    return lefts
 
 
 def mim(cell, x1, y1, x2, y2, join):
