@@ -5,8 +5,8 @@ import os
 import klayout.db as db
 
 from shapes import (
-    CUT, ISLAND, LI, MET1, MET1_LABEL, MET2, MET2_LABEL, MET3, MET3_LABEL, MET4, MET5, VIA, VIA2, VIA2_PAD, VIA3, VIA3_PAD,
-    VIA_PAD, VIA_SIZE, cuts, label, nm, rect, via, via2, via3, wire,
+    CUT, ISLAND, LI, MET1, MET1_LABEL, MET2, MET2_LABEL, MET3, MET3_LABEL, MET4, MET5, VIA, VIA2, VIA3, VIA_SIZE,
+    cuts, label, nm, rect, via, via2, via3, wire,
 )
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
@@ -363,6 +363,8 @@ def write_lef(macro, path):
     """The macro's abstract: its size, each pin on its own metal, and every other metal as obstruction."""
     layout, top = macro.layout, macro.top
     box = top.dbbox()
+    if abs(box.left) > 1e-6 or abs(box.bottom) > 1e-6:
+        raise SystemExit(f"pulser: the layout starts at ({box.left}, {box.bottom}), not at the LEF's origin")
     names = {LI: "li1", MET1: "met1", MET2: "met2", MET3: "met3", MET4: "met4", MET5: "met5"}
     lines = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "MACRO pulser", "  CLASS BLOCK ;",
              "  ORIGIN 0 0 ;", "  FOREIGN pulser 0 0 ;", f"  SIZE {box.width():.3f} BY {box.height():.3f} ;",
