@@ -53,7 +53,7 @@ The glitch figure starts where each turn-off has brought the output below 1% of 
 
 The same run meets every row of the project's own (power-up in every order, the 64-pulse burst, the wake-up from a collapsed rail, device limits through collapse, the floating rail's sink and its load step, the logic rail's level, floor and wake-up). Enabled v5 holds 4.47 to 4.77 V over the corners (logic_rail bench, at most 5.0 V, in power-down too) and 4.76 to 4.83 V over 30 mismatch samples at ff_hot. Pulses from ready keep v5 at or above 4.22 V (wake bench, ss_hot, at least 3.8 V), and a 64-pulse burst at or above 4.10 V (ss_hot). The largest gate-source voltage is 4.90 V in the pulse bench, 5.02 V in stress and 5.02 V in collapse (rows of the project's own at 5.2 V, every corner). The floating rail's sink carries 2.5 to 7.7 mA at 0.2 V of error (at least 1 mA). `signoff/pending` holds two items: the floating rail's settled level at the crossing ff_passive_high (4.378 V against its 4.4 V floor, found outside CI by the crossings) and the macro's area, 71,831 um2 against the 70,000 um2 goal.
 
-The whole `.ci/run` took 1,562 s (26 minutes) on 8 cores, within the 30-minute goal, with 9,417 s of CPU, of which the pulser configuration took 8,136 s and the floating rail's 596 s. The benches' time steps were set no finer than their edges need, which took the pulse bench from 94 s to 43 s at tt on the whole extraction (`signoff sim` on the working tree of commit 6de08b6, `doc/failures.md`).
+The whole `.ci/run` took 1,562 s (26 minutes) on 8 cores, within the 30-minute goal, with 9,417 s of CPU, of which the pulser configuration took 8,136 s and the floating rail's 596 s. A last clean-clone run on commit a5595b6, after a clean-up of the layout scripts that leaves every GDS's geometry unchanged, gave the same figures and took 1,640 s. The benches' time steps were set no finer than their edges need, which took the pulse bench from 94 s to 43 s at tt on the whole extraction (`signoff sim` on the working tree of commit 6de08b6, `doc/failures.md`).
 
 Every block and the whole macro are signed off in their own configurations (DRC in KLayout and Magic's full rules, LVS, and rows at every corner on the extraction), with figures from the same run:
 
