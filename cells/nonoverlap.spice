@@ -24,9 +24,11 @@ Xhold_timer hs_on hold_expired v5 vss logic_delay_timeout
 Xdone_gate pg_back_b hold_expired done hs_on keep v5 vss logic_oai31
 Xdone_inv keep done v5 vss logic_inverter
 
-* hs_off pulse on every fall of hs_on
-Xhs_low hs_on hs_low v5 vss logic_inverter
-Xoff_delay hs_low off_end v5 vss logic_delay_pulse
+* hs_off pulse at the end of every trigger and every hs_on
+* quiet rises only once both the trigger and hs_on are down, so hs_off restores the floating shifter
+* after a runt of hs_on as well, and never overlaps hs_on.
+Xquiet_nor t hs_on quiet v5 vss logic_nor2
+Xoff_delay quiet off_end v5 vss logic_delay_pulse
 * hs_off is also held while the rail is waking up. After a long sleep vfl may start at vh, the shifter's
 * latch then sits with both sides a threshold below vh, and the predriver would read a as low once vfl falls.
 Xwake_nand rail_on ready_b wake_b v5 vss logic_nand2
@@ -36,19 +38,17 @@ Xwake_nand rail_on ready_b wake_b v5 vss logic_nand2
 XCW vss wake_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * off_end on the lower device: on the upper one the stack's rise at wake-up kicked it 0.3 V above v5
 Xoff_end_nand wake_b off_end off_open v5 vss logic_nand2
-* hs_on_b rather than hs_low, so a held hs_off drops on the same edge that raises hs_on
-Xoff_nand hs_on_b off_open hs_off_b v5 vss logic_nand2
+Xoff_nand quiet off_open hs_off_b v5 vss logic_nand2
 Xoff_drive hs_off_b hs_off v5 vss logic_driver
 
 * ls_on release
-Xok_nand hs_low pg_back ok_b v5 vss logic_nand2
+* The floor counts pg_back only from the end of hs_off, and any trigger resets it and the timer,
+* so MN waits for the restore and for pg_back after every turn-on, however short the trigger.
+Xok_nand off_end pg_back ok_b v5 vss logic_nand2
 Xok_inv ok_b ok v5 vss logic_inverter
 Xfloor ok floor v5 vss logic_delay_floor
-Xrelease_timer hs_low released v5 vss logic_delay_timeout
-* The floor and timer outputs reset a few gate delays after hs_on rises. A trigger that ends
-* inside that window would release ls_on while hs_on is still held, so hs_low gates it directly.
-Xidle_nand t_b hs_low idle_b v5 vss logic_nand2
-Xidle_inv idle_b idle v5 vss logic_inverter
+Xrelease_timer quiet released v5 vss logic_delay_timeout
+Xidle_inv t idle v5 vss logic_inverter
 Xls_gate floor released idle ls_on_b v5 vss logic_oai21
 Xls_drive ls_on_b ls_on v5 vss logic_driver
 .ends

@@ -7,6 +7,7 @@ from shapes import MET1, MET1_LABEL, MET2, MET2_LABEL, label, rect, via, write_b
 EDGE = 2.0                   # power straps left of the rows
 STRAP_WIDTH = 1.2
 CHANNEL = 10.8
+WIDTH = 113.5                # the ports' right edge, where the top's column lands
 
 # bottom row: armed latch, gated trigger, dead time and the high-side latch
 LOWER = [
@@ -16,8 +17,8 @@ LOWER = [
     ("Xarm_hold", "logic_nor2", {"a": "ready_b", "b": "armed_b", "y": "armed"}),
     ("Xgate_nand", "logic_nand2", {"a": "trig5", "b": "armed", "y": "t_b"}),
     ("Xgate_inv", "logic_inverter", {"a": "t_b", "y": "t"}),
-    ("Xidle_nand", "logic_nand2", {"a": "t_b", "b": "hs_low", "y": "idle_b"}),
-    ("Xidle_inv", "logic_inverter", {"a": "idle_b", "y": "idle"}),
+    ("Xidle_inv", "logic_inverter", {"a": "t", "y": "idle"}),
+    ("Xquiet_nor", "logic_nor2", {"a": "t", "b": "hs_on", "y": "quiet"}),
     ("Xdead", "logic_delay_dead", {"in": "t", "out": "dead"}),
     ("Xhs_gate", "logic_aoi22", {"a1": "t", "a2": "dead", "b1": "hs_on", "b2": "keep", "y": "hs_on_b"}),
     ("Xhs_drive", "logic_driver", {"a": "hs_on_b", "y": "hs_on"}),
@@ -30,17 +31,16 @@ LOWER = [
 
 # top row, flipped: hs_off pulse and the ls_on release
 UPPER = [
-    ("Xhs_low", "logic_inverter", {"a": "hs_on", "y": "hs_low"}),
-    ("Xoff_delay", "logic_delay_pulse", {"in": "hs_low", "out": "off_end"}),
+    ("Xoff_delay", "logic_delay_pulse", {"in": "quiet", "out": "off_end"}),
     ("Xwake_nand", "logic_nand2", {"a": "rail_on", "b": "ready_b", "y": "wake_b"}),
     ("XCW", "nonoverlap_wake_load", {"g": "wake_b"}),
     ("Xoff_end_nand", "logic_nand2", {"a": "wake_b", "b": "off_end", "y": "off_open"}),
-    ("Xoff_nand", "logic_nand2", {"a": "hs_on_b", "b": "off_open", "y": "hs_off_b"}),
+    ("Xoff_nand", "logic_nand2", {"a": "quiet", "b": "off_open", "y": "hs_off_b"}),
     ("Xoff_drive", "logic_driver", {"a": "hs_off_b", "y": "hs_off"}),
-    ("Xok_nand", "logic_nand2", {"a": "hs_low", "b": "pg_back", "y": "ok_b"}),
+    ("Xrelease_timer", "logic_delay_timeout", {"in": "quiet", "out": "released"}),
+    ("Xok_nand", "logic_nand2", {"a": "off_end", "b": "pg_back", "y": "ok_b"}),
     ("Xok_inv", "logic_inverter", {"a": "ok_b", "y": "ok"}),
     ("Xfloor", "logic_delay_floor", {"in": "ok", "out": "floor"}),
-    ("Xrelease_timer", "logic_delay_timeout", {"in": "hs_low", "out": "released"}),
     ("Xls_gate", "logic_oai21", {"a1": "floor", "a2": "released", "b": "idle", "y": "ls_on_b"}),
     ("Xls_drive", "logic_driver", {"a": "ls_on_b", "y": "ls_on"}),
 ]
@@ -56,28 +56,27 @@ TRACKS = [
     ("trig_b", 4),
     ("armed", 4),
     ("t", 4),
-    ("ok", 4),
     ("floor", 4),
     ("ls_on", 4, True),
     ("armed_b", 5),
     ("t_b", 5),
     ("idle", 5),
-    ("idle_b", 6),
-    ("off_end", 6),
     ("hs_off_b", 6),
     ("dead", 6),
     ("keep", 6),
-    ("released", 6),
     ("wake_b", 7),
     ("hs_on_b", 7),
+    ("ok_b", 7),
     ("hold_expired", 7),
     ("done", 7),
     ("ls_on_b", 7),
     ("rail_on", 8, True),
     ("pg_back", 9, True),
+    ("off_end", 10),
     ("pg_back_b", 10),
-    ("hs_low", 11),
-    ("ok_b", 12),
+    ("quiet", 11),
+    ("released", 11),
+    ("ok", 12),
 ]
 
 
@@ -100,7 +99,9 @@ def draw_nonoverlap(layout):
     upper_y = HEIGHT + CHANNEL
     upper_pins, upper_end = place(block, cells, UPPER, EDGE, upper_y, flipped=True)
     top = upper_y + HEIGHT
-    right = max(lower_end, upper_end) + 0.33
+    right = WIDTH
+    if max(lower_end, upper_end) + 0.33 > right:
+        raise ValueError("nonoverlap's rows run past its port edge")
     tracks = channel(block, lower_pins + upper_pins, TRACKS, HEIGHT, right)
 
     # v5 on a met1 strap across the channel, vss on a met2 strap up the left edge

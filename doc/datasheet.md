@@ -47,6 +47,7 @@ Min, typical and max are over the five corners of the sign-off: tt (25 C, nomina
 | Delay of the eighth pulse of a 15 MHz burst | 4.84 | 5.48 | 6.53 | ns | extracted, stress bench |
 | Delay spread from mismatch, 1 sigma (tt, 30 samples) | | 0.042 | | ns | extracted, pulse bench |
 | Shoot-through charge, both gates 0.3 V or more into their swing | | 0 | 0 | % of 41 pF x vh | extracted, pulse bench |
+| Shoot-through charge, largest of single triggers from 1.6 to 2.8 ns | | 0 | 0 | % of 41 pF x vh | extracted, short_trigger bench |
 | Power-down current, all supplies | 12 | 61 | 184 | nA | extracted, standby bench |
 | Enabled idle current, all supplies (tt only) | | 28.9 | | uA | extracted, idle bench |
 | Enable to the first full pulse | 0.96 | 1.16 | 1.36 | us | extracted, wake bench |
@@ -75,7 +76,7 @@ The output follows the trigger with a delay of about 5.5 ns, and its width is th
 
 A trigger shorter than the rising dead time (2.6 ns at ff_cold) is filtered, and a 1.5 ns trigger moves the output by less than 3 mV. In a burst at 15 MHz the eighth pulse is at most 0.07 ns later than a lone pulse (ss_hot, extracted, stress and pulse benches), and 64 pulses hold vh less vfl above 4.45 V and v5 above 4.10 V (extracted, burst bench, ss_hot).
 
-A pulse that is cut short, by the trigger or by `en` falling, still ends with the normal falling sequence, so MP and MN never conduct together.
+A pulse that is cut short, by the trigger or by `en` falling, still ends with the normal falling sequence. Every trigger, even one too short to pass, ends with hs_off restoring the high side, and MN is released only after that restore and once pg_back has stayed high for the 1 ns floor. So a trigger near the shortest that passes gives no pulse, a partial one or a full one, but MP and MN do not conduct together. Single triggers from 1.6 to 2.8 ns in 0.05 ns steps show no shoot-through at any corner (extracted, short_trigger bench), and neither do steps of 5 ps across the shortest passing trigger of each corner (the same bench with `--at first=... --at step=0.005`, Design failures).
 
 ![Delay, width distortion and edge rates against supply and temperature](model_curves.png)
 

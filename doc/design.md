@@ -21,7 +21,7 @@ The top, `cells/pulser.spice`, holds the instances only. Its wiring is drawn (be
 
 ## Normal operation
 
-A rising trigger drops ls_on within 0.5 ns, so MN turns off first. After the rising dead time (2.6 ns at tt) hs_on rises and pulls `a` down through a PMOS whose gate is at vfl, so `a` stops about one threshold above vfl wherever vfl sits. The high predriver then pulls pg to vfl and MP turns on. When the trigger falls, hs_on falls and hs_off fires for 3 ns, which pulls the other side of the cross-coupled pair down and restores `a` to vh. pg returns to vh, pg_back rises, and ls_on follows after a 1 ns floor, so MN turns on only once MP is off. The output width is therefore the trigger width plus the falling path less the rising path (33.9 ns for a 33 ns trigger at tt).
+A rising trigger drops ls_on within 0.5 ns, so MN turns off first. After the rising dead time (2.6 ns at tt) hs_on rises and pulls `a` down through a PMOS whose gate is at vfl, so `a` stops about one threshold above vfl wherever vfl sits. The high predriver then pulls pg to vfl and MP turns on. When the trigger falls, hs_on falls and hs_off fires for 3 ns, which pulls the other side of the cross-coupled pair down and restores `a` to vh. pg returns to vh and pg_back rises. ls_on follows once pg_back has been high for a 1 ns floor counted from the end of hs_off, so MN turns on only once MP is off. The output width is therefore the trigger width plus the falling path less the rising path (33.9 ns for a 33 ns trigger at tt).
 
 The floating rail is a reference string from vh (two PMOS diodes, an NMOS diode and a PMOS diode) biased by irail. It drives an NMOS follower that sources into vfl and a 600 um PMOS follower that sinks from it. Every falling pg edge pushes 7 to 9 pC into vfl, which the reservoir (179 to 205 pF over the corners) absorbs with about 50 mV of step. The sink follower alone runs in weak inversion and gains only a decade of current for every 130 mV of error, so it has a class-AB helper. A PMOS a fifteenth of the sink's width (XSP) copies the sink's current into a node that a 230 kOhm res_high_po takes to ground. At rest the resistor takes all of it and the excess sink, a 150 um NMOS mirrored 300 times from a diode on that node, carries a few hundred nanoamperes at most. Once vfl rises, the copy outgrows the resistor and the excess is mirrored, so the sink carries 4.2 to 9.5 mA at 0.2 V of error. The helper closes a local loop. A 1 mA step into vfl dips the rail by 218 to 329 mV for the 50 ns that the excess sink takes to turn on, and the rail then recovers without passing its settled level (floating_rail_step bench, extracted rail).
 
@@ -37,7 +37,9 @@ The logic rail makes v5 for every 5 V block, and every worst gate-source voltage
 
 So v5 settles at the string's level, 4.47 to 4.77 V over the five corners and 4.42 to 4.79 V over the crossings (logic_rail bench, CI run of commit 2301b39 and `make crossings` on it), and where vdd5 is at 4.5 V the follower runs in triode and v5 rides about 50 mV under vdd5. The string and the replicas carry only the mirror's current, and nothing else flows through them, so no load moves the reference. In power-down rail_on opens the mirror and the string's top switch, and two NMOS switches pull g and gs to vss, so no node of the reference floats or sits at vh and nothing surges at wake-up (the wake bench's last case, a wake-up after a short power-down). There is no feedback amplifier: XBF and XMF are followers, and the loop that a start-up boost would have closed is not needed (`doc/failures.md`). The decoupling is half of what a diode needed, 12 tiles, because the follower with a stiff gate carries each pulse's charge itself. The rail costs about 1.6 uA from vh at tt while enabled (logic_rail bench, same run).
 
-Two rules keep the pair from conducting together when a pulse is cut short. Once hs_on has risen it is held until pg_back has fallen, so a complete turn-on always precedes the turn-off. ls_on is gated directly by hs_on's inverse as well as by the delayed release, so a trigger that ends in the first nanoseconds cannot release MN early.
+Three rules keep the pair from conducting together when a pulse is cut short or a trigger is barely long enough to pass. Once hs_on has risen it is held until pg_back has fallen, so a complete turn-on always precedes the turn-off. hs_off fires whenever the trigger and hs_on are both down again (the net `quiet`), so every trigger ends with a restore of the floating shifter, even one that left only a runt on hs_on. A runt too low for the high-side latch can still tip the floating shifter's own latch and turn MP on, which is why the restore must not wait for a full hs_on. Finally, every trigger resets the floor and the release timer within a few gate delays, long before the dead time ends, and the floor starts only when hs_off ends. So MN is released only after the restore and after pg_back has stayed high for the floor, whatever the trigger's width.
+
+For example, at tt a 2.055 ns trigger gives a partial pulse of 3 V, which falls again with no shoot-through. Triggers from 1.6 to 2.8 ns in 0.05 ns steps, and in 5 ps steps across the shortest that passes at each corner, show no shoot-through (short_trigger bench, `doc/failures.md`).
 
 ## Power-down and wake-up
 
