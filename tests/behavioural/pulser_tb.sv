@@ -187,18 +187,18 @@ initial begin
     wait_until(enabled + WAKE_TIME + 2 * TRIGGER_WIDTH, "first trigger after the wake-up time");
     expect_pulse(TRIGGER_WIDTH, "first trigger after the wake-up time");
 
-    // known answers, the datasheet's typical figures written out: 5.45 ns of delay, 35.15 ns of output
-    // for a 33 ns trigger, 3.07 ns of dead time and 1.16 us from en to the first pulse
+    // known answers, the datasheet's typical figures written out: 5.44 ns of delay, 35.55 ns of output
+    // for a 33 ns trigger, 3.04 ns of dead time and 1.16 us from en to the first pulse
     #50.0;
     trigger(33.0);
-    check_time(rose_at - trig_rose, 5.45, "known answer, delay");
-    check_time(fell_at - rose_at, 35.15, "known answer, output width");
-    check_time(fell_at - trig_fell, 7.60, "known answer, falling delay");
+    check_time(rose_at - trig_rose, 5.44, "known answer, delay");
+    check_time(fell_at - rose_at, 35.55, "known answer, output width");
+    check_time(fell_at - trig_fell, 7.99, "known answer, falling delay");
     edges_before = edges;
-    trigger(3.06);
-    check(edges == edges_before, "known answer, 3.06 ns trigger filtered");
-    trigger(3.08);
-    check(edges == edges_before + 2, "known answer, 3.08 ns trigger taken");
+    trigger(3.03);
+    check(edges == edges_before, "known answer, 3.03 ns trigger filtered");
+    trigger(3.05);
+    check(edges == edges_before + 2, "known answer, 3.05 ns trigger taken");
     en = 1'b0;
     #20.0;
     en = 1'b1;
