@@ -29,31 +29,32 @@ The macro has no synthesised logic. It has no clock, and its sequencing runs on 
 
 ## Results
 
-The figures below are from the `signoff run` of `.ci/run` in a clean clone of commit 936b8ff at the five corners of `signoff/corners.limits.toml`. Every bench of the macro runs on the whole macro extracted from its layout (13.9 pF of extracted wiring), and signoff's table marks these netlists "configured". Worst is the worst of the five corners. The model column is the Python model fitted at tt by the model bench of the same run.
+The figures below are from the `signoff run` of `.ci/run` in a clean clone of commit f2a17ef at the five corners of `signoff/corners.limits.toml`. Every bench of the macro runs on the whole macro extracted from its layout (13.8 pF of extracted wiring), and signoff's table marks these netlists "configured". Worst is the worst of the five corners. The model column is the Python model fitted at tt by the model bench of the same run.
 
 | Row | Limit | tt | Worst (corner) | Model, tt |
 |---|---|---|---|---|
-| delay, trigger to output at 50% | at most 20 ns | 5.45 ns | 6.46 ns (ss_hot) | 5.38 ns |
+| delay, trigger to output at 50% | at most 20 ns | 5.44 ns | 6.44 ns (ss_hot) | 5.34 ns |
 | rise, 10% to 90% | at most 10 ns | 2.45 ns | 2.68 ns (ss_hot) | 2.35 ns |
 | fall, 90% to 10% | at most 10 ns | 2.30 ns | 2.69 ns (ss_hot) | 2.15 ns |
-| width of a 33 ns trigger | 28 to 38 ns | 35.15 ns | 36.17 ns (ss_hot) | 34.92 ns |
+| width of a 33 ns trigger | 28 to 38 ns | 35.55 ns | 36.48 ns (ss_hot) | 35.28 ns |
 | swing | at least 95% of VH | 99.75% | 99.71% (ss_hot) | |
 | power-down current, all rails | at most 500 nA | 61 nA | 184 nA (ff_hot) | |
 | enable to the first good pulse | at most 2 us | 1.16 us | 1.36 us (ss_hot) | |
 | enabled idle current, all rails | at most 50 uA at tt | 28.9 uA | | |
 | largest gate-source voltage, pulse | at most 5.5 V | 4.89 V | 4.90 V (ff_hot) | |
-| largest gate-source voltage, stress | at most 5.5 V | 5.01 V | 5.02 V (ff_cold) | |
+| largest gate-source voltage, stress | at most 5.5 V | 5.02 V | 5.02 V (tt) | |
 | largest drain-source voltage, pulse and stress | at most 10.5 V | 10.07 V | 10.07 V (ff_cold) | |
-| output through power-down and wake-up, no trigger | at most 0.5 V | 0.099 V | 0.099 V (tt) | |
+| output through power-down and wake-up, no trigger | at most 0.5 V | 0.088 V | 0.097 V (ff_cold) | |
 | shoot-through charge (stretch) | at most 10% of C x VH | 0 | 0 | |
-| delay sigma from mismatch, 30 samples (stretch) | at most 0.5 ns | 0.042 ns | | 0.021 ns |
-| model delay less transistor delay, magnitude | at most 2 ns | 0.007 ns | 0.011 ns (ff_cold) | |
+| shoot-through of single triggers from 1.6 to 2.8 ns (own row short_shoot) | at most 10% of C x VH | 0 | 0 | |
+| delay sigma from mismatch, 30 samples (stretch) | at most 0.5 ns | 0.041 ns | | 0.017 ns |
+| model delay less transistor delay, magnitude | at most 2 ns | 0.018 ns | 0.019 ns (ff_hot) | |
 
-The glitch figure starts where each turn-off has brought the output below 1% of VH, so most of it is the tail of that turn-off. Shoot-through is read from the vh and vss pins, each counted only while its device's gate is at least 0.3 V into its swing. Each pin also carries the rest of the macro's current, so the figure is an upper bound, and it reads 0. The model bench compares the model with the blocks extracted one by one and joined by `cells/pulser.spice`, without the top's wiring, which is 0.08 ns faster at tt than the whole macro (5.37 against 5.45 ns). The model's edges are about 0.1 ns faster than the transistors', because it takes the gates of MP and MN as steps at their middle.
+The glitch figure starts where each turn-off has brought the output below 1% of VH, so most of it is the tail of that turn-off. Shoot-through is read from the vh and vss pins, each counted only while its device's gate is at least 0.3 V into its swing. Each pin also carries the rest of the macro's current, so the figure is an upper bound, and it reads 0. The model bench compares the model with the blocks extracted one by one and joined by `cells/pulser.spice`, without the top's wiring, which is 0.08 ns faster at tt than the whole macro (5.36 against 5.44 ns). The model's edges are about 0.1 ns faster than the transistors', because it takes the gates of MP and MN as steps at their middle.
 
-The same run meets every row of the project's own (power-up in every order, the 64-pulse burst, the wake-up from a collapsed rail, device limits through collapse, the floating rail's sink and its load step, the logic rail's level, floor and wake-up). Enabled v5 holds 4.47 to 4.77 V over the corners (logic_rail bench, at most 5.0 V, in power-down too) and 4.76 to 4.83 V over 30 mismatch samples at ff_hot. Pulses from ready keep v5 at or above 4.22 V (wake bench, ss_hot, at least 3.8 V), and a 64-pulse burst at or above 4.10 V (ss_hot). The largest gate-source voltage is 4.90 V in the pulse bench, 5.02 V in stress and 5.02 V in collapse (rows of the project's own at 5.2 V, every corner). The floating rail's sink carries 2.5 to 7.7 mA at 0.2 V of error (at least 1 mA). `signoff/pending` holds two items: the floating rail's settled level at the crossing ff_passive_high (4.378 V against its 4.4 V floor, found outside CI by the crossings) and the macro's area, 71,831 um2 against the 70,000 um2 goal.
+The same run meets every row of the project's own (power-up in every order, the 64-pulse burst, the wake-up from a collapsed rail, device limits through collapse, the floating rail's sink and its load step, the logic rail's level, floor and wake-up). Enabled v5 holds 4.47 to 4.77 V over the corners (logic_rail bench, at most 5.0 V, in power-down too) and 4.76 to 4.83 V over 30 mismatch samples at ff_hot. Pulses from ready keep v5 at or above 4.22 V (wake bench, ss_hot, at least 3.8 V), and a 64-pulse burst at or above 4.10 V (ss_hot). The largest gate-source voltage is 4.90 V in the pulse bench, 5.02 V in stress and 5.03 V in collapse (rows of the project's own at 5.2 V, every corner). Single triggers from 1.6 to 2.8 ns in 0.05 ns steps show no shoot-through at any corner (short_trigger bench, row short_shoot), and the shortest of them that drives out past half of VH is 2.10 ns at tt, from 1.80 ns (ff_cold) to 2.40 ns (ss_hot). The floating rail's sink carries 2.5 to 7.7 mA at 0.2 V of error (at least 1 mA). `signoff/pending` holds two items: the floating rail's settled level at the crossing ff_passive_high (4.378 V against its 4.4 V floor, found outside CI by the crossings) and the macro's area, 71,831 um2 against the 70,000 um2 goal.
 
-The whole `.ci/run` took 1,562 s (26 minutes) on 8 cores, within the 30-minute goal, with 9,417 s of CPU, of which the pulser configuration took 8,136 s and the floating rail's 596 s. A last clean-clone run on commit a5595b6, after a clean-up of the layout scripts that leaves every GDS's geometry unchanged, gave the same figures and took 1,640 s. The benches' time steps were set no finer than their edges need, which took the pulse bench from 94 s to 43 s at tt on the whole extraction (`signoff sim` on the working tree of commit 6de08b6, `doc/failures.md`).
+The whole `.ci/run` of commit f2a17ef took 3,339 s (56 minutes) on 8 cores, with 21,075 s of CPU, of which the pulser configuration took 18,346 s and the floating rail's 1,655 s. That is over the 30-minute goal. The machine of this run was about half as fast as the one of the earlier runs: the floating rail's configuration, which the last changes did not touch, took 1,655 s of CPU against 596 s in the clean-clone run of commit 936b8ff (1,562 s in all then), and the pulse bench alone at tt took 90 s with its extraction (`signoff sim` on commit f2a17ef) against the 43 s recorded for it. The short_trigger bench took 208 to 232 s a corner, about 1,100 s of the CPU. The benches' time steps were set no finer than their edges need, which took the pulse bench from 94 s to 43 s at tt on the whole extraction (`signoff sim` on the working tree of commit 6de08b6, `doc/failures.md`).
 
 Every block and the whole macro are signed off in their own configurations (DRC in KLayout and Magic's full rules, LVS, and rows at every corner on the extraction), with figures from the same run:
 
@@ -66,10 +67,10 @@ Every block and the whole macro are signed off in their own configurations (DRC 
 | floating_rail | 36,472.7 um2 | 9,615 fF | rail_level 4.65 V, 4.4 to 5.1 V (ff_hot) |
 | logic_rail | 13,021.7 um2 | 2,280 fF | rail_floor 4.12 V, at least 3.8 V (ss_hot) |
 | input_shifter | 240.9 um2 | 29 fF | shifter_delay 0.70 ns, at most 1.5 ns (ss_hot) |
-| nonoverlap | 4,750.0 um2 | 461 fF | dead_time 2.63 ns, 2.0 to 4.5 ns (ff_cold) |
+| nonoverlap | 4,750.0 um2 | 442 fF | dead_time 2.60 ns, 2.0 to 4.5 ns (ff_cold) |
 | control | 2,706.3 um2 | 96 fF | ready_time 0.92 us, 0.8 to 1.5 us (ff_cold) |
 | bias | 2,978.7 um2 | 86 fF | rail_bias 4.63 uA, 3.3 to 4.7 uA (ff_cold) |
-| pulser, the whole macro, with its LEF | 71,831 um2 | 13,859 fF | macro_delay 6.46 ns, at most 20 ns (ss_hot) |
+| pulser, the whole macro, with its LEF | 71,831 um2 | 13,839 fF | macro_delay 6.44 ns, at most 20 ns (ss_hot) |
 
 The blocks cover 64,170 um2 (the input shifter twice) of the macro's 71,831 um2 (179.4 x 400.4 um, the LEF's size), and the rest is the gaps that the wells need between blocks and the top's wiring lanes. The floating rail's reservoir (36 tiles, 192 pF at tt) and the logic rail's decoupling (12 tiles) take 69% of it.
 
@@ -85,7 +86,7 @@ The pins sit on the macro's edges, as the LEF gives them (x, y in um from the lo
 | out | right, met3 | x 176.9 to 179.4, y 94.755 to 186.455 |
 | vss | right, met2 | x 176.9 to 179.4, y 94.755 to 109.625 |
 
-The macro has no decoupling between vh and vss of its own. Every pulse row holds at the five corners with 0.1 nH on each of vh, vss and out and 100 nF at the package on vh, vdd5 and vdd (package bench on the whole extracted macro, `make package` on commit 9716014), and with 0.3 nH on those pins the drain-source voltage reaches 10.71 V at ff_cold (the same bench, `signoff sim` on that commit's working tree). The datasheet's Application section gives the whole set of parts and figures.
+The macro has no decoupling between vh and vss of its own. Every pulse row holds at the five corners with 0.1 nH on each of vh, vss and out and 100 nF at the package on vh, vdd5 and vdd (package bench on the whole extracted macro, `make package` on commit d56544a), and with 0.3 nH on those pins the drain-source voltage reached 10.71 V at ff_cold (the same bench, `signoff sim` on the working tree of commit 9716014, before the last change to nonoverlap). The datasheet's Application section gives the whole set of parts and figures.
 
 Five faults are planted, each a patch that signoff applies to a copy of the project. The figures are from the faults checks of the same run:
 
@@ -127,7 +128,7 @@ The tests, exactly as CI runs them (the unit tests of the measurement scripts an
 
     make test
 
-`make behavioural` runs the testbench of `cells/pulser.v`, the pin-level Verilog model for chip-level simulation, in Icarus Verilog with and without power pins (part of `make test`). `make antenna CELL=pulser` runs Magic's antenna check with the kit's rules on the whole macro, or on any drawn block, and fails on any violation. The macro has none, nor has any block (`make antenna` on the layout of commit 6de08b6, and on each block at commit 062b7c8). `make package` runs the pulse through a package's bond wires and decoupling at the five corners (`doc/datasheet.md`, Application). `make bench BENCH=stress CORNER=ss_hot` runs any other bench at one corner. `make plots` runs the pulse, burst and model benches at the corners that the datasheet shows and draws its plots into `doc/`. Three sweeps are too long for CI and keep their tables in `doc/`: `make powerup` (all six supply orders at every corner, `doc/powerup.md`), `make burst` (the 64-pulse burst at every corner, `doc/burst.md`) and `make crossings` (each block's shortest bench at the crossings of the specification's ranges, `doc/crossings.md`). `tools/sweep_table.py` turns their logs into those tables. The power-up and burst tables come from commit 052f79f, with six blocks extracted, and were not rerun for the regulated logic rail or the whole macro. The crossings table comes from commit 2301b39, on the schematic.
+`make behavioural` runs the testbench of `cells/pulser.v`, the pin-level Verilog model for chip-level simulation, in Icarus Verilog with and without power pins (part of `make test`). `make antenna CELL=pulser` runs Magic's antenna check with the kit's rules on the whole macro, or on any drawn block, and fails on any violation. The macro has none, nor has any block (`make antenna` on the layout of commit 6de08b6, and on each block at commit 062b7c8). `make package` runs the pulse through a package's bond wires and decoupling at the five corners (`doc/datasheet.md`, Application). `make bench BENCH=stress CORNER=ss_hot` runs any other bench at one corner. The short_trigger bench sweeps single triggers from 1.6 to 2.8 ns in 0.05 ns steps, and its parameters give a finer look at one corner, for example `signoff sim signoff/pulser.toml short_trigger --corner ff_hot --at first=1.93 --at step=0.005 --at cap=0.05` (5 ps steps across the shortest trigger that passes there, with the time step capped at 0.05 ns). `make plots` runs the pulse, burst and model benches at the corners that the datasheet shows and draws its plots into `doc/`. Three sweeps are too long for CI and keep their tables in `doc/`: `make powerup` (all six supply orders at every corner, `doc/powerup.md`), `make burst` (the 64-pulse burst at every corner, `doc/burst.md`) and `make crossings` (each block's shortest bench at the crossings of the specification's ranges, `doc/crossings.md`). `tools/sweep_table.py` turns their logs into those tables. The power-up and burst tables come from commit 052f79f, with six blocks extracted, and were not rerun for the regulated logic rail or the whole macro. The crossings table comes from commit 2301b39, on the schematic.
 
 ## Tools
 

@@ -4,7 +4,7 @@ shrill-pulser is a single-channel transmit pulser hard macro for a wearable ultr
 
 ![Output pulse](pulse.png)
 
-The pulse above is a 33 ns trigger into the specified load at three corners, with the floating shifter and both predrivers simulated from their extracted layouts. It was drawn by `make plots` on commit c6d8b78, before the output stage and the two rails were drawn and redesigned, and was not redrawn for the whole macro. At tt its delay was 4.93 ns against the 5.45 ns of the table below.
+The pulse above is a 33 ns trigger into the specified load at three corners, with the floating shifter and both predrivers simulated from their extracted layouts. It was drawn by `make plots` on commit c6d8b78, before the output stage and the two rails were drawn and redesigned, and was not redrawn for the whole macro. At tt its delay was 4.93 ns against the 5.44 ns of the table below.
 
 ## Pins
 
@@ -31,40 +31,41 @@ The macro is 179.4 x 400.395 um with its origin at the lower left corner, and th
 | Load | | 40 pF parallel 5 kOhm, plus 1 pF | | |
 | Trigger and enable source | | 50 Ohm, 1 ns edges | | |
 
-The supplies may come up in any order while `en` and `trig` are low. Every figure below was simulated with each supply fed through 1 Ohm.
+The supplies may come up in any order while `en` and `trig` are low, each rising from zero over 10 us or longer (powerup bench). A vh that rises much faster, ahead of vdd5, can turn MP on while vdd5 ramps and pulse out up to vh (Power-up below). Every figure below was simulated with each supply fed through 1 Ohm.
 
 ## Electrical characteristics
 
-Min, typical and max are over the five corners of the sign-off: tt (25 C, nominal supplies), ss_cold and ss_hot (slow process, 0 C and 70 C, vh 9 V, vdd5 4.5 V, vdd 1.62 V), ff_cold and ff_hot (fast process, 0 C and 70 C, vh 10 V, vdd5 5.5 V, vdd 1.98 V). Typical is tt. "Extracted" means the whole macro extracted from its layout. "Block, extracted" is a bench of one block on its own extraction. "Model" is the Python model fitted at that corner. Every figure comes from the `signoff run` of the clean-clone CI run of commit 936b8ff. Figures in the sections below come from the same run and the same kind of netlist as the table row they repeat, unless they name another source.
+Min, typical and max are over the five corners of the sign-off: tt (25 C, nominal supplies), ss_cold and ss_hot (slow process, 0 C and 70 C, vh 9 V, vdd5 4.5 V, vdd 1.62 V), ff_cold and ff_hot (fast process, 0 C and 70 C, vh 10 V, vdd5 5.5 V, vdd 1.98 V). Typical is tt. "Extracted" means the whole macro extracted from its layout. "Block, extracted" is a bench of one block on its own extraction. "Model" is the Python model fitted at that corner. Every figure comes from the `signoff run` of the clean-clone CI run of commit f2a17ef. Figures in the sections below come from the same run and the same kind of netlist as the table row they repeat, unless they name another source.
 
 | Parameter | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|
-| Delay, trig rising at 50% to out at 50% | 4.82 | 5.45 | 6.46 | ns | extracted, pulse bench |
+| Delay, trig rising at 50% to out at 50% | 4.80 | 5.44 | 6.44 | ns | extracted, pulse bench |
 | Rise time, 10% to 90% of vh | 2.24 | 2.45 | 2.68 | ns | extracted, pulse bench |
 | Fall time, 90% to 10% of vh | 2.15 | 2.30 | 2.69 | ns | extracted, pulse bench |
-| Output width at 50% for a 33 ns trigger | 34.83 | 35.15 | 36.17 | ns | extracted, pulse bench |
+| Output width at 50% for a 33 ns trigger | 35.23 | 35.55 | 36.48 | ns | extracted, pulse bench |
 | Output swing | 99.71 | 99.75 | 99.77 | % of vh | extracted, pulse bench |
 | Delay of the eighth pulse of a 15 MHz burst | 4.84 | 5.48 | 6.53 | ns | extracted, stress bench |
-| Delay spread from mismatch, 1 sigma (tt, 30 samples) | | 0.042 | | ns | extracted, pulse bench |
+| Delay spread from mismatch, 1 sigma (tt, 30 samples) | | 0.041 | | ns | extracted, pulse bench |
 | Shoot-through charge, both gates 0.3 V or more into their swing | | 0 | 0 | % of 41 pF x vh | extracted, pulse bench |
 | Shoot-through charge, largest of single triggers from 1.6 to 2.8 ns | | 0 | 0 | % of 41 pF x vh | extracted, short_trigger bench |
 | Power-down current, all supplies | 12 | 61 | 184 | nA | extracted, standby bench |
 | Enabled idle current, all supplies (tt only) | | 28.9 | | uA | extracted, idle bench |
 | Enable to the first full pulse | 0.96 | 1.16 | 1.36 | us | extracted, wake bench |
-| Output with no trigger, through power-down and wake-up | 0.07 | 0.10 | 0.10 | V | extracted, stress bench |
+| Output with no trigger, through power-down and wake-up | 0.07 | 0.09 | 0.10 | V | extracted, stress bench |
 | Output after a 1.5 ns trigger | 0.002 | 0.002 | 0.002 | V | extracted, stress bench |
-| Rising dead time (minimum trigger width) | 2.63 | 3.07 | 3.77 | ns | block, extracted, nonoverlap bench |
+| Rising dead time, trig5 to hs_on | 2.60 | 3.04 | 3.73 | ns | block, extracted, nonoverlap bench |
+| Shortest trigger that drives out past half of vh, in 0.05 ns steps | 1.80 | 2.10 | 2.40 | ns | extracted, short_trigger bench |
 | vh less vfl, settled | 4.65 | 4.71 | 4.75 | V | block, extracted, floating_rail bench |
-| vh less vfl, lowest through 64 pulses at 15 MHz (ss only) | 4.46 | | 4.56 | V | extracted, burst bench, ss_hot and ss_cold |
+| vh less vfl, lowest through 64 pulses at 15 MHz (ss only) | 4.46 | | 4.57 | V | extracted, burst bench, ss_hot and ss_cold |
 | Floating rail's sink current at 0.2 V of error | 2.5 | 6.0 | 7.7 | mA | block, extracted, floating_rail bench |
 | v5, enabled and idle | 4.47 | 4.73 | 4.77 | V | block, extracted, logic_rail bench |
 | v5, lowest under pulses from ready after a wake-up | 4.22 | 4.47 | 4.47 | V | extracted, wake bench |
 | v5, lowest through 64 pulses at 15 MHz (ss only) | 4.10 | | 4.25 | V | extracted, burst bench, ss_hot and ss_cold |
-| Largest gate-source voltage, any device, any bench | | 5.02 | 5.02 | V | extracted, pulse, stress and collapse benches |
+| Largest gate-source voltage, any device, any bench | | 5.03 | 5.03 | V | extracted, pulse, stress and collapse benches |
 | Largest drain-source voltage, any device, any bench | | 10.08 | 10.08 | V | extracted, pulse, stress and collapse benches |
-| Delay | 4.75 | 5.38 | 6.36 | ns | model |
-| Model delay less transistor delay, magnitude | 0.005 | 0.007 | 0.011 | ns | model against the blocks extracted one by one, model bench |
-| Delay spread from mismatch, 1 sigma (tt) | | 0.021 | | ns | model, 10 samples of each rising-path block |
+| Delay | 4.72 | 5.34 | 6.32 | ns | model |
+| Model delay less transistor delay, magnitude | 0.013 | 0.018 | 0.019 | ns | model against the blocks extracted one by one, model bench |
+| Delay spread from mismatch, 1 sigma (tt) | | 0.017 | | ns | model, 10 samples of each rising-path block |
 
 The output's glitch figure is read from where each turn-off has brought the output below 1% of vh, so most of its 0.10 V is the tail of that turn-off rather than a glitch.
 
@@ -72,9 +73,9 @@ The five corners pair slow devices with low supplies and fast devices with high 
 
 ## Timing
 
-The output follows the trigger with a delay of about 5.5 ns, and its width is the trigger's plus 1.8 to 3.2 ns. The rising path is the input shifter, the rising dead time, the floating shifter and the high predriver, then MP's charge of the load to half of vh. The falling path is longer because the low-side switch waits until MP is off: hs_off restores the floating shifter, pg returns to vh, the pg_back sense confirms it, and only then does the low predriver turn MN on.
+The output follows the trigger with a delay of about 5.5 ns, and its width is the trigger's plus 2.2 to 3.5 ns. The rising path is the input shifter, the rising dead time, the floating shifter and the high predriver, then MP's charge of the load to half of vh. The falling path is longer because the low-side switch waits until MP is off: hs_off restores the floating shifter, pg returns to vh, the pg_back sense confirms it, and only then does the low predriver turn MN on.
 
-A trigger shorter than the rising dead time (2.6 ns at ff_cold) is filtered, and a 1.5 ns trigger moves the output by less than 3 mV. In a burst at 15 MHz the eighth pulse is at most 0.07 ns later than a lone pulse (ss_hot, extracted, stress and pulse benches), and 64 pulses hold vh less vfl above 4.45 V and v5 above 4.10 V (extracted, burst bench, ss_hot).
+The rising dead time also filters short triggers. The input shifter and the trigger gate stretch a trigger on its way to nonoverlap, so the shortest trigger at the pin that drives out past half of vh is shorter than the dead time, 2.10 ns at tt and 1.80 to 2.40 ns over the corners (extracted, short_trigger bench, 0.05 ns steps). A trigger within a few picoseconds of it can give a partial pulse, and a 1.5 ns trigger moves the output by less than 3 mV. In a burst at 15 MHz the eighth pulse is at most 0.09 ns later than a lone pulse (ss_hot, extracted, stress and pulse benches), and 64 pulses hold vh less vfl above 4.45 V and v5 above 4.10 V (extracted, burst bench, ss_hot).
 
 A pulse that is cut short, by the trigger or by `en` falling, still ends with the normal falling sequence. Every trigger, even one too short to pass, ends with hs_off restoring the high side, and MN is released only after that restore and once pg_back has stayed high for the 1 ns floor. So a trigger near the shortest that passes gives no pulse, a partial one or a full one, but MP and MN do not conduct together. Single triggers from 1.6 to 2.8 ns in 0.05 ns steps show no shoot-through at any corner (extracted, short_trigger bench), and neither do steps of 5 ps across the shortest passing trigger of each corner (the same bench with `--at first=... --at step=0.005`, Design failures).
 
@@ -94,7 +95,9 @@ The burst above was drawn by `make plots` on commit c6d8b78, with the old sink, 
 
 ## Power-up
 
-With `en` and `trig` low, the three supplies may ramp up in any of the six orders. The output stays below 22 mV, and once all three are up vh draws at most 6.2 uA (extracted, powerup bench, in the orders that CI runs; all six orders at every corner are in the power-up sweep table of the design notes). That current fades to 0.87 uA after 370 us as the floating rail settles against its clamp, from the powerup deck at ff_hot run by hand to 400 us in an earlier session (Design failures, "MP conducting after power-up with vh first").
+With `en` and `trig` low, the three supplies may ramp up in any of the six orders, each from zero over 10 us or longer. The output stays below 22 mV, and once all three are up vh draws at most 6.2 uA (extracted, powerup bench, in the orders that CI runs; all six orders at every corner are in the power-up sweep table of the design notes). That current fades to 0.87 uA after 370 us as the floating rail settles against its clamp, from the powerup deck at ff_hot run by hand to 400 us in an earlier session (Design failures, "MP conducting after power-up with vh first").
+
+A vh that rises much faster than 10 us, ahead of vdd5, is outside this condition and fails. The reservoir carries vfl up with vh, and while vdd5 passes about 1 V the 5 V logic that drives the floating shifter is undefined, so the shifter's latch can be set and MP turned on before MN holds out low. With every supply ramped in 1 us in the order vh, vdd5, vdd, out rose to 9.99 V at tt and ff_cold and to 8.98 V at ss_hot, and with 1.5 us ramps still to 9.97 V at tt and 9.96 V at ff_cold. Ramps of 2 us gave 30 mV at tt and 23 mV at ff_cold (powerup bench with `--at order=1 --at ramp=...`, `signoff sim` on commit d56544a).
 
 ## Application
 
@@ -109,17 +112,17 @@ The macro has no decoupling of its own between vh and vss, so the package must p
 | vdd | 2 nH, 0.1 Ohm | 100 nF, as on vh |
 | trig, en | 2 nH | |
 
-0.1 nH on vh, vss and out is a bump or several short bond wires in parallel. The package bench (`benches/package.sp`, `make package`) runs the pulse bench through these parts on the whole extracted macro. In `make package` on commit 9716014:
+0.1 nH on vh, vss and out is a bump or several short bond wires in parallel. The package bench (`benches/package.sp`, `make package`) runs the pulse bench through these parts on the whole extracted macro. In `make package` on commit d56544a:
 
 | Corner | Delay | Rise | Fall | Width | Largest drain-source | Largest gate-source | vss bounce on the die | v5 floor |
 |---|---|---|---|---|---|---|---|---|
-| tt | 5.44 ns | 2.40 ns | 2.28 ns | 35.16 ns | 10.30 V | 4.93 V | 0.62 V | 4.46 V |
-| ss_cold | 5.81 ns | 2.23 ns | 2.32 ns | 35.55 ns | 9.18 V | 4.84 V | 0.46 V | 4.31 V |
-| ss_hot | 6.45 ns | 2.64 ns | 2.68 ns | 36.18 ns | 9.14 V | 4.77 V | 0.37 V | 4.27 V |
-| ff_cold | 4.80 ns | 2.19 ns | 2.12 ns | 34.85 ns | 10.33 V | 4.88 V | 0.67 V | 4.43 V |
-| ff_hot | 5.32 ns | 2.54 ns | 2.44 ns | 35.34 ns | 10.27 V | 4.90 V | 0.56 V | 4.42 V |
+| tt | 5.42 ns | 2.40 ns | 2.28 ns | 35.57 ns | 10.30 V | 4.91 V | 0.62 V | 4.46 V |
+| ss_cold | 5.80 ns | 2.23 ns | 2.32 ns | 36.04 ns | 9.18 V | 4.85 V | 0.46 V | 4.31 V |
+| ss_hot | 6.43 ns | 2.64 ns | 2.68 ns | 36.50 ns | 9.14 V | 4.77 V | 0.37 V | 4.27 V |
+| ff_cold | 4.79 ns | 2.19 ns | 2.12 ns | 35.25 ns | 10.33 V | 4.88 V | 0.67 V | 4.42 V |
+| ff_hot | 5.30 ns | 2.54 ns | 2.44 ns | 35.62 ns | 10.26 V | 4.90 V | 0.56 V | 4.41 V |
 
-Every row of the pulse holds, with the drain-source voltage the closest (at most 10.5 V). The die's vh rings up to 10.40 V at ff_cold, and vss bounces by up to 0.67 V against the board's ground. With 0.3 nH on vh, vss and out the drain-source voltage reaches 10.71 V at ff_cold, and with 1 nH there and 0.5 nH in series with each capacitor 11.12 V at tt, both over the limit, so these pins need the low inductance above (package bench at those values, `signoff sim` on the working tree of commit 9716014).
+Every row of the pulse holds, with the drain-source voltage the closest (at most 10.5 V). The die's vh rings up to 10.40 V at ff_cold, and vss bounces by up to 0.67 V against the board's ground. In earlier runs, before the last change to nonoverlap, 0.3 nH on vh, vss and out took the drain-source voltage to 10.71 V at ff_cold, and 1 nH there with 0.5 nH in series with each capacitor to 11.12 V at tt, both over the limit, so these pins need the low inductance above (package bench at those values, `signoff sim` on the working tree of commit 9716014).
 
 ## Layout
 
@@ -136,10 +139,10 @@ The macro is 179.4 x 400.4 um (71,831 um2, the LEF's size), drawn as one GDS tha
 | floating_rail | 36,472.7 um2 | 9,615 fF |
 | logic_rail | 13,021.7 um2 | 2,280 fF |
 | input_shifter (two) | 240.9 um2 each | 29 fF |
-| nonoverlap | 4,750.0 um2 | 461 fF |
+| nonoverlap | 4,750.0 um2 | 442 fF |
 | control | 2,706.3 um2 | 96 fF |
 | bias | 2,978.7 um2 | 86 fF |
-| pulser, the whole macro | 71,831 um2 | 13,859 fF |
+| pulser, the whole macro | 71,831 um2 | 13,839 fF |
 
 The areas and wiring come from the blocks' own configurations and from the macro's (`signoff/pulser_macro.toml`) in the CI run that the README names. The blocks cover 64,170 um2 together, the input shifter twice, and the rest is the gaps that the wells need between blocks and the top's wiring lanes.
 
@@ -164,4 +167,4 @@ The layout pictures are drawn by `tools/layout_pictures.py` from `make gds`.
 | Netlist | cells/pulser.spice and the block files in cells/ | hand-written |
 | Behavioural model | cells/pulser.v, with cells/pulser_timing.vh | hand-written |
 
-`cells/pulser.v` models the macro at its pins for a chip-level simulation. Its supply pins are under `USE_POWER_PINS`. out follows trig after the typical delay (5.45 ns rising, 7.60 ns falling, so a 33 ns trigger gives 35.15 ns) once ready has risen 1.16 us after en, a trigger shorter than 3.07 ns gives no output, and out is low while en is low or any supply is off. A supply at x or z makes out x. The model drops the output at once when en falls, where the macro ends a pulse in progress with its normal falling sequence, up to about 7.6 ns later. Its testbench (`tests/behavioural/pulser_tb.sv`, `make behavioural`, part of CI) checks each of these against the figures and fails on any x or z on out.
+`cells/pulser.v` models the macro at its pins for a chip-level simulation. Its supply pins are under `USE_POWER_PINS`. Once ready, out follows trig after the typical delays (5.44 ns rising, 7.99 ns falling, so a 33 ns trigger gives 35.55 ns), and out is low while en is low or any supply is off. A supply at x or z makes out x. The view's trigger filter is the rising dead time (3.04 ns), its merge window the falling less the rising delay (2.55 ns), and its ready time the first full pulse of the wake bench (1.16 us after en). The macro passes somewhat shorter triggers (2.10 ns at tt, short_trigger bench), merges somewhat longer gaps (two 33 ns triggers 3 ns apart give one pulse at tt, with out above 9.8 V throughout, in a probe run on the whole extracted macro of commit d56544a) and is ready a little earlier (ready rises 0.92 to 1.13 us after en, control bench). So for triggers and gaps of a few nanoseconds, and for triggers just before 1.16 us, the view is not the macro. The view also drops the output at once when en falls, where the macro ends a pulse in progress with its normal falling sequence, up to about 7.99 ns later. Its testbench (`tests/behavioural/pulser_tb.sv`, `make behavioural`, part of CI) checks the view against these figures and fails on any x or z on out.

@@ -49,7 +49,7 @@ When en rises, bias and the follower start at once and the rail settles within 0
 
 ## Power-up
 
-The supplies may come up in any order while en and trig are low, and two latches need a defined state before anything drives them. Each input shifter has a one-sided NMOS on x, gated by xb, and its pull-up on x is half as strong as the one on xb. With vdd still absent, its latch therefore comes up with the output low as soon as v5 does, which is the state that a low input gives once vdd arrives. Without the preset, en5 and trig5 sat near half of v5, ready rose, and the latches resolved through a full output pulse when vdd came up.
+The supplies may come up in any order while en and trig are low, each over 10 us or longer, and two latches need a defined state before anything drives them. A vh much faster than that, ahead of vdd5, can still pulse out to vh (datasheet, Power-up). Each input shifter has a one-sided NMOS on x, gated by xb, and its pull-up on x is half as strong as the one on xb. With vdd still absent, its latch therefore comes up with the output low as soon as v5 does, which is the state that a low input gives once vdd arrives. Without the preset, en5 and trig5 sat near half of v5, ready rose, and the latches resolved through a full output pulse when vdd came up.
 
 The floating shifter's latch has no supply while vfl rides up beside vh on the reservoir. It carries two small MIM capacitors, 14 fF from `b` to vss and 20 fF from `a` to vh, so that `b` lags while vh rises and `a` comes up at vh. The same pair keeps `a` high when vfl later falls back from vh. Without them `a` came up a threshold below vh, and once the sink's leakage had drawn vfl about 1 V down, the predriver read `a` as low and MP conducted against MN. After power-up the sink keeps drawing vfl down toward the clamp, which takes a few microamperes from vh that fade over a few hundred microseconds (`doc/powerup.md`).
 
@@ -72,7 +72,7 @@ Each block has its own analog configuration with one row on the block alone, and
 | floating_rail | 36,472.7 um2 | 9,615 fF | rail_level |
 | logic_rail | 13,021.7 um2 | 2,280 fF | rail_floor |
 | input_shifter | 240.9 um2 | 29 fF | shifter_delay |
-| nonoverlap | 4,750.0 um2 | 461 fF | dead_time |
+| nonoverlap | 4,750.0 um2 | 442 fF | dead_time |
 | control | 2,706.3 um2 | 96 fF | ready_time |
 | bias | 2,978.7 um2 | 86 fF | rail_bias |
 
@@ -158,6 +158,6 @@ The regulated rail costs about 0.6 uA more idle current at tt than the diode-ref
 
 At the crossing ff_passive_high the floating rail settles at 4.378 V against its 4.4 V floor, because bias runs on v5 and v5 is lower there than before (`doc/crossings.md`). The item is open in `signoff/pending`.
 
-The largest gate-source voltages are now 4.90 V (pulse), 5.02 V (stress) and 5.02 V (collapse), on the whole extracted macro. The next kicks in line, about 0.15 to 0.2 V on a few nonoverlap and control nodes (`armed`, `idle`, `done_b`), were read on probes at ff_cold with the old v5 and were left, because with v5 near 4.7 V they stay under 5.2 V.
+The largest gate-source voltages are now 4.90 V (pulse), 5.02 V (stress) and 5.03 V (collapse), on the whole extracted macro. The next kicks in line, about 0.15 to 0.2 V on a few nonoverlap and control nodes (`armed`, `idle`, `done_b`), were read on probes at ff_cold with the old v5 and were left, because with v5 near 4.7 V they stay under 5.2 V.
 
-The figures in the sections on normal operation and power-down are schematic figures from the clean-clone CI run of commit d9beee2, before the core was drawn, unless a sentence names another run. Those on the floating rail's sink are from the clean-clone CI run of commit 052f79f, and those on the logic rail's design from the clean-clone CI run of commit 2301b39, both with six blocks extracted. The blocks' areas and wiring, the whole macro and the gate-source voltages below are from the clean-clone CI run of commit 936b8ff, on the whole extracted macro.
+The figures in the sections on normal operation and power-down are schematic figures from the clean-clone CI run of commit d9beee2, before the core was drawn, unless a sentence names another run. Those on the floating rail's sink are from the clean-clone CI run of commit 052f79f, and those on the logic rail's design from the clean-clone CI run of commit 2301b39, both with six blocks extracted. The blocks' areas and wiring, the whole macro and the gate-source voltages above are from the clean-clone CI run of commit f2a17ef, on the whole extracted macro.

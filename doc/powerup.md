@@ -1,6 +1,6 @@
 # Power-up orders
 
-The supplies may come up in any order while en and trig are low. The powerup bench ramps vh, vdd5 and vdd from zero over 10 us each, one after another in one of six orders, and reads the highest output level over the whole run and the mean current from vh 6 to 10 us after the last supply is up. The macro then sits in power-down. Our own rows hold the output at or below 0.5 V and the vh current at or below 10 uA.
+The supplies may come up in any order while en and trig are low, each rising from zero over 10 us or longer. A vh that rises much faster, ahead of vdd5, can turn MP on while vdd5 ramps and pulse out to vh, which this table does not cover (the datasheet's Power-up section gives the failing case). The powerup bench ramps vh, vdd5 and vdd from zero over 10 us each, one after another in one of six orders, and reads the highest output level over the whole run and the mean current from vh 6 to 10 us after the last supply is up. The macro then sits in power-down. Our own rows hold the output at or below 0.5 V and the vh current at or below 10 uA.
 
 | Order | First | Second | Third |
 |---|---|---|---|
