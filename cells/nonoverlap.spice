@@ -48,6 +48,7 @@ Xok_nand off_end pg_back ok_b v5 vss logic_nand2
 Xok_inv ok_b ok v5 vss logic_inverter
 Xfloor ok floor v5 vss logic_delay_floor
 Xrelease_timer quiet released v5 vss logic_delay_timeout
+* idle from its own inverter, so the long track to ls_gate does not load t_b and slow the dead time
 Xidle_inv t idle v5 vss logic_inverter
 Xls_gate floor released idle ls_on_b v5 vss logic_oai21
 Xls_drive ls_on_b ls_on v5 vss logic_driver

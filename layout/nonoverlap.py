@@ -99,10 +99,9 @@ def draw_nonoverlap(layout):
     upper_y = HEIGHT + CHANNEL
     upper_pins, upper_end = place(block, cells, UPPER, EDGE, upper_y, flipped=True)
     top = upper_y + HEIGHT
-    right = WIDTH
-    if max(lower_end, upper_end) + 0.33 > right:
+    if max(lower_end, upper_end) + 0.33 > WIDTH:
         raise ValueError("nonoverlap's rows run past its port edge")
-    tracks = channel(block, lower_pins + upper_pins, TRACKS, HEIGHT, right)
+    tracks = channel(block, lower_pins + upper_pins, TRACKS, HEIGHT, WIDTH)
 
     # v5 on a met1 strap across the channel, vss on a met2 strap up the left edge
     for low, high in ((0, RAIL), (HEIGHT - RAIL, HEIGHT), (upper_y, upper_y + RAIL), (top - RAIL, top)):
@@ -116,7 +115,7 @@ def draw_nonoverlap(layout):
     # ports
     label(block, MET1_LABEL, "v5", STRAP_WIDTH / 2, HEIGHT + CHANNEL / 2)
     label(block, MET2_LABEL, "vss", STRAP_WIDTH / 2, HEIGHT + CHANNEL / 2)
-    label_ports(block, TRACKS, tracks, right)
+    label_ports(block, TRACKS, tracks, WIDTH)
     prune(layout, block)
     return block
 

@@ -4,6 +4,7 @@ import os
 
 import klayout.db as db
 
+from nonoverlap import WIDTH as NONOVERLAP_WIDTH
 from shapes import (
     CUT, ISLAND, LI, MET1, MET1_LABEL, MET2, MET2_LABEL, MET3, MET3_LABEL, MET4, MET5, VIA, VIA2, VIA3, VIA_SIZE,
     cuts, label, nm, rect, via, via2, via3, wire,
@@ -52,7 +53,7 @@ SIGNAL = 0.5
 POWER = 1.5
 
 # the blocks' met1 port tracks on their right edges, in the macro's y
-NONOVERLAP_RIGHT = LEFT + 2.0 + 113.5
+NONOVERLAP_RIGHT = LEFT + 2.0 + NONOVERLAP_WIDTH
 NONOVERLAP_PORTS = {net: CHANNEL + 0.125 + y for net, y in
                     {"ready": 16.6, "hs_off": 17.3, "trig5": 18.0, "hs_on": 18.7, "ls_on": 19.4, "rail_on": 22.2,
                      "pg_back": 22.9}.items()}
