@@ -351,7 +351,7 @@ Cases found while the remaining blocks were drawn and the top assembled. Figures
      - Open, in ``signoff/pending``. A bias with its serpentines laid flat, or nonoverlap in three rows, would take the 15 um back.
      - ``signoff/pulser_macro.toml``, ``pulser.area_um2``
    * - T8
-     - A trigger just past the shortest that passes released MN under a starting turn-on (18.6% of C x VH at tt).
+     - A trigger just past the shortest that passes released MN under a starting turn-on (18.6% of C x VH at tt, ``signoff sim`` on e20878f).
      - medium
      - Fixed. ``quiet`` starts hs_off, and the floor counts from its end.
      - row short_shoot

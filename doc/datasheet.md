@@ -77,7 +77,7 @@ The output follows the trigger with a delay of about 5.5 ns, and its width is th
 
 The rising dead time also filters short triggers. The input shifter and the trigger gate stretch a trigger on its way to nonoverlap, so the shortest trigger at the pin that drives out past half of vh is shorter than the dead time, 2.10 ns at tt and 1.80 to 2.40 ns over the corners (extracted, short_trigger bench, 0.05 ns steps). A trigger within a few picoseconds of it can give a partial pulse, and a 1.5 ns trigger moves the output by less than 3 mV. In a burst at 15 MHz the eighth pulse is at most 0.09 ns later than a lone pulse (ss_hot, extracted, stress and pulse benches), and 64 pulses hold vh less vfl above 4.45 V and v5 above 4.10 V (extracted, burst bench, ss_hot).
 
-A pulse that is cut short, by the trigger or by `en` falling, still ends with the normal falling sequence. Every trigger, even one too short to pass, ends with hs_off restoring the high side, and MN is released only after that restore and once pg_back has stayed high for the 1 ns floor. So a trigger near the shortest that passes gives no pulse, a partial one or a full one, but MP and MN do not conduct together. Single triggers from 1.6 to 2.8 ns in 0.05 ns steps show no shoot-through at any corner (extracted, short_trigger bench), and neither do steps of 5 ps across the shortest passing trigger of each corner (the same bench with `--at first=... --at step=0.005`, Design failures).
+A pulse that is cut short, by the trigger or by `en` falling, still ends with the normal falling sequence. Every trigger, even one too short to pass, ends with hs_off restoring the high side, and MN is released only after that restore and once pg_back has stayed high for the 1 ns floor. So a trigger near the shortest that passes gives no pulse, a partial one or a full one, but MP and MN do not conduct together. Single triggers from 1.6 to 2.8 ns in 0.05 ns steps show no shoot-through at any corner (extracted, short_trigger bench), and neither do steps of 5 ps across the shortest passing trigger of each corner (extracted, the same bench with `--at first=... --at step=0.005 --at cap=0.05`, `signoff sim` on the working tree that became commit d56544a, Design failures).
 
 ![Delay, width distortion and edge rates against supply and temperature](model_curves.png)
 
@@ -97,7 +97,7 @@ The burst above was drawn by `make plots` on commit c6d8b78, with the old sink, 
 
 With `en` and `trig` low, the three supplies may ramp up in any of the six orders, each from zero over 10 us or longer. The output stays below 22 mV, and once all three are up vh draws at most 6.2 uA (extracted, powerup bench, in the orders that CI runs; all six orders at every corner are in the power-up sweep table of the design notes). That current fades to 0.87 uA after 370 us as the floating rail settles against its clamp, from the powerup deck at ff_hot run by hand to 400 us in an earlier session (Design failures, "MP conducting after power-up with vh first").
 
-A vh that rises much faster than 10 us, ahead of vdd5, is outside this condition and fails. The reservoir carries vfl up with vh, and while vdd5 passes about 1 V the 5 V logic that drives the floating shifter is undefined, so the shifter's latch can be set and MP turned on before MN holds out low. With every supply ramped in 1 us in the order vh, vdd5, vdd, out rose to 9.99 V at tt and ff_cold and to 8.98 V at ss_hot, and with 1.5 us ramps still to 9.97 V at tt and 9.96 V at ff_cold. Ramps of 2 us gave 30 mV at tt and 23 mV at ff_cold (powerup bench with `--at order=1 --at ramp=...`, `signoff sim` on commit d56544a).
+A vh that rises much faster than 10 us, ahead of vdd5, is outside this condition and fails. The reservoir carries vfl up with vh, and while vdd5 passes about 1 V the 5 V logic that drives the floating shifter is undefined, so the shifter's latch can be set and MP turned on before MN holds out low. With every supply ramped in 1 us in the order vh, vdd5, vdd, out rose to 9.99 V at tt and ff_cold and to 8.98 V at ss_hot, and with 1.5 us ramps still to 9.97 V at tt and 9.96 V at ff_cold. Ramps of 2 us gave 30 mV at tt and 23 mV at ff_cold (extracted, powerup bench with `--at order=1 --at ramp=...`, `signoff sim` on commit d56544a).
 
 ## Application
 

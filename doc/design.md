@@ -39,7 +39,7 @@ So v5 settles at the string's level, 4.47 to 4.77 V over the five corners and 4.
 
 Three rules keep the pair from conducting together when a pulse is cut short or a trigger is barely long enough to pass. Once hs_on has risen it is held until pg_back has fallen, so a complete turn-on always precedes the turn-off. hs_off fires whenever the trigger and hs_on are both down again (the net `quiet`), so every trigger ends with a restore of the floating shifter, even one that left only a runt on hs_on. A runt too low for the high-side latch can still tip the floating shifter's own latch and turn MP on, which is why the restore must not wait for a full hs_on. Finally, every trigger resets the floor and the release timer within a few gate delays, long before the dead time ends, and the floor starts only when hs_off ends. So MN is released only after the restore and after pg_back has stayed high for the floor, whatever the trigger's width.
 
-For example, at tt a 2.055 ns trigger gives a partial pulse of 3 V, which falls again with no shoot-through. Triggers from 1.6 to 2.8 ns in 0.05 ns steps, and in 5 ps steps across the shortest that passes at each corner, show no shoot-through (short_trigger bench, `doc/failures.md`).
+For example, at tt a 2.055 ns trigger gives a partial pulse of 3 V, which falls again with no shoot-through (short_trigger bench in 5 ps steps on the whole extracted macro, `signoff sim` on the working tree that became commit d56544a). The datasheet's Timing section gives the sweeps at every corner.
 
 ## Power-down and wake-up
 

@@ -200,5 +200,8 @@ The first clean-clone CI run of the whole macro (commit 9716014) failed the high
 ## Shoot-through on a trigger just long enough to pass
 Single triggers swept across the shortest width that passes made MP and MN conduct together on the whole extracted macro. At tt the shortest passing trigger, 2.05 ns, read 18.6% of C x VH and 2.10 to 2.25 ns read 11.8 to 16.7%, with out still rising past 9 V (short_trigger deck in 0.05 ns steps from 1.8 ns, `signoff sim` at tt on the layout of commit e20878f). The stress bench had missed it, because its 1.5 ns trigger is filtered at every corner and its cut-short pulses of 3 to 7.5 ns are past the race. When the trigger ended between the rise of `dead` and the rise of hs_on, keep held hs_on up while `idle` was already high again, and the floor and the release timer were still high from before the trigger, so ls_on rose under a turn-on that had begun.
 
-1. A turn-on mark, set by `dead` and held while hs_on was high, gated `idle` and reset the floor and the timer. The sweep in 0.05 ns steps then read 0 at all five corners, but steps of 5 ps across the shortest passing trigger, with the time step capped at 0.05 ns, read 20.3% at 2.14 ns (tt) and 22 to 69% at 2.055 to 2.08 ns (ff_hot). There hs_on was only a runt of 1.4 V, too low for the latch, the mark or hs_off, yet it pulled `a` 2.6 V down through the floating shifter's latch. MP then stayed on with nothing to restore it, the floor counted a pg_back that had not yet fallen, and the release timer let MN on 27 ns later under MP.
-2. `quiet`, which rises once both the trigger and hs_on are down, now starts hs_off and the release timer, and the floor counts pg_back only from the end of hs_off. Every trigger therefore ends with a restore of the floating shifter, runts included, and any trigger resets the floor and the timer long before the dead time ends. The 0.05 ns sweep and 5 ps sweeps across the shortest passing trigger at each corner (tt, ss_cold, ss_hot, ff_cold and ff_hot) read 0, and a trigger at the edge gives a partial pulse of 3 to 5 V or a full one (`signoff sim` runs of the short_trigger bench on the working tree that became commit d56544a, and row short_shoot in the clean-clone CI run of f2a17ef). hs_off now starts after hs_on has fallen rather than on its inverse, 0.44 ns later at tt (nonoverlap bench, 0.54 against 0.11 ns), which widens the output by 0.41 ns (35.55 against 35.15 ns, pulse bench at tt, both `signoff sim` on that working tree and on commit e20878f).
+1. A turn-on mark, set by `dead` and held while hs_on was high, gated `idle` and reset the floor and the timer. The sweep in 0.05 ns steps then read 0 at all five corners, but steps of 5 ps across the shortest passing trigger, with the time step capped at 0.05 ns, read 20.3% at 2.14 ns (tt) and 22 to 69% at 2.055 to 2.08 ns (ff_hot) (`signoff sim` on the whole extracted macro, working tree of that attempt). There hs_on was only a runt of 1.4 V, too low for the latch, the mark or hs_off, yet it pulled `a` 2.6 V down through the floating shifter's latch. MP then stayed on with nothing to restore it, the floor counted a pg_back that had not yet fallen, and the release timer let MN on 27 ns later under MP.
+2. `quiet`, which rises once both the trigger and hs_on are down, now starts hs_off and the release timer, and the floor counts pg_back only from the end of hs_off. Every trigger therefore ends with a restore of the floating shifter, runts included, and any trigger resets the floor and the timer long before the dead time ends. The 0.05 ns sweep and 5 ps sweeps across the shortest passing trigger at each corner (tt, ss_cold, ss_hot, ff_cold and ff_hot) read 0, and a trigger at the edge gives a partial pulse of 3 to 5 V or a full one (`signoff sim` runs of the short_trigger bench on the working tree that became commit d56544a, and row short_shoot in the clean-clone CI run of f2a17ef). hs_off now starts after hs_on has fallen rather than on its inverse, 0.44 ns later at tt (nonoverlap bench on the extracted block, 0.54 against 0.11 ns), which widens the output by 0.41 ns (35.55 against 35.15 ns, pulse bench at tt, both `signoff sim` on that working tree and on commit e20878f).
+
+## Trigger sweep that did not bracket at ff_cold
+The short_trigger sweep first ran from 1.8 ns, and at ff_cold its first trigger, 1.8 ns, already passed, so the bench printed no figure (`signoff sim` at ff_cold on the working tree that became commit d56544a). A sweep from 1.2 ns there showed why: 1.8 ns gave a partial pulse of 3.0 V and 1.85 ns a full one, so a trigger at the edge can go either way with the state that earlier pulses leave. The sweep now starts at 1.6 ns and ends at 2.8 ns, which brackets the shortest passing trigger at every corner (1.80 to 2.40 ns in the clean-clone CI run of f2a17ef).
