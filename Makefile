@@ -10,9 +10,9 @@ CELL ?= pulser
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(filter-out layout/shapes.py layout/pulser.py,$(wildcard layout/*.py))
 
-.PHONY: test unit behavioural gds antenna signoff lock pulse bench powerup burst crossings package plots clean
+.PHONY: test unit behavioural gds implants antenna signoff lock pulse bench powerup burst crossings package plots clean
 
-test: unit behavioural gds signoff
+test: unit behavioural gds implants signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -34,6 +34,11 @@ behavioural:
 gds:
 	@for script in $(LAYOUTS); do echo "$(LAYOUT_PYTHON) $$script"; $(LAYOUT_PYTHON) $$script || exit 1; done
 	$(LAYOUT_PYTHON) layout/pulser.py
+
+# the kit's enclosures of diffusion and taps by hvi, psdm and nsdm, which the sign-off decks leave out,
+# on every top cell of every drawn block and of the macro
+implants: gds
+	$(LAYOUT_PYTHON) tools/implant_rules.py build/gds/*.gds
 
 # Magic's antenna check with the kit's rules on one drawn cell: make antenna CELL=output_stage
 antenna: gds

@@ -4,11 +4,11 @@ import klayout.db as db
 
 from shapes import (
     CAPM_MARGIN, CONTACT, DIFF_TO_TAP, DNWELL_HOLE, DNWELL_SPACE, GATE_OFFSET, GATE_REACH, GATE_TO_NDIFF,
-    HVI, HV_NWELL_SPACE, IMPLANT, LENGTH, LI, MET1, MET1_LABEL, MET2, MET2_LABEL, MET3, MIM_REACH,
-    NDIFF_TO_NWELL, NSDM, NWELL, NWELL_OVER_PDIFF, NWELL_TO_DNWELL, NWELL_TO_PTAP, PAD_X, PAD_Y, POLY,
-    POLY_ENDCAP, PSDM, PTAP_TO_NDIFF, PTAP_TO_NWELL, SD, STRAP, TAP_WIDTH, VIA_PAD, along, cut_positions,
-    gate_contact, isolated_well, label, mim, mos, rect, ring, tap, thick_oxide, via, via2, wire,
-    write_blocks,
+    HVI, HVI_OVER_DIFF, HV_NWELL_SPACE, IMPLANT, LENGTH, LI, MET1, MET1_LABEL, MET2, MET2_LABEL, MET3,
+    MIM_REACH, NDIFF_TO_NWELL, NSDM, NWELL, NWELL_OVER_PDIFF, NWELL_TO_DNWELL, NWELL_TO_PTAP, PAD_X, PAD_Y,
+    POLY, POLY_ENDCAP, PSDM, PTAP_TO_NDIFF, PTAP_TO_NWELL, SD, STRAP, TAP_WIDTH, VIA_PAD, along,
+    cut_positions, gate_contact, isolated_well, label, mim, mos, rect, ring, tap, thick_oxide, via, via2,
+    wire, write_blocks,
 )
 
 # inverter chains of both predrivers
@@ -235,7 +235,7 @@ def draw_floating_shifter(layout):
             via2(cell, *position)
 
     # every device in the thick-oxide marker
-    rect(cell, HVI, outer, -IMPLANT, reset_x + 0.42 + POLY_ENDCAP, well_top)
+    rect(cell, HVI, outer, -HVI_OVER_DIFF, reset_x + 0.42 + HVI_OVER_DIFF, well_top)
 
     # ports
     label(cell, MET1_LABEL, "vss", 0, ptap_top / 2)
@@ -278,7 +278,7 @@ def draw_high_predriver(layout):
 
     # implants, wells and rails
     nmos_right = max(stage["nmos"][-1] for stage in drawn) + SD / 2
-    rect(cell, PSDM, 0.3, pmos_bottom - IMPLANT, deep_right - 0.1, pmos_top + IMPLANT)
+    rect(cell, PSDM, 0.3, pmos_bottom - IMPLANT, drawn[-1]["right"] + IMPLANT, pmos_top + IMPLANT)
     rect(cell, NSDM, 1.4 - IMPLANT, nmos_top - finger - IMPLANT, nmos_right + IMPLANT, nmos_top + IMPLANT)
     hole = isolated_well(cell, 0, 0, deep_right, deep_top)
     rect(cell, NWELL, hole[0], middle, hole[2], hole[3] + DNWELL_HOLE)

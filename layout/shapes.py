@@ -59,6 +59,7 @@ NPC_ENCLOSURE = 0.1
 TAP_ENCLOSURE = 0.12
 TAP_WIDTH = CONTACT + 2 * TAP_ENCLOSURE
 IMPLANT = 0.125
+HVI_OVER_DIFF = 0.18         # hvi past the diffusion and taps that it marks (diff/tap.22)
 NWELL_OVER_PDIFF = 0.33      # also over an n-tap
 NDIFF_TO_NWELL = 0.34
 PTAP_TO_NWELL = 0.13
@@ -382,8 +383,16 @@ def capacitor_bank(cell, x, y, columns, rows, body):
 
 
 def thick_oxide(cell):
-    """hvi over the whole cell, so that every device and n-well in it is a g5v0d10v5 one."""
+    """hvi over the whole cell, so that every device and n-well in it is a g5v0d10v5 one.
+
+    It reaches HVI_OVER_DIFF past every diffusion and tap, also where a tap's implant is the cell's edge.
+    """
+    layout = cell.layout()
     box = cell.bbox()
+    for layer in (DIFF, TAP):
+        marked = cell.bbox_per_layer(layout.layer(*layer))
+        if not marked.empty():
+            box += marked.enlarged(round(HVI_OVER_DIFF / layout.dbu))
     rect(cell, HVI, box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000)
 
 

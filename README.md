@@ -124,12 +124,12 @@ The pulse bench at the typical corner, the whole macro into its load, after draw
 
     make pulse
 
-The tests, exactly as CI runs them (the unit tests of the measurement scripts and the model, the layout, then every sign-off configuration):
+The tests, exactly as CI runs them (the unit tests of the measurement scripts and the model, the layout, the kit's enclosures of diffusion and taps that the sign-off decks do not report, then every sign-off configuration):
 
     make test
 
-`make behavioural` runs the testbench of `cells/pulser.v`, the pin-level Verilog model for chip-level simulation, in Icarus Verilog with and without power pins (part of `make test`). `make antenna CELL=pulser` runs Magic's antenna check with the kit's rules on the whole macro, or on any drawn block, and fails on any violation. The macro has none, nor has any block (`make antenna` on the layout of commit 6de08b6, and on each block at commit 062b7c8). `make package` runs the pulse through a package's bond wires and decoupling at the five corners (`doc/datasheet.md`, Application). `make bench BENCH=stress CORNER=ss_hot` runs any other bench at one corner. The short_trigger bench sweeps single triggers from 1.6 to 2.8 ns in 0.05 ns steps, and its parameters give a finer look at one corner, for example `signoff sim signoff/pulser.toml short_trigger --corner ff_hot --at first=1.93 --at step=0.005 --at cap=0.05` (5 ps steps across the shortest trigger that passes there, with the time step capped at 0.05 ns). `make plots` runs the pulse, burst and model benches at the corners that the datasheet shows and draws its plots into `doc/`. Three sweeps are too long for CI and keep their tables in `doc/`: `make powerup` (all six supply orders at every corner, `doc/powerup.md`), `make burst` (the 64-pulse burst at every corner, `doc/burst.md`) and `make crossings` (each block's shortest bench at the crossings of the specification's ranges, `doc/crossings.md`). `tools/sweep_table.py` turns their logs into those tables. The power-up and burst tables come from commit 052f79f, with six blocks extracted, and were not rerun for the regulated logic rail or the whole macro. The crossings table comes from commit 2301b39, on the schematic.
+`make behavioural` runs the testbench of `cells/pulser.v`, the pin-level Verilog model for chip-level simulation, in Icarus Verilog with and without power pins (part of `make test`). `make implants` checks on every drawn block and on the macro that hvi encloses each diffusion and tap that it touches by 0.18 um (diff/tap.22), and psdm and nsdm theirs by 0.125 um (psd.5a, psd.5b, nsd.5a, nsd.5b), and fails on any miss (part of `make test`; `doc/design.md`, The whole macro). `make antenna CELL=pulser` runs Magic's antenna check with the kit's rules on the whole macro, or on any drawn block, and fails on any violation. The macro has none, nor has any block (`make antenna` on the layout of commit 6de08b6, and on each block at commit 062b7c8). `make package` runs the pulse through a package's bond wires and decoupling at the five corners (`doc/datasheet.md`, Application). `make bench BENCH=stress CORNER=ss_hot` runs any other bench at one corner. The short_trigger bench sweeps single triggers from 1.6 to 2.8 ns in 0.05 ns steps, and its parameters give a finer look at one corner, for example `signoff sim signoff/pulser.toml short_trigger --corner ff_hot --at first=1.93 --at step=0.005 --at cap=0.05` (5 ps steps across the shortest trigger that passes there, with the time step capped at 0.05 ns). `make plots` runs the pulse, burst and model benches at the corners that the datasheet shows and draws its plots into `doc/`. Three sweeps are too long for CI and keep their tables in `doc/`: `make powerup` (all six supply orders at every corner, `doc/powerup.md`), `make burst` (the 64-pulse burst at every corner, `doc/burst.md`) and `make crossings` (each block's shortest bench at the crossings of the specification's ranges, `doc/crossings.md`). `tools/sweep_table.py` turns their logs into those tables. The power-up and burst tables come from commit 052f79f, with six blocks extracted, and were not rerun for the regulated logic rail or the whole macro. The crossings table comes from commit 2301b39, on the schematic.
 
 ## Tools
 
-The checks need the machine's `signoff` command, ngspice 45, Magic, Netgen and the SKY130 PDK under `$PDK_ROOT`, Icarus Verilog, plus Python 3 with NumPy, pytest and the klayout module. `.ci/run` installs make and Icarus Verilog with apt where they are missing, NumPy and pytest with pip, and klayout with pip where the layout Python lacks it. `make plots` also needs matplotlib, installed with pip, which CI does not use. `signoff run` is the project's sign-off. The last line of its output is the verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI prints. The limits are locked copies in `signoff/pulser.limits.toml` and `signoff/corners.limits.toml`, which are never edited here.
+The checks need the machine's `signoff` command, ngspice 45, Magic, Netgen and the SKY130 PDK under `$PDK_ROOT`, Icarus Verilog, plus Python 3 with NumPy, pytest and the klayout module. `.ci/run` installs make and Icarus Verilog with apt where they are missing, NumPy and pytest with pip, and klayout with pip where python3 lacks it (the unit tests draw their layouts with it too); python3 then also draws the layout where the machine's layout Python lacks klayout. `make plots` also needs matplotlib, installed with pip, which CI does not use. `signoff run` is the project's sign-off. The last line of its output is the verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI prints. The limits are locked copies in `signoff/pulser.limits.toml` and `signoff/corners.limits.toml`, which are never edited here.

@@ -92,6 +92,8 @@ The script also writes `build/lef/pulser.lef` from the layout: the size, each pi
 
 signoff runs no antenna rules, so Magic's antenna check with the kit's rules runs as `make antenna` (gds read, extract, then antennacheck). It finds no violation on the whole macro, 616 devices, in 32 s (`make antenna CELL=pulser` on the layout of commit 6de08b6), nor on any block alone. The target is not part of CI.
 
+signoff's decks do not report the kit's enclosures of diffusion and taps by their markers: hvi reaches 0.18 um past every diffusion and tap that it touches (diff/tap.22), and psdm and nsdm 0.125 um past theirs (psd.5a and nsd.5a for diffusion, psd.5b and nsd.5b for taps). `make implants` (`tools/implant_rules.py`) checks these on every top cell of every block's GDS and of the macro, flattened, and fails on any miss; it runs in `make test`, so CI runs it. It does not except butting edges as the kit does, so a butted tap would be reported. hvi covers each block's bounding box and reaches HVI_OVER_DIFF (0.18 um) past its outermost diffusion and taps, also where a tap's implant is the block's edge (`thick_oxide` in `layout/shapes.py`); the floating shifter draws its own hvi with the same margin.
+
 ## Output stage straps
 
 The output stage is drawn by `layout/output_stage.py`. MP and its cascode share one p+ diffusion in the vh well: 46 contacted strips alternate between vh and out, and between each pair sit MP's gate, 0.3 um of uncontacted diffusion (the mid node) and MC's gate. The schematic lists the 45 stacks one by one, because netgen merges parallel devices but not series stacks, so a single shared mid could not match the drawing. MN has 12 fingers of 20 um in a p-tap ring at vss. Since `out` carries p+ in the vh well and n+ in the substrate, an n-well collector ring at vh sits between MN's ring and the PMOS well, with its own n-tap. vh and vss leave along the bottom edge on met1 and met2 plates, and out on a met3 plate over both devices. pg (met1) and vfl (met2) run along the gate contacts at the top.
