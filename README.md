@@ -29,7 +29,7 @@ The macro has no synthesised logic. It has no clock, and its sequencing runs on 
 
 ## Results
 
-The figures below are from the `signoff run` of `.ci/run` in a clean clone of commit f2a17ef at the five corners of `signoff/corners.limits.toml`. Every bench of the macro runs on the whole macro extracted from its layout (13.8 pF of extracted wiring), and signoff's table marks these netlists "configured". Worst is the worst of the five corners. The model column is the Python model fitted at tt by the model bench of the same run.
+The figures below are from the `signoff run` of `.ci/run` in a clean clone of commit ef416ee at the five corners of `signoff/corners.limits.toml`. Every bench of the macro runs on the whole macro extracted from its layout (13.8 pF of extracted wiring), and signoff's table marks these netlists "configured". Worst is the worst of the five corners. The model column is the Python model fitted at tt by the model bench of the same run.
 
 | Row | Limit | tt | Worst (corner) | Model, tt |
 |---|---|---|---|---|
@@ -54,15 +54,15 @@ The glitch figure starts where each turn-off has brought the output below 1% of 
 
 The same run meets every row of the project's own (power-up in every order with 10 us ramps, the 64-pulse burst, the wake-up from a collapsed rail, device limits through collapse, the floating rail's sink and its load step, the logic rail's level, floor and wake-up). Enabled v5 holds 4.47 to 4.77 V over the corners (logic_rail bench, at most 5.0 V, in power-down too) and 4.76 to 4.83 V over 30 mismatch samples at ff_hot. Pulses from ready keep v5 at or above 4.22 V (wake bench, ss_hot, at least 3.8 V), and a 64-pulse burst at or above 4.10 V (ss_hot). The largest gate-source voltage is 4.90 V in the pulse bench, 5.02 V in stress and 5.03 V in collapse (rows of the project's own at 5.2 V, every corner). Single triggers from 1.6 to 2.8 ns in 0.05 ns steps show no shoot-through at any corner (short_trigger bench, row short_shoot), and the shortest of them that drives out past half of VH is 2.10 ns at tt, from 1.80 ns (ff_cold) to 2.40 ns (ss_hot). The floating rail's sink carries 2.5 to 7.7 mA at 0.2 V of error (at least 1 mA). `signoff/pending` holds three items: the floating rail's settled level at the crossing ff_passive_high (4.378 V against its 4.4 V floor, found outside CI by the crossings), the macro's area, 71,831 um2 against the 70,000 um2 goal, and the bipolar return-to-zero stage, which is not built.
 
-The whole `.ci/run` of commit f2a17ef took 3,339 s (56 minutes) on 8 cores, with 21,075 s of CPU, of which the pulser configuration took 18,346 s and the floating rail's 1,655 s. Its clone had no copy of the locked limits beside it, so signoff's lock check was not applicable there. A last clean-clone run on commit 762501b, with the locked limits beside it (lock check passed in every configuration), after a review that leaves every GDS, the LEF and the figures unchanged, took 3,158 s with 19,408 s of CPU (pulser 16,907 s, floating rail 1,398 s). Both are over the 30-minute goal. The machine of these runs was about half as fast as the one of the earlier runs: the floating rail's configuration, which the last changes did not touch, took 1,398 to 1,655 s of CPU against 596 s in the clean-clone run of commit 936b8ff (1,562 s in all then), and the pulse bench alone at tt took 90 s with its extraction (`signoff sim` on commit f2a17ef) against the 43 s recorded for it. The short_trigger bench took 208 to 232 s a corner, about 1,100 s of the CPU. The benches' time steps were set no finer than their edges need, which took the pulse bench from 94 s to 43 s at tt on the whole extraction (`signoff sim` on the working tree of commit 6de08b6, `doc/failures.md`).
+The clean-clone `.ci/run` of commit ef416ee, with the locked limits beside it (lock check passed in every configuration), took 3,630 s (61 minutes) on 8 cores, with 22,932 s of CPU, of which the pulser configuration took 20,716 s and the floating rail's 1,148 s. The figures quoted here read as in the earlier clean-clone runs of f2a17ef and 762501b (compared for the tables above and the rails' figures): the layout change of ef416ee moves only hvi and psdm, and Magic's extraction of the floating shifter, both predrivers and the whole macro is the same line for line; only the floating shifter's and the low predriver's areas grew. The run is over the 30-minute goal. The machine of the last runs is about half as fast as the one of the earlier runs: the floating rail's configuration, which none of the last changes touched, took 1,148 to 1,655 s of CPU in the clean-clone runs of f2a17ef, 762501b and ef416ee against 596 s in the clean-clone run of commit 936b8ff (1,562 s in all then), and the pulse bench alone at tt took 90 s with its extraction (`signoff sim` on commit f2a17ef) against the 43 s recorded for it. The short_trigger bench took 208 to 232 s a corner, about 1,100 s of the CPU, in the run of f2a17ef. The benches' time steps were set no finer than their edges need, which took the pulse bench from 94 s to 43 s at tt on the whole extraction (`signoff sim` on the working tree of commit 6de08b6, `doc/failures.md`).
 
 Every block and the whole macro are signed off in their own configurations (DRC in KLayout and Magic's full rules, LVS, and rows at every corner on the extraction), with figures from the same run:
 
 | Block | Area | Extracted wiring | Row, worst corner |
 |---|---|---|---|
-| floating_shifter | 250.8 um2 | 42 fF | a_fall, at most 0.5 ns |
+| floating_shifter | 252.5 um2 | 42 fF | a_fall, at most 0.5 ns |
 | high_predriver | 517.9 um2 | 113 fF | pg_fall, at most 1.0 ns |
-| low_predriver | 419.2 um2 | 72 fF | ng_rise, at most 0.9 ns |
+| low_predriver | 420.2 um2 | 72 fF | ng_rise, at most 0.9 ns |
 | output_stage | 2,567.6 um2 | 795 fF | out_rise and out_fall, at most 3.5 ns |
 | floating_rail | 36,472.7 um2 | 9,615 fF | rail_level 4.65 V, 4.4 to 5.1 V (ff_hot) |
 | logic_rail | 13,021.7 um2 | 2,280 fF | rail_floor 4.12 V, at least 3.8 V (ss_hot) |

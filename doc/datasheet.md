@@ -35,7 +35,7 @@ The supplies may come up in any order while `en` and `trig` are low, each rising
 
 ## Electrical characteristics
 
-Min, typical and max are over the five corners of the sign-off: tt (25 C, nominal supplies), ss_cold and ss_hot (slow process, 0 C and 70 C, vh 9 V, vdd5 4.5 V, vdd 1.62 V), ff_cold and ff_hot (fast process, 0 C and 70 C, vh 10 V, vdd5 5.5 V, vdd 1.98 V). Typical is tt. "Extracted" means the whole macro extracted from its layout. "Block, extracted" is a bench of one block on its own extraction. "Model" is the Python model fitted at that corner. Every figure comes from the `signoff run` of the clean-clone CI run of commit f2a17ef. Figures in the sections below come from the same run and the same kind of netlist as the table row they repeat, unless they name another source.
+Min, typical and max are over the five corners of the sign-off: tt (25 C, nominal supplies), ss_cold and ss_hot (slow process, 0 C and 70 C, vh 9 V, vdd5 4.5 V, vdd 1.62 V), ff_cold and ff_hot (fast process, 0 C and 70 C, vh 10 V, vdd5 5.5 V, vdd 1.98 V). Typical is tt. "Extracted" means the whole macro extracted from its layout. "Block, extracted" is a bench of one block on its own extraction. "Model" is the Python model fitted at that corner. Every figure comes from the `signoff run` of the clean-clone CI run of commit ef416ee. Figures in the sections below come from the same run and the same kind of netlist as the table row they repeat, unless they name another source.
 
 | Parameter | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|
@@ -132,9 +132,9 @@ The macro is 179.4 x 400.4 um (71,831 um2, the LEF's size), drawn as one GDS tha
 
 | Block | Area | Extracted wiring capacitance |
 |---|---|---|
-| floating_shifter | 250.8 um2 | 42 fF |
+| floating_shifter | 252.5 um2 | 42 fF |
 | high_predriver | 517.9 um2 | 113 fF |
-| low_predriver | 419.2 um2 | 72 fF |
+| low_predriver | 420.2 um2 | 72 fF |
 | output_stage | 2,567.6 um2 | 795 fF |
 | floating_rail | 36,472.7 um2 | 9,615 fF |
 | logic_rail | 13,021.7 um2 | 2,280 fF |

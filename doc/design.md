@@ -65,9 +65,9 @@ Each block has its own analog configuration with one row on the block alone, and
 
 | Block | Area | Extracted wiring | Row on the block alone |
 |---|---|---|---|
-| floating_shifter | 250.8 um2 | 42 fF | a_fall |
+| floating_shifter | 252.5 um2 | 42 fF | a_fall |
 | high_predriver | 517.9 um2 | 113 fF | pg_fall |
-| low_predriver | 419.2 um2 | 72 fF | ng_rise |
+| low_predriver | 420.2 um2 | 72 fF | ng_rise |
 | output_stage | 2,567.6 um2 | 795 fF | out_rise, out_fall |
 | floating_rail | 36,472.7 um2 | 9,615 fF | rail_level |
 | logic_rail | 13,021.7 um2 | 2,280 fF | rail_floor |
@@ -92,7 +92,7 @@ The script also writes `build/lef/pulser.lef` from the layout: the size, each pi
 
 signoff runs no antenna rules, so Magic's antenna check with the kit's rules runs as `make antenna` (gds read, extract, then antennacheck). It finds no violation on the whole macro, 616 devices, in 32 s (`make antenna CELL=pulser` on the layout of commit 6de08b6), nor on any block alone. The target is not part of CI.
 
-signoff's decks do not report the kit's enclosures of diffusion and taps by their markers: hvi reaches 0.18 um past every diffusion and tap that it touches (diff/tap.22), and psdm and nsdm 0.125 um past theirs (psd.5a and nsd.5a for diffusion, psd.5b and nsd.5b for taps). `make implants` (`tools/implant_rules.py`) checks these on every top cell of every block's GDS and of the macro, flattened, and fails on any miss; it runs in `make test`, so CI runs it. It does not except butting edges as the kit does, so a butted tap would be reported. hvi covers each block's bounding box and reaches HVI_OVER_DIFF (0.18 um) past its outermost diffusion and taps, also where a tap's implant is the block's edge (`thick_oxide` in `layout/shapes.py`); the floating shifter draws its own hvi with the same margin.
+signoff's decks do not report the kit's enclosures of diffusion and taps by their markers: hvi reaches 0.18 um past every diffusion and tap that it touches (diff/tap.22), and psdm and nsdm 0.125 um past theirs (psd.5a and nsd.5a for diffusion, psd.5b and nsd.5b for taps). `make implants` (`tools/implant_rules.py`) checks these on every top cell of every block's GDS and of the macro, flattened, and fails on any miss; it runs in `make test`, so CI runs it, and it found none on the 23 top cells in `build/gds` (every block, each 5 V gate cell and the macro) in the clean-clone CI run of ef416ee. It does not except butting edges as the kit does, so a butted tap would be reported. hvi covers each block's bounding box and reaches HVI_OVER_DIFF (0.18 um) past its outermost diffusion and taps, also where a tap's implant is the block's edge (`thick_oxide` in `layout/shapes.py`); the floating shifter draws its own hvi with the same margin.
 
 ## Output stage straps
 
@@ -162,4 +162,4 @@ At the crossing ff_passive_high the floating rail settles at 4.378 V against its
 
 The largest gate-source voltages are now 4.90 V (pulse), 5.02 V (stress) and 5.03 V (collapse), on the whole extracted macro. The next kicks in line, about 0.15 to 0.2 V on a few nonoverlap and control nodes (`armed`, `idle`, `done_b`), were read on probes at ff_cold with the old v5 and were left, because with v5 near 4.7 V they stay under 5.2 V.
 
-The figures in the sections on normal operation and power-down are schematic figures from the clean-clone CI run of commit d9beee2, before the core was drawn, unless a sentence names another run. Those on the floating rail's sink are from the clean-clone CI run of commit 052f79f, and those on the logic rail's design from the clean-clone CI run of commit 2301b39, both with six blocks extracted. The blocks' areas and wiring, the whole macro and the gate-source voltages above are from the clean-clone CI run of commit f2a17ef, on the whole extracted macro.
+The figures in the sections on normal operation and power-down are schematic figures from the clean-clone CI run of commit d9beee2, before the core was drawn, unless a sentence names another run. Those on the floating rail's sink are from the clean-clone CI run of commit 052f79f, and those on the logic rail's design from the clean-clone CI run of commit 2301b39, both with six blocks extracted. The blocks' areas and wiring, the whole macro and the gate-source voltages above are from the clean-clone CI run of commit ef416ee, on the whole extracted macro.
