@@ -4,7 +4,7 @@ import klayout.db as db
 
 from shapes import (
     CAPM_MARGIN, CONTACT, DIFF_TO_TAP, DNWELL_HOLE, DNWELL_SPACE, GATE_OFFSET, GATE_REACH, GATE_TO_NDIFF,
-    HVI, HVI_OVER_DIFF, HV_NWELL_SPACE, IMPLANT, LENGTH, LI, MET1, MET1_LABEL, MET2, MET2_LABEL, MET3,
+    HVI, HV_NWELL_SPACE, IMPLANT, LENGTH, LI, MET1, MET1_LABEL, MET2, MET2_LABEL, MET3,
     MIM_REACH, NDIFF_TO_NWELL, NSDM, NWELL, NWELL_OVER_PDIFF, NWELL_TO_DNWELL, NWELL_TO_PTAP, PAD_X, PAD_Y,
     POLY, POLY_ENDCAP, PSDM, PTAP_TO_NDIFF, PTAP_TO_NWELL, SD, STRAP, TAP_WIDTH, VIA_PAD, along,
     cut_positions, gate_contact, isolated_well, label, mim, mos, rect, ring, tap, thick_oxide, via, via2,
@@ -235,7 +235,7 @@ def draw_floating_shifter(layout):
             via2(cell, *position)
 
     # every device in the thick-oxide marker
-    rect(cell, HVI, outer, -HVI_OVER_DIFF, reset_x + 0.42 + HVI_OVER_DIFF, well_top)
+    thick_oxide(cell)
 
     # ports
     label(cell, MET1_LABEL, "vss", 0, ptap_top / 2)

@@ -20,6 +20,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+# the kit's layer numbers, written out here and not taken from layout/shapes.py, so that a wrong number
+# there is not shared by the check of what it draws
 DIFF = (65, 20)
 TAP = (65, 44)
 HVI = (75, 20)

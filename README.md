@@ -54,7 +54,7 @@ The glitch figure starts where each turn-off has brought the output below 1% of 
 
 The same run meets every row of the project's own (power-up in every order with 10 us ramps, the 64-pulse burst, the wake-up from a collapsed rail, device limits through collapse, the floating rail's sink and its load step, the logic rail's level, floor and wake-up). Enabled v5 holds 4.47 to 4.77 V over the corners (logic_rail bench, at most 5.0 V, in power-down too) and 4.76 to 4.83 V over 30 mismatch samples at ff_hot. Pulses from ready keep v5 at or above 4.22 V (wake bench, ss_hot, at least 3.8 V), and a 64-pulse burst at or above 4.10 V (ss_hot). The largest gate-source voltage is 4.90 V in the pulse bench, 5.02 V in stress and 5.03 V in collapse (rows of the project's own at 5.2 V, every corner). Single triggers from 1.6 to 2.8 ns in 0.05 ns steps show no shoot-through at any corner (short_trigger bench, row short_shoot), and the shortest of them that drives out past half of VH is 2.10 ns at tt, from 1.80 ns (ff_cold) to 2.40 ns (ss_hot). The floating rail's sink carries 2.5 to 7.7 mA at 0.2 V of error (at least 1 mA). `signoff/pending` holds three items: the floating rail's settled level at the crossing ff_passive_high (4.378 V against its 4.4 V floor, found outside CI by the crossings), the macro's area, 71,831 um2 against the 70,000 um2 goal, and the bipolar return-to-zero stage, which is not built.
 
-The clean-clone `.ci/run` of commit ef416ee, with the locked limits beside it (lock check passed in every configuration), took 3,630 s (61 minutes) on 8 cores, with 22,932 s of CPU, of which the pulser configuration took 20,716 s and the floating rail's 1,148 s. The figures quoted here read as in the earlier clean-clone runs of f2a17ef and 762501b (compared for the tables above and the rails' figures): the layout change of ef416ee moves only hvi and psdm, and Magic's extraction of the floating shifter, both predrivers and the whole macro is the same line for line; only the floating shifter's and the low predriver's areas grew. The run is over the 30-minute goal. The machine of the last runs is about half as fast as the one of the earlier runs: the floating rail's configuration, which none of the last changes touched, took 1,148 to 1,655 s of CPU in the clean-clone runs of f2a17ef, 762501b and ef416ee against 596 s in the clean-clone run of commit 936b8ff (1,562 s in all then), and the pulse bench alone at tt took 90 s with its extraction (`signoff sim` on commit f2a17ef) against the 43 s recorded for it. The short_trigger bench took 208 to 232 s a corner, about 1,100 s of the CPU, in the run of f2a17ef. The benches' time steps were set no finer than their edges need, which took the pulse bench from 94 s to 43 s at tt on the whole extraction (`signoff sim` on the working tree of commit 6de08b6, `doc/failures.md`).
+The clean-clone `.ci/run` of commit ef416ee, with the locked limits beside it (lock check passed in every configuration), took 3,630 s (61 minutes) on 8 cores, with 22,932 s of CPU, of which the pulser configuration took 20,716 s and the floating rail's 1,148 s. The figures quoted here read as in the earlier clean-clone runs of f2a17ef and 762501b (compared for the tables above and the rails' figures): the layout change of ef416ee moves only hvi and psdm, and Magic's extraction of the floating shifter, both predrivers and the whole macro is the same line for line (`signoff extract` of each on the GDS of 0efcc6c and of ef416ee); only the floating shifter's and the low predriver's areas grew. The run is over the 30-minute goal. The machine of the last runs is about half as fast as the one of the earlier runs: the floating rail's configuration, which none of the last changes touched, took 1,148 to 1,655 s of CPU in the clean-clone runs of f2a17ef, 762501b and ef416ee against 596 s in the clean-clone run of commit 936b8ff (1,562 s in all then), and the pulse bench alone at tt took 90 s with its extraction (`signoff sim` on commit f2a17ef) against the 43 s recorded for it. The short_trigger bench took 208 to 232 s a corner, about 1,100 s of the CPU, in the run of f2a17ef. The benches' time steps were set no finer than their edges need, which took the pulse bench from 94 s to 43 s at tt on the whole extraction (`signoff sim` on the working tree of commit 6de08b6, `doc/failures.md`).
 
 Every block and the whole macro are signed off in their own configurations (DRC in KLayout and Magic's full rules, LVS, and rows at every corner on the extraction), with figures from the same run:
 

@@ -92,7 +92,7 @@ The script also writes `build/lef/pulser.lef` from the layout: the size, each pi
 
 signoff runs no antenna rules, so Magic's antenna check with the kit's rules runs as `make antenna` (gds read, extract, then antennacheck). It finds no violation on the whole macro, 616 devices, in 32 s (`make antenna CELL=pulser` on the layout of commit 6de08b6), nor on any block alone. The target is not part of CI.
 
-signoff's decks do not report the kit's enclosures of diffusion and taps by their markers: hvi reaches 0.18 um past every diffusion and tap that it touches (diff/tap.22), and psdm and nsdm 0.125 um past theirs (psd.5a and nsd.5a for diffusion, psd.5b and nsd.5b for taps). `make implants` (`tools/implant_rules.py`) checks these on every top cell of every block's GDS and of the macro, flattened, and fails on any miss; it runs in `make test`, so CI runs it, and it found none on the 23 top cells in `build/gds` (every block, each 5 V gate cell and the macro) in the clean-clone CI run of ef416ee. It does not except butting edges as the kit does, so a butted tap would be reported. hvi covers each block's bounding box and reaches HVI_OVER_DIFF (0.18 um) past its outermost diffusion and taps, also where a tap's implant is the block's edge (`thick_oxide` in `layout/shapes.py`); the floating shifter draws its own hvi with the same margin.
+signoff's decks do not report the kit's enclosures of diffusion and taps by their markers: hvi reaches 0.18 um past every diffusion and tap that it touches (diff/tap.22), and psdm and nsdm 0.125 um past theirs (psd.5a and nsd.5a for diffusion, psd.5b and nsd.5b for taps). `make implants` (`tools/implant_rules.py`) checks these on every top cell of every block's GDS and of the macro, flattened, and fails on any miss; it runs in `make test`, so CI runs it, and it found none on the 23 top cells in `build/gds` (every block, each 5 V gate cell and the macro) in the clean-clone CI run of ef416ee. It does not except butting edges as the kit does, so a butted tap would be reported. A block that takes hvi over its whole outline (`thick_oxide` in `layout/shapes.py`) takes it HVI_OVER_DIFF (0.18 um) past its outermost diffusion and taps as well, also where a tap's implant is the block's edge.
 
 ## Output stage straps
 

@@ -205,3 +205,6 @@ Single triggers swept across the shortest width that passes made MP and MN condu
 
 ## Trigger sweep that did not bracket at ff_cold
 The short_trigger sweep first ran from 1.8 ns, and at ff_cold its first trigger, 1.8 ns, already passed, so the bench printed no figure (`signoff sim` at ff_cold on the working tree that became commit d56544a). A sweep from 1.2 ns there showed why: 1.8 ns gave a partial pulse of 3.0 V and 1.85 ns a full one, so a trigger at the edge can go either way with the state that earlier pulses leave. The sweep now starts at 1.6 ns and ends at 2.8 ns, which brackets the shortest passing trigger at every corner (1.80 to 2.40 ns in the clean-clone CI run of f2a17ef).
+
+## Enclosures that the sign-off decks do not report
+A KLayout run of the two rules on the GDS of 0efcc6c, outside signoff, found hvi 0.125 um past the vss taps of the floating shifter and the low predriver, where diff/tap.22 wants 0.18 um, and psdm 0.1 um past the high predriver's PMOS row, where psd.5a wants 0.125 um (four and one misses in the macro). signoff's Magic and KLayout decks pass both rules. hvi had been drawn to each block's outline, which ends at a tap's 0.125 um implant, and the psdm edge was set from the deep n-well. `thick_oxide` now takes hvi 0.18 um past the outermost diffusion and taps and the floating shifter uses it, the psdm ends 0.125 um past the row, and `make implants` checks both rules and their mirrors in CI (none found in the clean-clone CI run of ef416ee).
